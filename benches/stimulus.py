@@ -1,0 +1,542 @@
+#!/usr/bin/env python3
+"""Types out the testbenches that hold whole columns or the whole macro.
+
+The full-macro decks drive the pins through sky130_fd_sc_hd__buf_2 cells on a supply of their own,
+launch every input 0.5 ns after the rising edge of CLK, and check DOUT in ngspice's own control
+language, so every deck runs as it is, with or without this script.
+"""
+
+from pathlib import Path
+
+ROWS, COLUMNS, BITS = 128, 16, 7
+COLUMN, ROW = 14, 127
+EDGE = 0.2  # ns, at the buffer inputs
+LAUNCH = 0.5  # ns after the rising edge
+CHECKERBOARD = 0x5555
+
+# Column-14 rows whose addresses take every predecode line high and low:
+# A[1:0] and A[3:2] each run through 0..3, A[6:4] through 0..7.
+COVER = [(group << 4) | (((group + 1) % 4) << 2) | (group % 4) for group in range(8)]
+
+HERE = Path(__file__).parent
+KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BLOCKS = ["bitcell", "rowdec", "wdrv", "rsense", "header", "ctrl", "array", "orolinestore"]
+
+
+def bits(name, count):
+    return [f"{name}{index}" for index in range(count)]
+
+
+PINS = ["CLK", "WEN", *bits("WA", BITS), *bits("DIN", COLUMNS), "REN", *bits("RA", BITS)]
+PORTS = PINS + bits("DOUT", COLUMNS) + ["READY", "SLEEP", "VDD", "VDDA", "VSS"]
+
+
+def wrap(words, width=100):
+    lines, text = [], ""
+    for word in words:
+        if text and len(text) + len(word) + 1 > width:
+            lines.append(text)
+            text = "+"
+        text += " " + word if text else word
+    return lines + [text]
+
+
+class Pattern:
+    """A clock with a high and a low time, and the pins' values for each cycle.
+
+    A cycle's inputs are launched 0.5 ns after the previous rising edge, as a register of the
+    chip would, so they are set up for a whole cycle less 0.5 ns.
+    """
+
+    def __init__(self, high, low, start=4.0):
+        self.high, self.low = high, low
+        self.edges = []  # rising edges of CLK, ns
+        self.changes = {pin: [(0.0, 0)] for pin in PINS + ["SLEEP"]}
+        self.time = start  # next rising edge
+        self.launch = 0.5  # where the next cycle's inputs go in
+        self.clock_high_at_start = False
+
+    @property
+    def period(self):
+        return self.high + self.low
+
+    def set(self, pin, level, time):
+        self.changes[pin].append((time, level))
+
+    def word(self, name, value, count, time):
+        for index in range(count):
+            self.set(f"{name}{index}", (value >> index) & 1, time)
+
+    def cycle(self, write=None, read=None):
+        """write is (address, data) or None, read is an address or None. Returns the edge time."""
+        edge = self.time
+        self.set("WEN", int(write is not None), self.launch)
+        self.set("REN", int(read is not None), self.launch)
+        if write is not None:
+            self.word("WA", write[0], BITS, self.launch)
+            self.word("DIN", write[1], COLUMNS, self.launch)
+        if read is not None:
+            self.word("RA", read, BITS, self.launch)
+        self.edges.append(edge)
+        self.launch = edge + LAUNCH
+        self.time = edge + self.period
+        return edge
+
+    def pause(self, length):
+        """CLK held low for this long after the last low phase."""
+        self.time += length
+
+    def clock(self):
+        points = [(0.0, int(self.clock_high_at_start))]
+        for edge in self.edges:
+            points += [(edge, 1), (edge + self.high, 0)]
+        return points
+
+    def source(self, pin, points):
+        text, level = ["0", f"{{{points[0][1]}*vdd}}"], points[0][1]
+        for time, value in sorted(points[1:], key=lambda point: point[0]):
+            if value != level:
+                text += [f"{time:.3f}n", f"{{{level}*vdd}}", f"{time + EDGE:.3f}n", f"{{{value}*vdd}}"]
+                level = value
+        return wrap([f"V{pin} {pin}_SRC VSS", "pwl(", *text, ")"])
+
+    def sources(self):
+        lines = ["* pins, through kit buffers on the bench supply"]
+        waves = dict(self.changes, CLK=self.clock())
+        for pin in PINS + ["SLEEP"]:
+            lines += self.source(pin, waves[pin])
+            lines.append(f"XB{pin} {pin}_SRC VSS VSS VBUF VBUF {pin} sky130_fd_sc_hd__buf_2")
+        return lines
+
+
+def harness(title, notes=()):
+    """Title, includes, supplies, the macro and its output loads."""
+    lines = [f"* {title}", *notes, ""]
+    lines += [f".include ../spice/{block}.spice" for block in BLOCKS]
+    lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", ""]
+    lines += ["* KLU: on the macro's matrix it takes a time step several times faster than SPARSE",
+              ".options klu", ""]
+    lines += ["* supplies: the macro's through 1 ohm, the bench buffers' on their own",
+              "VSUP VSUP VSS {vdd}", "RSUP VSUP VDD 1", "VSUPA VSUPA VSS {vdda}", "RSUPA VSUPA VDDA 1",
+              "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", ""]
+    lines += ["* macro"]
+    lines += wrap(["XDUT", *PORTS, "orolinestore"])
+    lines += ["", "* each DOUT drives 20 fF and the D pin of a flip-flop"]
+    for bit in range(COLUMNS):
+        lines.append(f"CL{bit} DOUT{bit} VSS 20f")
+        lines.append(f"XFF{bit} VSS DOUT{bit} VSS VSS VBUF VBUF Q{bit} sky130_fd_sc_hd__dfxtp_1")
+    return lines
+
+
+def cell_node(row, column, node):
+    return f"v(xdut.xarray.xr{row}c{column}.{node})"
+
+
+def initial(memory, background):
+    """.ic for every simulated cell: memory holds words, background the column-14 bit of the rest."""
+    lines = ["* stored data, by initial condition"]
+    for row in range(ROWS):
+        word = memory.get(row)
+        columns = range(COLUMNS) if row == ROW else [COLUMN]
+        for column in columns:
+            bit = (word >> column) & 1 if word is not None else background
+            lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}} {cell_node(row, column, 'qb')}={{{1 - bit}*vdda}}")
+    return lines
+
+
+def checked(row):
+    return range(COLUMNS) if row == ROW else [COLUMN]
+
+
+def check_lines(samples):
+    """samples: [(time ns, bit, expected)]. Counts a bit wrong unless it is within 20% of its rail."""
+    lines = []
+    for time, bit, expected in samples:
+        lines.append(f"let sample = vhalf")
+        lines.append(f"meas tran sample find v(dout{bit}) at={time:.3f}n")
+        if expected:
+            lines.append("if sample < 0.8*vrail")
+        else:
+            lines.append("if sample > 0.2*vrail")
+        lines += ["  let errors = errors + 1", "end"]
+    return lines
+
+
+def function():
+    # Run at the datasheet's shortest clock high and low times.
+    pattern, memory, samples = Pattern(high=HIGH_MIN, low=LOW_MIN), {}, []
+    initial_memory = {row: 0x0F0F for row in [ROW, *COVER]}
+    memory.update(initial_memory)
+    rows = [ROW, *COVER]
+
+    def read_back(edge, row):
+        sample = edge + pattern.period - 0.3
+        samples.extend((sample, bit, (memory[row] >> bit) & 1) for bit in checked(row))
+
+    def step(write=None, read=None):
+        edge = pattern.cycle(write, read)
+        if read is not None:
+            read_back(edge, read)
+        if write is not None:
+            memory[write[0]] = write[1]
+
+    # checkerboard, then its inverse, back to back, each row read in the next cycle
+    for inverse in (0, 0xFFFF):
+        for index, row in enumerate(rows):
+            data = (CHECKERBOARD if index % 2 == 0 else CHECKERBOARD ^ 0xFFFF) ^ inverse
+            step(write=(row, data), read=rows[index - 1] if index or inverse else None)
+
+    # Read a 0 on column 14 while both checkerboards go into row 127, so that the
+    # write bitlines on both sides of RBL14 fall during the read.
+    zero_row = rows[-1]
+    assert not (memory[zero_row] >> COLUMN) & 1
+    step(write=(ROW, CHECKERBOARD), read=zero_row)
+    step(write=(ROW, CHECKERBOARD ^ 0xFFFF), read=zero_row)
+
+    # idle cycle, then sleep with CLK low until VDDP has collapsed
+    step()
+    sleep_at = pattern.time
+    pattern.set("SLEEP", 1, sleep_at)
+    wake_at = sleep_at + SLEEP_LENGTH
+    pattern.set("SLEEP", 0, wake_at)
+    pattern.time = wake_at + WAKE_TIME
+    pattern.launch = wake_at
+    before_wake = len(samples)
+    for row in rows:
+        step(read=row)
+    stop = pattern.time
+
+    lines = harness("orolinestore function testbench",
+                    ["* Written by benches/stimulus.py; edit that script, not this file.",
+                     f"* CLK high {HIGH_MIN} ns and low {LOW_MIN} ns, the datasheet's shortest."])
+    lines += [""] + pattern.sources() + [""] + initial(initial_memory, 0)
+    lines += ["", ".control", "save " + " ".join(f"v(dout{bit})" for bit in range(COLUMNS)) + " v(xdut.vddp) v(vdd)",
+              # no step cap: the sources' corners are breakpoints, and a cap of 0.2 ns held the
+              # quiet phases to small steps and the run to over 24 CPU minutes at tt
+              f"tran 0.1n {stop:.3f}n", "let vrail = v(vdd)[0]", "let vhalf = vrail/2", "let errors = 0"]
+    lines += check_lines(samples[:before_wake])
+    lines += ["* the retention check counts only from a collapsed VDDP",
+              "let vddp_sleep = 1", f"meas tran vddp_sleep min v(xdut.vddp) from={sleep_at:.3f}n to={wake_at:.3f}n",
+              "if vddp_sleep > 0.1", f"  let errors = errors + {len(samples) - before_wake}", "else"]
+    lines += ["  " + line for line in check_lines(samples[before_wake:])]
+    lines += ["end", 'echo "vddp_sleep_v = $&vddp_sleep"', 'echo "errors = $&errors"', ".endc", ".end", ""]
+    return lines
+
+
+def column(prefix, cell, rbl, data, count, lines):
+    """count cells of one kind on one RBL, write port idle, holding data; rows 0 up."""
+    for row in range(count):
+        lines.append(f"X{prefix}{row} VSS VSS WBL{prefix} WBLB{prefix} {rbl} VDDA VSS {cell}")
+        lines.append(f".nodeset v(x{prefix}{row}.q)={{{data}*vdda}} v(x{prefix}{row}.qb)={{{1 - data}*vdda}}")
+
+
+def leakage():
+    lines = [f"* orolinestore read current against the leakage of a column",
+             "* Written by benches/stimulus.py; edit that script, not this file.", ""]
+    lines += [f".include ../spice/{block}.spice" for block in ("bitcell", "rsense")]
+    lines += ["", ".param vdd=1.8 vdda=1.8", "",
+              "* supplies; every RBL held at the precharge level, write bitlines precharged",
+              "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VGND VSS 0 0",
+              "VRBLREAD RBLREAD VSS {vdd}", "VRBLONE RBLONE VSS {vdd}", "VRBLZERO RBLZERO VSS {vdd}"]
+    for prefix in ("read", "one", "zero"):
+        lines += [f"VWBL{prefix} WBL{prefix} VSS {{vdd}}", f"VWBLB{prefix} WBLB{prefix} VSS {{vdd}}"]
+    lines += ["", "* accessed cell holding 1, RWL high",
+              "Xread VSS VDD WBLread WBLBread RBLREAD VDDA VSS bitcell",
+              ".nodeset v(xread.q)={vdda} v(xread.qb)=0", "",
+              f"* {ROWS - 1} unaccessed cells holding 1, storage devices on"]
+    column("one", "bitcell", "RBLONE", 1, ROWS - 1, lines)
+    lines += ["", f"* {ROWS - 1} unaccessed cells holding 0"]
+    column("zero", "bitcell", "RBLZERO", 0, ROWS - 1, lines)
+    lines += ["", "* keeper and read stack against each other, with RBL 0.3 V below the rail",
+              "VRBLKEEP RBLKEEP VSS {vdd-0.3}",
+              "Xsense RBLKEEP VDD VSS VSS DOUTKEEP VDD VDD VSS rsense",
+              "CDOUT DOUTKEEP VSS 20f",
+              "VRBLLOW RBLLOW VSS {vdd-0.3}", "VWBLlow WBLlow VSS {vdd}", "VWBLBlow WBLBlow VSS {vdd}",
+              "Xlow VSS VDD WBLlow WBLBlow RBLLOW VDDA VSS bitcell",
+              ".nodeset v(xlow.q)={vdda} v(xlow.qb)=0", ""]
+    lines += [".control", "op",
+              "let read = -i(vrblread)", "let one = -i(vrblone)", "let zero = -i(vrblzero)",
+              "let leak = one", "if zero > one", "  let leak = zero", "end",
+              "let keep = i(vrblkeep)", "let low = -i(vrbllow)",
+              "let ratio = read/leak", "let read_ua = read*1e6", "let leak_na = leak*1e9",
+              "let keep_ua = keep*1e6", "let keeper_share = keep/low", "let keeper_hold = keep/leak"]
+    lines += [f'echo "{name} = $&{name}"' for name in ("ratio", "read_ua", "leak_na", "keep_ua", "keeper_share", "keeper_hold")]
+    lines += [".endc", ".end", ""]
+    return lines
+
+
+def droop():
+    lines = ["* orolinestore read-port comparison: RBL droop with the precharge released",
+             "* Written by benches/stimulus.py; edit that script, not this file.", ""]
+    lines += [f".include ../spice/{block}.spice" for block in ("bitcell", "bitcell_usual")]
+    lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", "",
+              "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", "",
+              "* precharge released at 2 ns, then the accessed cell's RWL rises",
+              "VPCHB PCHB_SRC VSS pwl(0 0 2n 0 2.2n {vdd})",
+              "XBPCHB PCHB_SRC VSS VSS VBUF VBUF PCHB sky130_fd_sc_hd__buf_2",
+              "VRWL RWL_SRC VSS pwl(0 0 2.5n 0 2.7n {vdd})",
+              "XBRWL RWL_SRC VSS VSS VBUF VBUF RWL sky130_fd_sc_hd__buf_2"]
+    wire = 3.6 * ROWS * 0.2
+    for prefix, cell in (("r", "bitcell"), ("u", "bitcell_usual")):
+        rbl = f"RBL{prefix.upper()}"
+        lines += ["", f"* {cell}: the accessed cell holds 0, the other {ROWS - 1} hold 1",
+                  f"X{prefix}pre {rbl} PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                  f"C{prefix}wire {rbl} VSS {wire:.1f}f",
+                  f"VWBL{prefix} WBL{prefix} VSS {{vdd}}", f"VWBLB{prefix} WBLB{prefix} VSS {{vdd}}",
+                  f"X{prefix}read VSS RWL WBL{prefix} WBLB{prefix} {rbl} VDDA VSS {cell}",
+                  f".ic v(x{prefix}read.q)=0 v(x{prefix}read.qb)={{vdda}}"]
+        body = []
+        column(prefix, cell, rbl, 1, ROWS - 1, body)
+        lines += [line.replace(".nodeset", ".ic") for line in body]
+    lines += ["", ".control", "save v(rblr) v(rblu) v(pchb)", "tran 0.05n 12.5n 0 0.1n"]
+    for prefix, name in (("r", "reconfigured"), ("u", "usual")):
+        lines += [f"meas tran start_{prefix} find v(rbl{prefix}) at=2.4n",
+                  f"meas tran end_{prefix} find v(rbl{prefix}) at=12.4n",
+                  f"let {name}_mv = 1000*(start_{prefix} - end_{prefix})",
+                  f'echo "{name}_mv = ${name}_mv"'.replace("$", "$&")]
+    lines += [".endc", ".end", ""]
+    return lines
+
+
+def access():
+    """Read 1 after a read of 0 on row 127, with column 14's other cells all 0, then all 1."""
+    pattern = Pattern(high=HIGH_MIN, low=ACCESS_LOW)
+    read_zero = pattern.cycle(read=ROW)
+    pattern.cycle(write=(ROW, 0xFFFF))
+    read_one = pattern.cycle(read=ROW)
+    stop = read_one + pattern.period
+
+    lines = harness("orolinestore access-time testbench",
+                    ["* Written by benches/stimulus.py; edit that script, not this file.",
+                     f"* CLK high {HIGH_MIN} ns, the datasheet's shortest, so a late bit is lost as in a chip."])
+    lines += ["", ".param background=0", ""] + pattern.sources() + [""]
+    lines += ["* row 127 holds 0; column 14's other cells hold the background"]
+    for row in range(ROWS):
+        for column in (range(COLUMNS) if row == ROW else [COLUMN]):
+            bit = "0" if row == ROW else "background"
+            lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}} {cell_node(row, column, 'qb')}={{(1-{bit})*vdda}}")
+    douts = " ".join(f"v(dout{bit})" for bit in range(COLUMNS))
+    closes = read_one + HIGH_MIN + LATCH_CLOSE
+    run = ["save " + douts + f" v(clk) v(vdd) v(xdut.rwl{ROW})", f"tran 0.05n {stop:.3f}n 0 0.05n",
+           "let vrail = v(vdd)[0]", "let vhalf = vrail/2",
+           f"meas tran clock when v(clk)=vhalf rise=1 from={read_one - 1:.3f}n",
+           f"meas tran wordline when v(xdut.rwl{ROW})=vhalf rise=1 from={read_one - 1:.3f}n",
+           "let slowest = 0"]
+    # a bit that has not risen when the latch closes is lost: a huge time
+    for bit in range(COLUMNS):
+        run += ["let arrival = 1e-6",
+                f"meas tran arrival when v(dout{bit})=vhalf rise=1 from={read_one:.3f}n to={closes:.3f}n",
+                "if arrival > slowest", "  let slowest = arrival", "end"]
+    # the read of 0 against 127 ones must hold DOUT at 0 from the access time, when DOUT
+    # is due, until the latch closes
+    for bit in range(COLUMNS):
+        run += ["let level = vrail", f"meas tran level max v(dout{bit}) from={read_zero + TACC:.3f}n to={read_zero + HIGH_MIN + LATCH_CLOSE:.3f}n",
+                "if level > 0.2*vrail", "  let slowest = 1e-6", "end"]
+    run += ["let tacc_ns = (slowest - clock)*1e9", "let wordline_ns = (wordline - clock)*1e9",
+            'echo "tacc_ns = $&tacc_ns"', 'echo "wordline_ns = $&wordline_ns"']
+    lines += ["", ".control"] + run + ["alterparam background=1", "reset"] + run + [".endc", ".end", ""]
+    return lines
+
+
+def wake():
+    """Wake from a collapsed VDDP with CLK low, first read edge at tWK; then with CLK high."""
+    lines = harness("orolinestore wake testbench",
+                    ["* Written by benches/stimulus.py; edit that script, not this file.",
+                     "* Case 0 wakes with CLK low and reads at tWK. Case 1 wakes with CLK high and the",
+                     "* WEN latch at 1, aimed at row 127 with the opposite data, and must lose nothing."])
+    memory = {ROW: 0xFFFF, COVER[0]: 0}
+    pattern = Pattern(high=HIGH_MIN, low=ACCESS_LOW, start=WAKE_START + WAKE_TIME)
+    # SLEEP is high from the operating point on, so the wake starts with both header
+    # stages off and VDDP held at VSS by its discharge device.
+    pattern.changes["SLEEP"] = [(0.0, 1)]
+    pattern.set("SLEEP", 0, WAKE_START)
+    first = pattern.cycle(read=ROW)
+    second = pattern.cycle(read=COVER[0])
+    stop = second + pattern.period
+    lines += ["", ".param case=0", ""]
+
+    # the clock of case 1 stays high through the wake, then falls and reads row 127
+    high = Pattern(high=HIGH_MIN, low=ACCESS_LOW, start=WAKE_START + WAKE_TIME + ACCESS_LOW)
+    high.clock_high_at_start = True
+    high.edges = [0.0]
+    high.high = WAKE_START + WAKE_TIME
+    late = high.cycle(read=ROW)
+    high.high = HIGH_MIN
+    clock_low, clock_high = pattern.clock(), [(0.0, 1), (WAKE_START + WAKE_TIME, 0), (late, 1), (late + HIGH_MIN, 0)]
+    sources = pattern.sources()
+    start = next(index for index, line in enumerate(sources) if line.startswith("VCLK"))
+    end = next(index for index, line in enumerate(sources) if line.startswith("XBCLK"))
+    clock = [line.replace("VCLK CLK_SRC VSS", "VCLK CLK_SRC CLK_HIGH").replace("*vdd}", "*(1-case)*vdd}")
+             for line in pattern.source("CLK", clock_low)]
+    clock += [line.replace("VCLK CLK_SRC VSS", "VCLKHIGH CLK_HIGH VSS").replace("*vdd}", "*case*vdd}")
+              for line in pattern.source("CLK", clock_high)]
+    lines += sources[:start] + clock + sources[end:] + [""]
+    lines += initial(memory, 0)
+    # Case 1 reads the row that case 0 reads second, so the write latches are aimed there.
+    target = COVER[0]
+    lines += [f"* case 1: the write port's latches power up aimed at row {target} with the opposite data"]
+    lines += [f".ic v(xdut.xctrl.{WEN_LATCH})={{case*vdd}}"]
+    lines += [f".ic v(xdut.xctrl.{WA_LATCH.format(bit=bit)})={{{1 - ((target >> bit) & 1)}*case*vdd}}" for bit in range(BITS)]
+    lines += [f".ic v(xdut.xctrl.{DIN_LATCH.format(bit=bit)})={{{(memory[target] >> bit) & 1}*case*vdd}}"
+              for bit in range(COLUMNS)]
+
+    douts = " ".join(f"v(dout{bit})" for bit in range(COLUMNS))
+    wake_window = f"from={WAKE_START:.3f}n to={first:.3f}n"
+    run = ["save " + douts + " v(clk) v(vdd) v(sleep) v(ready) v(xdut.vddp) i(vsup)", f"tran 0.05n {stop:.3f}n 0 0.1n",
+           "let vrail = v(vdd)[0]", "let vhalf = vrail/2",
+           "meas tran asleep when v(sleep)=vhalf fall=1",
+           "* a wake that does not start from a discharged VDDP fails",
+           f"meas tran vddp_start find v(xdut.vddp) at={WAKE_START:.3f}n",
+           "echo \"vddp_start_v = $&vddp_start\""]
+    run += ["let ready_at_edge = 0",
+           f"meas tran ready_at_edge find v(ready) at={first + 0.2:.3f}n",
+           "let slowest = 0"]
+    for bit in range(COLUMNS):
+        run += ["let arrival = 1e-6",
+                f"meas tran arrival when v(dout{bit})=vhalf rise=1 from={first:.3f}n to={first + HIGH_MIN + LATCH_CLOSE:.3f}n",
+                "if arrival > slowest", "  let slowest = arrival", "end"]
+    run += ["* a READY still low at the first edge fails", "if ready_at_edge < 0.8*vrail", "  let slowest = 1e-6", "end",
+            "if vddp_start > 0.1", "  let slowest = 1e-6", "end",
+            "* the following read of 0 on column 14", "let level = vrail",
+            f"meas tran level find v(dout{COLUMN}) at={second + pattern.period - 0.3:.3f}n",
+            "if level > 0.2*vrail", "  let slowest = 1e-6", "end",
+            "* the supply current flows out of the source's positive node, so it is negative", "let peak = 0", f"meas tran peak min i(vsup) {wake_window}",
+            "let twake_ns = (slowest - asleep)*1e9", "let ipeak_ma = abs(peak)*1e3"]
+    case0 = run + ['echo "twake_ns = $&twake_ns"', 'echo "ipeak_ma = $&ipeak_ma"']
+    run1 = run[:2] + ["let vrail = v(vdd)[0]", "let lost_bits = 0"]
+    for bit in checked(target):
+        stored = (memory[target] >> bit) & 1
+        run1 += ["let level = vrail/2", f"meas tran level find v(dout{bit}) at={late + high.period - 0.3:.3f}n",
+                 f"if level {'<' if stored else '>'} {0.8 if stored else 0.2}*vrail", "  let lost_bits = lost_bits + 1", "end"]
+    run1 += ['echo "lost_bits = $&lost_bits"']
+    lines += ["", ".control"] + case0 + ["alterparam case=1", "reset"] + run1 + [".endc", ".end", ""]
+    return lines
+
+
+def sleep():
+    """Into the sleep steady state at 85 C; the array current scaled to 16 columns."""
+    pattern = Pattern(high=HIGH_MIN, low=ACCESS_LOW)
+    pattern.set("SLEEP", 1, SLEEP_START)
+    memory = {row: CHECKERBOARD if row % 2 else CHECKERBOARD ^ 0xFFFF for row in range(ROWS)}
+    lines = harness("orolinestore sleep-current testbench",
+                    ["* Written by benches/stimulus.py; edit that script, not this file.",
+                     f"* The array netlist holds {CELLS} real cells: column {COLUMN} and row {ROW}."])
+    lines += [""] + pattern.sources() + [""] + initial(memory, 0)
+    window = f"from={SLEEP_STOP - SLEEP_WINDOW:.3f}n to={SLEEP_STOP:.3f}n"
+    # the power-good detector's pull-down stack, through its SLEEP-gated device
+    detector = "@m.xdut.xheader.xmn_det_sleep.msky130_fd_pr__nfet_01v8[id]"
+    lines += ["", ".control", f"save v(xdut.vddp) i(vsup) i(vsupa) {detector}", f"tran 0.5n {SLEEP_STOP:.3f}n 0 2n",
+              f"meas tran periphery avg i(vsup) {window}", f"meas tran array avg i(vsupa) {window}",
+              f"meas tran vddp avg v(xdut.vddp) {window}", f"meas tran detector avg {detector} {window}",
+              "let detector_na = detector*1e9",
+              f"let column = -array*{ROWS}/{CELLS}",
+              "let isleep_ua = (16*column - periphery)*1e6", "let periphery_ua = -periphery*1e6",
+              "let column_ua = column*1e6", "let vddp_v = vddp"]
+    lines += [f'echo "{name} = $&{name}"' for name in ("isleep_ua", "periphery_ua", "column_ua", "vddp_v", "detector_na")]
+    lines += [".endc", ".end", ""]
+    return lines
+
+
+def power():
+    """Write and read alternating on row 127 at 50 MHz; both supplies over whole cycles."""
+    pattern = Pattern(high=10.0, low=10.0)
+    data = [CHECKERBOARD, CHECKERBOARD ^ 0xFFFF]
+    for cycle in range(POWER_WARM + POWER_CYCLES):
+        if cycle % 2 == 0:
+            pattern.cycle(write=(ROW, data[cycle // 2 % 2]))
+        else:
+            pattern.cycle(read=ROW)
+    start = pattern.edges[POWER_WARM]
+    stop = start + POWER_CYCLES * pattern.period
+    lines = harness("orolinestore supply-power testbench",
+                    ["* Written by benches/stimulus.py; edit that script, not this file."])
+    lines += [""] + pattern.sources() + [""] + initial({ROW: data[1]}, 0)
+    lines += ["", ".control", "save v(vdd) v(vdda) i(vsup) i(vsupa)", f"tran 0.05n {stop:.3f}n 0 0.1n",
+              "let drawn = -(v(vdd)*i(vsup) + v(vdda)*i(vsupa))",
+              f"meas tran average avg drawn from={start:.3f}n to={stop:.3f}n",
+              "let power_uw = average*1e6", 'echo "power_uw = $&power_uw"', ".endc", ".end", ""]
+    return lines
+
+
+def readmc():
+    """Column read with mismatch: RWL to DOUT, the worse of both backgrounds, and a read of 0."""
+    lines = ["* orolinestore column read time with mismatch",
+             "* Written by benches/stimulus.py; edit that script, not this file.",
+             "* Column a holds 0 in rows 0-126 and 1 in row 127. Column b holds 1 in rows 0-126 and",
+             "* 0 in row 127: it reads that 0 first, against 127 ones, then reads a 1 from row 0.", ""]
+    lines += [f".include ../spice/{block}.spice" for block in ("bitcell", "rsense")]
+    lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", "",
+              "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0"]
+    # two cycles: precharge until 2 ns and 12 ns, evaluate for the shortest high time
+    first, second = 2.0, 2.0 + HIGH_MIN + LOW_MIN
+    controls = {
+        "PCHB": [(0.0, 0), (first, 1), (first + HIGH_MIN + 1.0, 0), (second, 1), (second + HIGH_MIN + 1.0, 0)],
+        "OLE": [(0.0, 0), (first + 0.2, 1), (first + HIGH_MIN, 0), (second + 0.2, 1), (second + HIGH_MIN, 0)],
+        "RWLLAST": [(0.0, 0), (first + 0.4, 1), (first + HIGH_MIN + 0.5, 0), (second + 0.4, 1), (second + HIGH_MIN + 0.5, 0)],
+        "RWLFIRST": [(0.0, 0), (second + 0.4, 1), (second + HIGH_MIN + 0.5, 0)],
+    }
+    pattern = Pattern(HIGH_MIN, LOW_MIN)
+    lines += ["", "* controls through kit buffers, sized as the macro's drivers"]
+    for name, points in controls.items():
+        lines += pattern.source(name, points)
+        size = 8 if name == "PCHB" else 4
+        lines.append(f"XB{name} {name}_SRC VSS VSS VBUF VBUF {name} sky130_fd_sc_hd__buf_{size}")
+    wire = 3.6 * ROWS * 0.2
+    for prefix, background, last in (("a", 0, 1), ("b", 1, 0)):
+        rbl = f"RBL{prefix.upper()}"
+        lines += ["", f"* column {prefix}",
+                  f"VWBL{prefix} WBL{prefix} VSS {{vdd}}", f"VWBLB{prefix} WBLB{prefix} VSS {{vdd}}",
+                  f"C{prefix}wire {rbl} VSS {wire - 5:.1f}f", f"C{prefix}near {rbl} WBLB{prefix} 2.5f",
+                  f"C{prefix}next {rbl} WBL{prefix} 2.5f"]
+        for row in range(ROWS):
+            rwl = "RWLLAST" if row == ROWS - 1 else "RWLFIRST" if row == 0 and prefix == "b" else "VSS"
+            data = last if row == ROWS - 1 else background
+            lines.append(f"X{prefix}{row} VSS {rwl} WBL{prefix} WBLB{prefix} {rbl} VDDA VSS bitcell")
+            lines.append(f".ic v(x{prefix}{row}.q)={{{data}*vdda}} v(x{prefix}{row}.qb)={{{1 - data}*vdda}}")
+        lines += [f"X{prefix}sense {rbl} PCHB OLE VSS DOUT{prefix} VDD VDD VSS rsense",
+                  f"C{prefix}out DOUT{prefix} VSS 20f",
+                  f"XFF{prefix} VSS DOUT{prefix} VSS VSS VBUF VBUF Q{prefix} sky130_fd_sc_hd__dfxtp_1"]
+    stop = second + HIGH_MIN + 2.0
+    lines += ["", ".control", "save v(douta) v(doutb) v(rwllast) v(rwlfirst) v(vdd)",
+              f"tran 0.02n {stop:.3f}n 0 0.05n", "let vrail = v(vdd)[0]", "let vhalf = vrail/2",
+              # DOUT starts from whatever the output latch held and is due one column budget
+              # after RWL; a droop that trips the sense inverter before then leaves it high,
+              # because the half keeper lets go, so the window still catches it
+              "let read0_fail = 0", "let level = vrail",
+              f"meas tran level max v(doutb) from={first + 0.4 + COLUMN_BUDGET:.3f}n to={first + HIGH_MIN:.3f}n",
+              "if level > 0.2*vrail", "  let read0_fail = 1", "end",
+              f"meas tran start_a when v(rwllast)=vhalf rise=1 from={second:.3f}n",
+              f"meas tran start_b when v(rwlfirst)=vhalf rise=1 from={second:.3f}n",
+              "let arrival_a = 1e-6", "let arrival_b = 1e-6",
+              f"meas tran arrival_a when v(douta)=vhalf rise=1 from={second:.3f}n to={second + HIGH_MIN:.3f}n",
+              f"meas tran arrival_b when v(doutb)=vhalf rise=1 from={second:.3f}n to={second + HIGH_MIN:.3f}n",
+              "let column_a = arrival_a - start_a", "let column_b = arrival_b - start_b",
+              "let tcol_ns = column_a*1e9", "if column_b > column_a", "  let tcol_ns = column_b*1e9", "end",
+              'echo "tcol_ns = $&tcol_ns"', 'echo "read0_fail = $&read0_fail"', ".endc", ".end", ""]
+    return lines
+
+
+ACCESS_LOW = 8.0  # ns
+LATCH_CLOSE = 0.3  # ns after CLK falls, by which the output latch has closed
+WAKE_START = 3.0  # ns, SLEEP falls
+SLEEP_START, SLEEP_STOP, SLEEP_WINDOW = 5.0, 400.0, 100.0  # ns
+POWER_WARM, POWER_CYCLES = 2, 4
+CELLS = ROWS + COLUMNS - 1
+# input-latch nodes inside ctrl: the WEN latch's output, and the storage nodes of the
+# address and data latches, which hold the inverse of the latched pin
+WEN_LATCH, WA_LATCH, DIN_LATCH = "wen_l", "xlwa{bit}.store", "xld{bit}.store"
+
+HIGH_MIN, LOW_MIN = 8.0, 5.0  # ns, shortest clock high and low times
+TACC = 7.0  # ns, the specification's read access time
+COLUMN_BUDGET = 5.4  # ns from RWL to DOUT: 7 ns of access less 1.6 ns of CLK to RWL
+SLEEP_LENGTH = 60.0  # ns of SLEEP high, long enough for VDDP to collapse at every corner
+WAKE_TIME = 15.0  # ns, tWK
+
+
+def main():
+    for name, maker in (("function", function), ("leakage", leakage), ("droop", droop), ("access", access), ("wake", wake), ("sleep", sleep), ("power", power), ("readmc", readmc)):
+        (HERE / f"{name}.sp").write_text("\n".join(maker()))
+
+
+if __name__ == "__main__":
+    main()

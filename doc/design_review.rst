@@ -1,0 +1,212 @@
+Design review
+=============
+
+The design review of the plan worked concrete cases through the plan before design, and
+kept each fault that a failing case could show (DR1 to DR18). A second reading of the plan
+and the specification added the cases R1 to R3. This table keeps the findings that bear on
+what is built, each with its failing case, its severity, the fix that is in the design and
+the run that covers it. "Not yet
+covered" means that the part that would carry the test is not built, and the item is on the
+pending list (signoff/pending). Every run named here is a schematic run.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Back-to-back writes: the next cycle's address and data reach the decoder and the write
+       drivers while the current wordline is still on, so one row ends with both bitlines low
+       and another row gets a wordline pulse.
+     - serious
+     - The input latches open on the internal precharge phase PCH, which starts only after
+       the wordlines and write drivers are off. Benches launch every input 0.5 ns after the
+       rising edge.
+     - function bench: writes of 0x5555 and 0xAAAA to different rows in consecutive cycles,
+       every corner.
+   * - DR2
+     - A header that never turns on still passes a wake test, because VDDP decays slowly and
+       the periphery runs on its stored charge.
+     - serious
+     - An NMOS discharges VDDP in sleep, so every sleep ends with VDDP collapsed.
+     - function bench (retention is counted only when VDDP fell below 0.1 V in sleep) and wake
+       bench (starts from a discharged VDDP). The planted fault with the header gate tied off
+       is not built yet.
+   * - DR3
+     - In sleep VDDP floats to mid-rail and the always-on power-good detector conducts, over
+       the sleep-current limit.
+     - serious
+     - The VDDP discharge, and a series NMOS gated off by SLEEP in the detector's pull-down.
+     - sleep bench: prints VDDP and the detector's current in the sleep steady state, 54 uV
+       and 0.3 pA at tt and 85 C.
+   * - DR4
+     - Nothing stops an access before VDDP is up, so a write is lost under the wordline
+       clamps.
+     - serious
+     - READY output, tWK = 15 ns guaranteed at ss_cold, a model that returns X for an early
+       access.
+     - wake bench: a READY still low at the first edge counts as a failure. The model and
+       the self-test case are not built yet.
+   * - DR5
+     - The model gives good data on bad supplies and ignores X inputs.
+     - serious
+     - X on DOUT outside 1.62 to 1.98 V, X into every word that an X address or enable can
+       reach, DOUT 0 in sleep.
+     - not yet covered: the model is not built.
+   * - DR6
+     - The keeper is missing from the read budget and the model, and its bounds are set at
+       the wrong corners.
+     - serious
+     - Keeper at most a tenth of the read current at fs_hot and at least ten times the
+       leakage at sf_hot; budget and model use the read current less the keeper's.
+     - leakage bench prints the keeper current beside the read current (rows keeper_share at
+       fs_hot and keeper_hold at sf_hot). The model part is not built yet.
+   * - DR7
+     - The hardest write corner (slow NMOS, fast PMOS) was never simulated, because the
+       kit's fs section is the opposite of its header comment.
+     - serious
+     - fs_hot and sf_hot corners; the cell is sized for 150 mV mean less 3 sigma at fs_hot.
+     - every bench whose rows name every corner runs at fs_hot; write_margin at fs_hot with
+       mismatch (row write_margin_fs_hot).
+   * - DR8
+     - A write of 0x5555 or 0xAAAA to another row pulls both write bitlines beside a read
+       bitline down during a read of 0 and can flip it.
+     - serious
+     - Each RBL runs between VSS and VDDA lines, coupling at most 5% of its capacitance,
+       carried as capacitors to the neighbouring WBLB and WBL in the array netlist.
+     - function bench: a read of 0 on column 14 while 0x5555 and then 0xAAAA are written to
+       row 127, every corner.
+   * - DR9
+     - A header switched on at once draws a few hundred milliamperes and dips VDD by 0.2 V or
+       more through the package resistance.
+     - minor
+     - Two-stage header: a first stage, then the main stage turned on by power-good.
+     - wake bench prints the peak supply current of the wake (ipeak_ma): 13.1 mA at tt, 8.0 mA
+       at ss_cold.
+   * - DR10
+     - Back-to-back reads of 1 drop DOUT for a few nanoseconds after the edge, and after a
+       wake the output latches hold random data.
+     - minor
+     - The output latches are reset while the clamps are on; tOH in the datasheet; model X
+       between tOH and tACC; benches start DOUT at the opposite value.
+     - access bench (a read of 1 after a read of 0) and wake bench (a read of 1 after the
+       reset). tOH and the model's X are not built yet (datasheet, model).
+   * - DR11
+     - The input latches close 0.1 to 0.15 ns after the edge at ff_hot, and no setup or hold
+       time at the pins is checked anywhere.
+     - minor
+     - tSU and tH in the datasheet from a bench, and model timing checks that make the
+       memory X.
+     - not yet covered: the setup and hold bench, the datasheet and the model are not built
+       (pending list, setup_hold).
+   * - DR12
+     - The access time of a read of 0 measured only the latch opening.
+     - minor
+     - A read of 1 is timed after a read of 0, and a read of 0 against 127 ones fails if DOUT
+       is not 0 from the access time until the latch closes.
+     - access bench, both backgrounds, every corner; readmc bench with mismatch.
+   * - DR13
+     - A full-macro run of 5,000 devices takes 14 to 24 CPU minutes, over the CI aim.
+     - minor
+     - Backgrounds by initial condition, patterns no longer than needed, and the run time of
+       every bench reported.
+     - README, table of CPU time at tt. The function bench took 24.5 CPU minutes with the
+       default solver, and 12.4 with KLU (failure note on the function bench's CPU time).
+   * - DR14
+     - The power bench could under-measure: only row 127 has 16 real read ports, and the
+       bench's drivers could share the macro's supply.
+     - minor
+     - Power on row 127 only; the bench's cells on a supply of their own.
+     - power bench.
+   * - DR15
+     - The kit generators' defaults push the bitcell well past 20 um2.
+     - minor
+     - The tile script turns the guard ring and double gate contacts off.
+     - not yet covered: the tile layout is not drawn (pending list, tile_layout).
+   * - DR16
+     - A wake with CLK high releases the clamps onto write-enable latches that powered up at
+       random, and a random row is written.
+     - serious
+     - The WEN and REN latches are held reset until READY and load the pins only in the next
+       precharge phase.
+     - wake bench, second case: CLK high through the wake, the WEN latch set to 1 by initial
+       condition and aimed at a stored row with the opposite data (row wake_clock_high).
+   * - DR17
+     - At 1.62 V the kit's NMOS slows and its PMOS speeds up with heat, so the hot end, not
+       the cold one, bounds the keeper and the write.
+     - serious
+     - fs_hot replaces the cold skewed corner; keeper bound and write sizing are set there.
+     - every row at fs_hot where its rows name every corner; keeper_share and
+       write_margin_fs_hot at fs_hot.
+   * - DR18
+     - The model reads SLEEP = X as awake and REN = X as idle.
+     - serious
+     - SLEEP or CLK at X or Z makes READY, DOUT and every reachable word X; REN at X makes
+       DOUT X.
+     - not yet covered: the model and its self-test bench are not built.
+   * - DR19
+     - A READY that passes a two-flop synchroniser at 50 MHz puts the first access at 60 ns,
+       past the 30 ns wake.
+     - minor
+     - The datasheet says that the 30 ns wake needs a counted first edge between tWK and
+       30 ns less tACC, and that READY is a status output.
+     - not yet covered: the datasheet is not written (pending list, datasheet). The wake
+       bench uses a counted first edge at tWK.
+   * - DR20
+     - The power-good detector trips near 55% of VDD at ss_cold and the main stage then
+       turns on at full current.
+     - minor
+     - The main stage's gate is slewed, and the wake bench prints the peak supply current
+       against a 20 mA budget.
+     - wake bench: 13.1 mA at tt and 8.0 mA at ss_cold.
+   * - DR21
+     - Sleep entry could lock up with the main stage fighting the VDDP discharge.
+     - minor
+     - The main stage's gate follows power-good, not SLEEP, and the discharge turns on only
+       after both header gates are high.
+     - sleep bench prints VDDP in the sleep steady state: 54 uV at tt and 85 C.
+   * - DR22
+     - The worst coupling pattern on RBL14 depends on the track order.
+     - minor
+     - The function bench writes both 0x5555 and 0xAAAA during the read of 0.
+     - function bench, every corner.
+   * - DR23
+     - A CI time limit that the specification does not have.
+     - minor
+     - 30 minutes is an aim, not a limit.
+     - README, table of CPU time and the wall time of the whole run.
+   * - R1
+     - A short CLK high time closes the output latch before a slow 1 arrives, and DOUT stays
+       0, while a model with no pulse-width check returns 1.
+     - serious
+     - Minimum CLK high and low times in the datasheet, covering the access time and latch
+       closing, and the full precharge.
+     - function bench runs at both minimums at every corner; the access bench runs with the
+       minimum high time and counts a bit that arrives after the latch closes as a failure.
+       The model's X below the minimums is not built yet.
+   * - R2
+     - VDDA may sit 360 mV above VDD within their ranges, where a write at fs_hot fails, and
+       the model stores the word.
+     - serious
+     - VDDA within 0.2 V of VDD while awake; wider access devices in the cell.
+     - write_margin and access benches at both ends of the allowed difference (rows
+       write_margin_vdda_high, read_access_vdda_high, read_access_vdda_low). The model's X
+       beyond it is not built yet.
+   * - R3
+     - Mismatch in the accessed cell, the keeper and the sense inverter can push a few of the
+       2,048 cells past the 7 ns access time, and no run shows it.
+     - serious
+     - A fixed-seed mismatch run of the critical column's read: 30 samples at ss_cold and
+       fs_hot, the accessed cell, keeper, sense inverter and latch each with their own draw,
+       the other 127 cells at 0 and then at 1. Mean plus 3 sigma of RWL to DOUT is held to
+       5.4 ns, which is 7 ns less the 1.6 ns budget of CLK to RWL, and a read of 0 against
+       127 ones must hold DOUT at 0 until the latch closes.
+     - readmc bench (rows read_column_mismatch and read_zero_mismatch); access bench (row
+       wordline_time, every corner).

@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Types out spice/array.spice: the critical column and row as real cells, the rest as loads."""
+
+from pathlib import Path
+
+ROWS, COLUMNS = 128, 16
+COLUMN, ROW = 14, 127  # far end of the wordlines, far end of the bitlines
+PITCH_X, PITCH_Y = 4.8, 3.6  # um, bitcell
+WIRE = 0.2  # fF/um
+COUPLING = 2.5  # fF from a shielded RBL to each neighbouring write bitline
+
+# bitcell devices that face a bitline, whose contact is shared with the next row
+ACCESS = "w=0.55 l=0.15 ad=0.0798 as=0.0578 pd=0.84 ps=0.21"
+READ = "w=0.42 l=0.15 ad=0.0609 as=0.0441 pd=0.71 ps=0.21"
+
+
+def nets(name, count):
+    return " ".join(f"{name}{index}" for index in range(count))
+
+
+def wrap(words, width=100):
+    lines, line = [], ""
+    for word in words.split():
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word if line else word
+    return "\n".join(lines + [line])
+
+
+def main():
+    wordline = PITCH_X * COLUMNS * WIRE
+    bitline = PITCH_Y * ROWS * WIRE
+    # The supplies come first: ngspice takes a node after the 99th on an instance line
+    # for a parameter when its name is one (vdda is), which left the cells floating.
+    ports = " ".join(["VDDA VSS", nets("WWL", ROWS), nets("RWL", ROWS), nets("WBL", COLUMNS),
+                      nets("WBLB", COLUMNS), nets("RBL", COLUMNS)])
+    out = ["* Written by spice/array.py; edit that script, not this file.",
+           wrap(f".subckt array {ports}"), ""]
+
+    out.append(f"* column {COLUMN}, every row")
+    for row in range(ROWS):
+        out.append(f"Xr{row}c{COLUMN} WWL{row} RWL{row} WBL{COLUMN} WBLB{COLUMN} RBL{COLUMN} VDDA VSS bitcell")
+    out += ["", f"* row {ROW}, the other columns"]
+    for column in range(COLUMNS):
+        if column != COLUMN:
+            out.append(f"Xr{ROW}c{column} WWL{ROW} RWL{ROW} WBL{column} WBLB{column} RBL{column} VDDA VSS bitcell")
+
+    out += ["", f"* wordline loads of the {COLUMNS - 1} cells that are not simulated in each other row"]
+    for row in range(ROWS):
+        if row != ROW:
+            out.append(f"XLW{row} VSS WWL{row} VSS VSS sky130_fd_pr__nfet_01v8 {ACCESS} m={2 * (COLUMNS - 1)}")
+            out.append(f"XLR{row} VSS RWL{row} VSS VSS sky130_fd_pr__nfet_01v8 {READ} m={COLUMNS - 1}")
+
+    out += ["", f"* bitline loads of the {ROWS - 1} unaccessed cells in each other column"]
+    for column in range(COLUMNS):
+        if column != COLUMN:
+            for line, device in (("WBL", ACCESS), ("WBLB", ACCESS), ("RBL", READ)):
+                out.append(f"XL{line}{column} {line}{column} VSS VSS VSS sky130_fd_pr__nfet_01v8 {device} m={ROWS - 1}")
+
+    out += ["", f"* wires, {WIRE} fF/um: {PITCH_X * COLUMNS:g} um wordlines, {PITCH_Y * ROWS:g} um bitlines"]
+    for row in range(ROWS):
+        out.append(f"CWWL{row} WWL{row} VSS {wordline:.1f}f")
+        out.append(f"CRWL{row} RWL{row} VSS {wordline:.1f}f")
+    for column in range(COLUMNS):
+        out.append(f"CWBL{column} WBL{column} VSS {bitline:.1f}f")
+        out.append(f"CWBLB{column} WBLB{column} VSS {bitline:.1f}f")
+        shielded = bitline - 2 * COUPLING
+        out.append(f"CRBL{column} RBL{column} VSS {shielded:.1f}f")
+
+    # Each RBL runs between VSS and VDDA lines; what is left couples to WBLB of its own
+    # column and to WBL of the next one.
+    out += ["", "* RBL coupling to the write bitlines beside it"]
+    for column in range(COLUMNS):
+        out.append(f"CCB{column} RBL{column} WBLB{column} {COUPLING}f")
+        out.append(f"CCN{column} RBL{column} {'WBL' + str(column + 1) if column + 1 < COLUMNS else 'VSS'} {COUPLING}f")
+
+    out += [".ends array", ""]
+    Path(__file__).with_name("array.spice").write_text("\n".join(out))
+
+
+if __name__ == "__main__":
+    main()
