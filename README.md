@@ -72,7 +72,7 @@ not met, and the parts not built, are in signoff/pending.
 | read_access_time_stretch (stretch goal) | <= 5 ns | 4.80 ns ss_cold | access, ss_cold |
 | wordline_time, CLK to RWL of row 127 | <= 1.6 ns | 0.80 ns tt, 1.17 ns ss_cold, 0.98 ns fs_hot | access, tt / ss_cold / fs_hot |
 | read_access_vdda_high, VDDA 0.2 V over VDD | <= 7 ns | 4.59 ns ss_cold, 3.25 ns fs_hot | access, ss_cold / fs_hot, vdda = 1.82 V |
-| read_access_vdda_low, VDDA 0.2 V under VDD | <= 7 ns | 2.80 ns tt | access, tt, vdda = 1.78 V |
+| read_access_vdda_low, VDDA 0.2 V under VDD | <= 7 ns | 2.80 ns tt; 2.35 ns sf_hot, the worst of the row's corners | access, tt, vdda = 1.78 V; `signoff run` in .ci/run for ff_hot and sf_hot |
 | wake_time, SLEEP falling to valid DOUT | <= 30 ns | 17.6 ns tt, 19.3 ns ss_cold | wake, tt / ss_cold |
 | wake_clock_high, bits lost in a wake with CLK high and the WEN latch at 1 | 0 | 0 bits tt and ss_cold | wake, tt / ss_cold |
 | sleep_current, 16 columns and periphery, 85 C | <= 5 uA | 1.30 uA (array 1.07, periphery 0.22) | sleep, tt |
@@ -143,7 +143,11 @@ VDDA variants, the samples) gives their sum.
 | droop | 1 | 0.3 min |
 | readmc | 30 samples | 21.5 min (0.7 a sample) |
 
-`make test` at four jobs took WALL_TIME on this machine (.ci/run, clean clone).
+`.ci/run` on a clean clone with an empty HOME took 39 minutes of wall time on 2026-12-24
+(`make test` at four jobs on an 8-core machine; the whole run is about 150 CPU minutes, so
+it takes longer on fewer cores). Its `signoff run` ended SIGNOFF OPEN: 19 of 25 rows
+passed, function_typical among them, and the six rows that failed are the model and
+self-test rows on the pending list.
 
 ## Documents
 
