@@ -4,8 +4,10 @@ PYTHON ?= $(shell command -v /usr/bin/python3 || command -v python3)
 CONFIG := signoff/orolinestore.toml
 CORNER ?= tt
 BENCH ?= function
-# Each full-macro run holds about 4 GB, so at most four run side by side.
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# One job a core, but each full-macro run holds about 4.5 GB, so no more jobs than
+# the free memory holds, and never more than four.
+JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemAvailable/ {print int($$2 / 4718592)}' /proc/meminfo); \
+	[ $$m -lt $$n ] && n=$$m; [ $$n -gt 4 ] && n=4; [ $$n -lt 1 ] && n=1; echo $$n)
 
 GENERATED := spice/array.spice spice/orolinestore.spice spice/rowdec.spice \
 	benches/function.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp \

@@ -1,6 +1,6 @@
 * orolinestore access-time testbench
 * Written by benches/stimulus.py; edit that script, not this file.
-* CLK high 8.0 ns, the datasheet's shortest, so a late bit is lost as in a chip.
+* CLK high 8.0 ns and low 5.0 ns, the datasheet's shortest, so a late bit is lost as in a chip.
 
 .include ../spice/bitcell.spice
 .include ../spice/rowdec.spice
@@ -14,8 +14,10 @@
 
 .param vdd=1.8 vdda=1.8
 
-* KLU: on the macro's matrix it takes a time step several times faster than SPARSE
-.options klu
+* KLU: on the macro's matrix it takes a time step several times faster than SPARSE.
+* noopiter: the plain Newton start never converges against the stored data, so go
+* straight to gmin stepping (the same operating point in half the iterations).
+.options klu noopiter
 
 * supplies: the macro's through 1 ohm, the bench buffers' on their own
 VSUP VSUP VSS {vdd}
@@ -68,62 +70,60 @@ XFF15 VSS DOUT15 VSS VSS VBUF VBUF Q15 sky130_fd_sc_hd__dfxtp_1
 .param background=0
 
 * pins, through kit buffers on the bench supply
-VCLK CLK_SRC VSS pwl( 0 {0*vdd} 4.000n {0*vdd} 4.200n {1*vdd} 12.000n {1*vdd} 12.200n {0*vdd}
-+ 20.000n {0*vdd} 20.200n {1*vdd} 28.000n {1*vdd} 28.200n {0*vdd} 36.000n {0*vdd} 36.200n {1*vdd}
-+ 44.000n {1*vdd} 44.200n {0*vdd} )
+VCLK CLK_SRC VSS pwl( 0 {0*vdd} 3.000n {0*vdd} 3.200n {1*vdd} 11.000n {1*vdd} 11.200n {0*vdd}
++ 16.000n {0*vdd} 16.200n {1*vdd} 24.000n {1*vdd} 24.200n {0*vdd} )
 XBCLK CLK_SRC VSS VSS VBUF VBUF CLK sky130_fd_sc_hd__buf_2
-VWEN WEN_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} 20.500n {1*vdd} 20.700n {0*vdd} )
+VWEN WEN_SRC VSS pwl( 0 {0*vdd} )
 XBWEN WEN_SRC VSS VSS VBUF VBUF WEN sky130_fd_sc_hd__buf_2
-VWA0 WA0_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VWA0 WA0_SRC VSS pwl( 0 {0*vdd} )
 XBWA0 WA0_SRC VSS VSS VBUF VBUF WA0 sky130_fd_sc_hd__buf_2
-VWA1 WA1_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VWA1 WA1_SRC VSS pwl( 0 {0*vdd} )
 XBWA1 WA1_SRC VSS VSS VBUF VBUF WA1 sky130_fd_sc_hd__buf_2
-VWA2 WA2_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VWA2 WA2_SRC VSS pwl( 0 {0*vdd} )
 XBWA2 WA2_SRC VSS VSS VBUF VBUF WA2 sky130_fd_sc_hd__buf_2
-VWA3 WA3_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VWA3 WA3_SRC VSS pwl( 0 {0*vdd} )
 XBWA3 WA3_SRC VSS VSS VBUF VBUF WA3 sky130_fd_sc_hd__buf_2
-VWA4 WA4_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VWA4 WA4_SRC VSS pwl( 0 {0*vdd} )
 XBWA4 WA4_SRC VSS VSS VBUF VBUF WA4 sky130_fd_sc_hd__buf_2
-VWA5 WA5_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VWA5 WA5_SRC VSS pwl( 0 {0*vdd} )
 XBWA5 WA5_SRC VSS VSS VBUF VBUF WA5 sky130_fd_sc_hd__buf_2
-VWA6 WA6_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VWA6 WA6_SRC VSS pwl( 0 {0*vdd} )
 XBWA6 WA6_SRC VSS VSS VBUF VBUF WA6 sky130_fd_sc_hd__buf_2
-VDIN0 DIN0_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN0 DIN0_SRC VSS pwl( 0 {0*vdd} )
 XBDIN0 DIN0_SRC VSS VSS VBUF VBUF DIN0 sky130_fd_sc_hd__buf_2
-VDIN1 DIN1_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN1 DIN1_SRC VSS pwl( 0 {0*vdd} )
 XBDIN1 DIN1_SRC VSS VSS VBUF VBUF DIN1 sky130_fd_sc_hd__buf_2
-VDIN2 DIN2_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN2 DIN2_SRC VSS pwl( 0 {0*vdd} )
 XBDIN2 DIN2_SRC VSS VSS VBUF VBUF DIN2 sky130_fd_sc_hd__buf_2
-VDIN3 DIN3_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN3 DIN3_SRC VSS pwl( 0 {0*vdd} )
 XBDIN3 DIN3_SRC VSS VSS VBUF VBUF DIN3 sky130_fd_sc_hd__buf_2
-VDIN4 DIN4_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN4 DIN4_SRC VSS pwl( 0 {0*vdd} )
 XBDIN4 DIN4_SRC VSS VSS VBUF VBUF DIN4 sky130_fd_sc_hd__buf_2
-VDIN5 DIN5_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN5 DIN5_SRC VSS pwl( 0 {0*vdd} )
 XBDIN5 DIN5_SRC VSS VSS VBUF VBUF DIN5 sky130_fd_sc_hd__buf_2
-VDIN6 DIN6_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN6 DIN6_SRC VSS pwl( 0 {0*vdd} )
 XBDIN6 DIN6_SRC VSS VSS VBUF VBUF DIN6 sky130_fd_sc_hd__buf_2
-VDIN7 DIN7_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN7 DIN7_SRC VSS pwl( 0 {0*vdd} )
 XBDIN7 DIN7_SRC VSS VSS VBUF VBUF DIN7 sky130_fd_sc_hd__buf_2
-VDIN8 DIN8_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN8 DIN8_SRC VSS pwl( 0 {0*vdd} )
 XBDIN8 DIN8_SRC VSS VSS VBUF VBUF DIN8 sky130_fd_sc_hd__buf_2
-VDIN9 DIN9_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN9 DIN9_SRC VSS pwl( 0 {0*vdd} )
 XBDIN9 DIN9_SRC VSS VSS VBUF VBUF DIN9 sky130_fd_sc_hd__buf_2
-VDIN10 DIN10_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN10 DIN10_SRC VSS pwl( 0 {0*vdd} )
 XBDIN10 DIN10_SRC VSS VSS VBUF VBUF DIN10 sky130_fd_sc_hd__buf_2
-VDIN11 DIN11_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN11 DIN11_SRC VSS pwl( 0 {0*vdd} )
 XBDIN11 DIN11_SRC VSS VSS VBUF VBUF DIN11 sky130_fd_sc_hd__buf_2
-VDIN12 DIN12_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN12 DIN12_SRC VSS pwl( 0 {0*vdd} )
 XBDIN12 DIN12_SRC VSS VSS VBUF VBUF DIN12 sky130_fd_sc_hd__buf_2
-VDIN13 DIN13_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN13 DIN13_SRC VSS pwl( 0 {0*vdd} )
 XBDIN13 DIN13_SRC VSS VSS VBUF VBUF DIN13 sky130_fd_sc_hd__buf_2
-VDIN14 DIN14_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN14 DIN14_SRC VSS pwl( 0 {0*vdd} )
 XBDIN14 DIN14_SRC VSS VSS VBUF VBUF DIN14 sky130_fd_sc_hd__buf_2
-VDIN15 DIN15_SRC VSS pwl( 0 {0*vdd} 4.500n {0*vdd} 4.700n {1*vdd} )
+VDIN15 DIN15_SRC VSS pwl( 0 {0*vdd} )
 XBDIN15 DIN15_SRC VSS VSS VBUF VBUF DIN15 sky130_fd_sc_hd__buf_2
-VREN REN_SRC VSS pwl( 0 {0*vdd} 0.500n {0*vdd} 0.700n {1*vdd} 4.500n {1*vdd} 4.700n {0*vdd} 20.500n
-+ {0*vdd} 20.700n {1*vdd} )
+VREN REN_SRC VSS pwl( 0 {0*vdd} 0.500n {0*vdd} 0.700n {1*vdd} )
 XBREN REN_SRC VSS VSS VBUF VBUF REN sky130_fd_sc_hd__buf_2
-VRA0 RA0_SRC VSS pwl( 0 {0*vdd} 0.500n {0*vdd} 0.700n {1*vdd} )
+VRA0 RA0_SRC VSS pwl( 0 {0*vdd} 3.500n {0*vdd} 3.700n {1*vdd} )
 XBRA0 RA0_SRC VSS VSS VBUF VBUF RA0 sky130_fd_sc_hd__buf_2
 VRA1 RA1_SRC VSS pwl( 0 {0*vdd} 0.500n {0*vdd} 0.700n {1*vdd} )
 XBRA1 RA1_SRC VSS VSS VBUF VBUF RA1 sky130_fd_sc_hd__buf_2
@@ -140,7 +140,7 @@ XBRA6 RA6_SRC VSS VSS VBUF VBUF RA6 sky130_fd_sc_hd__buf_2
 VSLEEP SLEEP_SRC VSS pwl( 0 {0*vdd} )
 XBSLEEP SLEEP_SRC VSS VSS VBUF VBUF SLEEP sky130_fd_sc_hd__buf_2
 
-* row 127 holds 0; column 14's other cells hold the background
+* row 127 holds 1 and row 126 holds 0; column 14's other cells hold the background
 .ic v(xdut.xarray.xr0c14.q)={background*vdda} v(xdut.xarray.xr0c14.qb)={(1-background)*vdda}
 .ic v(xdut.xarray.xr1c14.q)={background*vdda} v(xdut.xarray.xr1c14.qb)={(1-background)*vdda}
 .ic v(xdut.xarray.xr2c14.q)={background*vdda} v(xdut.xarray.xr2c14.qb)={(1-background)*vdda}
@@ -267,189 +267,189 @@ XBSLEEP SLEEP_SRC VSS VSS VBUF VBUF SLEEP sky130_fd_sc_hd__buf_2
 .ic v(xdut.xarray.xr123c14.q)={background*vdda} v(xdut.xarray.xr123c14.qb)={(1-background)*vdda}
 .ic v(xdut.xarray.xr124c14.q)={background*vdda} v(xdut.xarray.xr124c14.qb)={(1-background)*vdda}
 .ic v(xdut.xarray.xr125c14.q)={background*vdda} v(xdut.xarray.xr125c14.qb)={(1-background)*vdda}
-.ic v(xdut.xarray.xr126c14.q)={background*vdda} v(xdut.xarray.xr126c14.qb)={(1-background)*vdda}
-.ic v(xdut.xarray.xr127c0.q)={0*vdda} v(xdut.xarray.xr127c0.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c1.q)={0*vdda} v(xdut.xarray.xr127c1.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c2.q)={0*vdda} v(xdut.xarray.xr127c2.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c3.q)={0*vdda} v(xdut.xarray.xr127c3.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c4.q)={0*vdda} v(xdut.xarray.xr127c4.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c5.q)={0*vdda} v(xdut.xarray.xr127c5.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c6.q)={0*vdda} v(xdut.xarray.xr127c6.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c7.q)={0*vdda} v(xdut.xarray.xr127c7.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c8.q)={0*vdda} v(xdut.xarray.xr127c8.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c9.q)={0*vdda} v(xdut.xarray.xr127c9.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c10.q)={0*vdda} v(xdut.xarray.xr127c10.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c11.q)={0*vdda} v(xdut.xarray.xr127c11.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c12.q)={0*vdda} v(xdut.xarray.xr127c12.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c13.q)={0*vdda} v(xdut.xarray.xr127c13.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c14.q)={0*vdda} v(xdut.xarray.xr127c14.qb)={(1-0)*vdda}
-.ic v(xdut.xarray.xr127c15.q)={0*vdda} v(xdut.xarray.xr127c15.qb)={(1-0)*vdda}
+.ic v(xdut.xarray.xr126c14.q)={0*vdda} v(xdut.xarray.xr126c14.qb)={(1-0)*vdda}
+.ic v(xdut.xarray.xr127c0.q)={1*vdda} v(xdut.xarray.xr127c0.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c1.q)={1*vdda} v(xdut.xarray.xr127c1.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c2.q)={1*vdda} v(xdut.xarray.xr127c2.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c3.q)={1*vdda} v(xdut.xarray.xr127c3.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c4.q)={1*vdda} v(xdut.xarray.xr127c4.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c5.q)={1*vdda} v(xdut.xarray.xr127c5.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c6.q)={1*vdda} v(xdut.xarray.xr127c6.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c7.q)={1*vdda} v(xdut.xarray.xr127c7.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c8.q)={1*vdda} v(xdut.xarray.xr127c8.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c9.q)={1*vdda} v(xdut.xarray.xr127c9.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c10.q)={1*vdda} v(xdut.xarray.xr127c10.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c11.q)={1*vdda} v(xdut.xarray.xr127c11.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c12.q)={1*vdda} v(xdut.xarray.xr127c12.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c13.q)={1*vdda} v(xdut.xarray.xr127c13.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c14.q)={1*vdda} v(xdut.xarray.xr127c14.qb)={(1-1)*vdda}
+.ic v(xdut.xarray.xr127c15.q)={1*vdda} v(xdut.xarray.xr127c15.qb)={(1-1)*vdda}
 
 .control
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk) v(vdd) v(xdut.rwl127)
-tran 0.05n 52.000n 0 0.05n
+tran 0.05n 24.800n 0 0.05n
 let vrail = v(vdd)[0]
 let vhalf = vrail/2
-meas tran clock when v(clk)=vhalf rise=1 from=35.000n
-meas tran wordline when v(xdut.rwl127)=vhalf rise=1 from=35.000n
+meas tran clock when v(clk)=vhalf rise=1 from=15.000n
+meas tran wordline when v(xdut.rwl127)=vhalf rise=1 from=15.000n
 let slowest = 0
 let arrival = 1e-6
-meas tran arrival when v(dout0)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout0)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout1)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout1)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout2)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout2)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout3)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout3)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout4)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout4)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout5)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout5)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout6)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout6)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout7)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout7)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout8)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout8)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout9)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout9)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout10)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout10)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout11)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout11)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout12)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout12)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout13)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout13)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout14)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout14)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout15)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout15)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let level = vrail
-meas tran level max v(dout0) from=11.000n to=12.300n
+meas tran level max v(dout0) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout1) from=11.000n to=12.300n
+meas tran level max v(dout1) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout2) from=11.000n to=12.300n
+meas tran level max v(dout2) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout3) from=11.000n to=12.300n
+meas tran level max v(dout3) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout4) from=11.000n to=12.300n
+meas tran level max v(dout4) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout5) from=11.000n to=12.300n
+meas tran level max v(dout5) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout6) from=11.000n to=12.300n
+meas tran level max v(dout6) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout7) from=11.000n to=12.300n
+meas tran level max v(dout7) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout8) from=11.000n to=12.300n
+meas tran level max v(dout8) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout9) from=11.000n to=12.300n
+meas tran level max v(dout9) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout10) from=11.000n to=12.300n
+meas tran level max v(dout10) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout11) from=11.000n to=12.300n
+meas tran level max v(dout11) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout12) from=11.000n to=12.300n
+meas tran level max v(dout12) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout13) from=11.000n to=12.300n
+meas tran level max v(dout13) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout14) from=11.000n to=12.300n
+meas tran level max v(dout14) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout15) from=11.000n to=12.300n
+meas tran level max v(dout15) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
@@ -460,169 +460,169 @@ echo "wordline_ns = $&wordline_ns"
 alterparam background=1
 reset
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk) v(vdd) v(xdut.rwl127)
-tran 0.05n 52.000n 0 0.05n
+tran 0.05n 24.800n 0 0.05n
 let vrail = v(vdd)[0]
 let vhalf = vrail/2
-meas tran clock when v(clk)=vhalf rise=1 from=35.000n
-meas tran wordline when v(xdut.rwl127)=vhalf rise=1 from=35.000n
+meas tran clock when v(clk)=vhalf rise=1 from=15.000n
+meas tran wordline when v(xdut.rwl127)=vhalf rise=1 from=15.000n
 let slowest = 0
 let arrival = 1e-6
-meas tran arrival when v(dout0)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout0)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout1)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout1)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout2)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout2)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout3)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout3)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout4)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout4)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout5)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout5)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout6)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout6)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout7)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout7)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout8)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout8)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout9)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout9)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout10)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout10)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout11)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout11)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout12)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout12)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout13)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout13)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout14)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout14)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout15)=vhalf rise=1 from=36.000n to=44.300n
+meas tran arrival when v(dout15)=vhalf rise=1 from=16.000n to=24.300n
 if arrival > slowest
   let slowest = arrival
 end
 let level = vrail
-meas tran level max v(dout0) from=11.000n to=12.300n
+meas tran level max v(dout0) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout1) from=11.000n to=12.300n
+meas tran level max v(dout1) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout2) from=11.000n to=12.300n
+meas tran level max v(dout2) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout3) from=11.000n to=12.300n
+meas tran level max v(dout3) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout4) from=11.000n to=12.300n
+meas tran level max v(dout4) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout5) from=11.000n to=12.300n
+meas tran level max v(dout5) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout6) from=11.000n to=12.300n
+meas tran level max v(dout6) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout7) from=11.000n to=12.300n
+meas tran level max v(dout7) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout8) from=11.000n to=12.300n
+meas tran level max v(dout8) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout9) from=11.000n to=12.300n
+meas tran level max v(dout9) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout10) from=11.000n to=12.300n
+meas tran level max v(dout10) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout11) from=11.000n to=12.300n
+meas tran level max v(dout11) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout12) from=11.000n to=12.300n
+meas tran level max v(dout12) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout13) from=11.000n to=12.300n
+meas tran level max v(dout13) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout14) from=11.000n to=12.300n
+meas tran level max v(dout14) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end
 let level = vrail
-meas tran level max v(dout15) from=11.000n to=12.300n
+meas tran level max v(dout15) from=10.000n to=11.300n
 if level > 0.2*vrail
   let slowest = 1e-6
 end

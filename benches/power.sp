@@ -13,8 +13,10 @@
 
 .param vdd=1.8 vdda=1.8
 
-* KLU: on the macro's matrix it takes a time step several times faster than SPARSE
-.options klu
+* KLU: on the macro's matrix it takes a time step several times faster than SPARSE.
+* noopiter: the plain Newton start never converges against the stored data, so go
+* straight to gmin stepping (the same operating point in half the iterations).
+.options klu noopiter
 
 * supplies: the macro's through 1 ohm, the bench buffers' on their own
 VSUP VSUP VSS {vdd}
@@ -299,7 +301,7 @@ XBSLEEP SLEEP_SRC VSS VSS VBUF VBUF SLEEP sky130_fd_sc_hd__buf_2
 
 .control
 save v(vdd) v(vdda) i(vsup) i(vsupa)
-tran 0.05n 124.000n 0 0.1n
+tran 0.2n 124.000n 0 0.2n
 let drawn = -(v(vdd)*i(vsup) + v(vdda)*i(vsupa))
 meas tran average avg drawn from=44.000n to=124.000n
 let power_uw = average*1e6

@@ -114,8 +114,10 @@ def harness(title, notes=()):
     lines = [f"* {title}", *notes, ""]
     lines += [f".include ../spice/{block}.spice" for block in BLOCKS]
     lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", ""]
-    lines += ["* KLU: on the macro's matrix it takes a time step several times faster than SPARSE",
-              ".options klu", ""]
+    lines += ["* KLU: on the macro's matrix it takes a time step several times faster than SPARSE.",
+              "* noopiter: the plain Newton start never converges against the stored data, so go",
+              "* straight to gmin stepping (the same operating point in half the iterations).",
+              ".options klu noopiter", ""]
     lines += ["* supplies: the macro's through 1 ohm, the bench buffers' on their own",
               "VSUP VSUP VSS {vdd}", "RSUP VSUP VDD 1", "VSUPA VSUPA VSS {vdda}", "RSUPA VSUPA VDDA 1",
               "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", ""]
@@ -180,18 +182,19 @@ def function():
         if write is not None:
             memory[write[0]] = write[1]
 
-    # checkerboard, then its inverse, back to back, each row read in the next cycle
-    for inverse in (0, 0xFFFF):
-        for index, row in enumerate(rows):
-            data = (CHECKERBOARD if index % 2 == 0 else CHECKERBOARD ^ 0xFFFF) ^ inverse
-            step(write=(row, data), read=rows[index - 1] if index or inverse else None)
-
-    # Read a 0 on column 14 while both checkerboards go into row 127, so that the
-    # write bitlines on both sides of RBL14 fall during the read.
-    zero_row = rows[-1]
-    assert not (memory[zero_row] >> COLUMN) & 1
-    step(write=(ROW, CHECKERBOARD), read=zero_row)
-    step(write=(ROW, CHECKERBOARD ^ 0xFFFF), read=zero_row)
+    # The checkerboard, then its inverse, back to back with opposite data in every pair of
+    # writes, each row read back in the next cycle as a line buffer does. Row 127 takes
+    # 0x5555 and then 0xAAAA in the cycles that read a 0 on column 14, so the write
+    # bitlines on both sides of RBL14 fall during a read that must hold.
+    first = [CHECKERBOARD if index % 2 == 0 else CHECKERBOARD ^ 0xFFFF for index in range(len(rows))]
+    zero_rows = [row for row, data in zip(rows, first) if not (data >> COLUMN) & 1]
+    assert rows[0] == ROW and not (memory[rows[-1]] >> COLUMN) & 1 and zero_rows
+    for index, row in enumerate(rows):
+        step(write=(row, first[index]), read=rows[index - 1])
+    step(write=(ROW, first[0] ^ 0xFFFF), read=zero_rows[-1])
+    step(write=(rows[1], first[1] ^ 0xFFFF), read=rows[-1])
+    for index in range(2, len(rows)):
+        step(write=(rows[index], first[index] ^ 0xFFFF), read=rows[index - 1])
 
     # idle cycle, then sleep with CLK low until VDDP has collapsed
     step()
@@ -201,25 +204,37 @@ def function():
     pattern.set("SLEEP", 0, wake_at)
     pattern.time = wake_at + WAKE_TIME
     pattern.launch = wake_at
+    # Every WWL is checked below 0.1 VDD through the sleep and the wake, so the reads after
+    # it only need the two rows whose inverse has not been read yet, and one more.
     before_wake = len(samples)
-    for row in rows:
+    for row in (ROW, rows[-1], rows[len(rows) // 2]):
         step(read=row)
+    first_read = pattern.edges[-3]
     stop = pattern.time
 
     lines = harness("orolinestore function testbench",
                     ["* Written by benches/stimulus.py; edit that script, not this file.",
                      f"* CLK high {HIGH_MIN} ns and low {LOW_MIN} ns, the datasheet's shortest."])
     lines += [""] + pattern.sources() + [""] + initial(initial_memory, 0)
+    wordlines = [f"v(xdut.wwl{row})" for row in range(ROWS)]
     lines += ["", ".control", "save " + " ".join(f"v(dout{bit})" for bit in range(COLUMNS)) + " v(xdut.vddp) v(vdd)",
-              # no step cap: the sources' corners are breakpoints, and a cap of 0.2 ns held the
-              # quiet phases to small steps and the run to over 24 CPU minutes at tt
-              f"tran 0.1n {stop:.3f}n", "let vrail = v(vdd)[0]", "let vhalf = vrail/2", "let errors = 0"]
+              *("save " + " ".join(wordlines[start:start + 16]) for start in range(0, ROWS, 16)),
+              # The step cap follows tstep. The sources' corners are breakpoints, so the edges
+              # still get fine steps, and the quiet phases no longer hold the run to 0.1 ns.
+              f"tran {FUNCTION_STEP}n {stop:.3f}n", "let vrail = v(vdd)[0]", "let vhalf = vrail/2", "let errors = 0"]
     lines += check_lines(samples[:before_wake])
     lines += ["* the retention check counts only from a collapsed VDDP",
               "let vddp_sleep = 1", f"meas tran vddp_sleep min v(xdut.vddp) from={sleep_at:.3f}n to={wake_at:.3f}n",
               "if vddp_sleep > 0.1", f"  let errors = errors + {len(samples) - before_wake}", "else"]
     lines += ["  " + line for line in check_lines(samples[before_wake:])]
-    lines += ["end", 'echo "vddp_sleep_v = $&vddp_sleep"', 'echo "errors = $&errors"', ".endc", ".end", ""]
+    lines += ["end", "* a write wordline that rises in the sleep or the wake counts as an error",
+              "let wwl_peak = 0"]
+    for wordline in wordlines:
+        lines += ["let peak = vrail", f"meas tran peak max {wordline} from={sleep_at:.3f}n to={first_read:.3f}n",
+                  "if peak > wwl_peak", "  let wwl_peak = peak", "end",
+                  "if peak > 0.1*vrail", "  let errors = errors + 1", "end"]
+    lines += ['echo "vddp_sleep_v = $&vddp_sleep"', 'echo "wwl_peak_v = $&wwl_peak"',
+              'echo "errors = $&errors"', ".endc", ".end", ""]
     return lines
 
 
@@ -299,24 +314,25 @@ def droop():
 
 
 def access():
-    """Read 1 after a read of 0 on row 127, with column 14's other cells all 0, then all 1."""
-    pattern = Pattern(high=HIGH_MIN, low=ACCESS_LOW)
-    read_zero = pattern.cycle(read=ROW)
-    pattern.cycle(write=(ROW, 0xFFFF))
+    """Read 0 on row 126, then read 1 on row 127, with column 14's other cells all 0, then all 1."""
+    pattern = Pattern(high=HIGH_MIN, low=LOW_MIN, start=PREROLL)
+    read_zero = pattern.cycle(read=ZERO_ROW)
     read_one = pattern.cycle(read=ROW)
-    stop = read_one + pattern.period
+    closes = read_one + HIGH_MIN + LATCH_CLOSE
+    stop = closes + 0.5
 
     lines = harness("orolinestore access-time testbench",
                     ["* Written by benches/stimulus.py; edit that script, not this file.",
-                     f"* CLK high {HIGH_MIN} ns, the datasheet's shortest, so a late bit is lost as in a chip."])
+                     f"* CLK high {HIGH_MIN} ns and low {LOW_MIN} ns, the datasheet's shortest, so a late bit is lost as in a chip."])
     lines += ["", ".param background=0", ""] + pattern.sources() + [""]
-    lines += ["* row 127 holds 0; column 14's other cells hold the background"]
+    # Every other column's RBL has no cell on it in row 126, so the read of row 126
+    # leaves all 16 DOUTs at 0 before the read of 1.
+    lines += [f"* row {ROW} holds 1 and row {ZERO_ROW} holds 0; column 14's other cells hold the background"]
     for row in range(ROWS):
         for column in (range(COLUMNS) if row == ROW else [COLUMN]):
-            bit = "0" if row == ROW else "background"
+            bit = "1" if row == ROW else "0" if row == ZERO_ROW else "background"
             lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}} {cell_node(row, column, 'qb')}={{(1-{bit})*vdda}}")
     douts = " ".join(f"v(dout{bit})" for bit in range(COLUMNS))
-    closes = read_one + HIGH_MIN + LATCH_CLOSE
     run = ["save " + douts + f" v(clk) v(vdd) v(xdut.rwl{ROW})", f"tran 0.05n {stop:.3f}n 0 0.05n",
            "let vrail = v(vdd)[0]", "let vhalf = vrail/2",
            f"meas tran clock when v(clk)=vhalf rise=1 from={read_one - 1:.3f}n",
@@ -451,11 +467,19 @@ def power():
     lines = harness("orolinestore supply-power testbench",
                     ["* Written by benches/stimulus.py; edit that script, not this file."])
     lines += [""] + pattern.sources() + [""] + initial({ROW: data[1]}, 0)
-    lines += ["", ".control", "save v(vdd) v(vdda) i(vsup) i(vsupa)", f"tran 0.05n {stop:.3f}n 0 0.1n",
+    lines += ["", ".control", "save v(vdd) v(vdda) i(vsup) i(vsupa)", f"tran 0.2n {stop:.3f}n 0 0.2n",
               "let drawn = -(v(vdd)*i(vsup) + v(vdda)*i(vsupa))",
               f"meas tran average avg drawn from={start:.3f}n to={stop:.3f}n",
               "let power_uw = average*1e6", 'echo "power_uw = $&power_uw"', ".endc", ".end", ""]
     return lines
+
+
+def read_port(name):
+    """Sizes and junctions of a bitcell read-port device, as spice/bitcell.spice gives them."""
+    for line in (HERE.parent / "spice" / "bitcell.spice").read_text().splitlines():
+        if line.startswith(name + " "):
+            return " ".join(word for word in line.split() if "=" in word)
+    raise ValueError(f"{name} not found in spice/bitcell.spice")
 
 
 def readmc():
@@ -463,7 +487,10 @@ def readmc():
     lines = ["* orolinestore column read time with mismatch",
              "* Written by benches/stimulus.py; edit that script, not this file.",
              "* Column a holds 0 in rows 0-126 and 1 in row 127. Column b holds 1 in rows 0-126 and",
-             "* 0 in row 127: it reads that 0 first, against 127 ones, then reads a 1 from row 0.", ""]
+             "* 0 in row 127: it reads that 0 first, against 127 ones, then reads a 1 from row 0.",
+             "* The accessed cells are bitcells. The unaccessed ones are their read ports as one kit",
+             "* device pair with m, so they share one mismatch draw, which widens the spread of",
+             "* their summed leakage and loading against separate cells.", ""]
     lines += [f".include ../spice/{block}.spice" for block in ("bitcell", "rsense")]
     lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", "",
               "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0"]
@@ -481,18 +508,23 @@ def readmc():
         lines += pattern.source(name, points)
         size = 8 if name == "PCHB" else 4
         lines.append(f"XB{name} {name}_SRC VSS VSS VBUF VBUF {name} sky130_fd_sc_hd__buf_{size}")
-    wire = 3.6 * ROWS * 0.2
-    for prefix, background, last in (("a", 0, 1), ("b", 1, 0)):
+    wire = PITCH_Y * WIRE
+    storage, select = read_port("XRS"), read_port("XRW")
+    for prefix, background, accessed in (("a", 0, {ROWS - 1: ("RWLLAST", 1)}),
+                                         ("b", 1, {0: ("RWLFIRST", 1), ROWS - 1: ("RWLLAST", 0)})):
         rbl = f"RBL{prefix.upper()}"
+        rest = ROWS - len(accessed)
         lines += ["", f"* column {prefix}",
                   f"VWBL{prefix} WBL{prefix} VSS {{vdd}}", f"VWBLB{prefix} WBLB{prefix} VSS {{vdd}}",
-                  f"C{prefix}wire {rbl} VSS {wire - 5:.1f}f", f"C{prefix}near {rbl} WBLB{prefix} 2.5f",
+                  f"C{prefix}wire {rbl} VSS {wire * ROWS - 5:.1f}f", f"C{prefix}near {rbl} WBLB{prefix} 2.5f",
                   f"C{prefix}next {rbl} WBL{prefix} 2.5f"]
-        for row in range(ROWS):
-            rwl = "RWLLAST" if row == ROWS - 1 else "RWLFIRST" if row == 0 and prefix == "b" else "VSS"
-            data = last if row == ROWS - 1 else background
+        for row, (rwl, data) in accessed.items():
             lines.append(f"X{prefix}{row} VSS {rwl} WBL{prefix} WBLB{prefix} {rbl} VDDA VSS bitcell")
             lines.append(f".ic v(x{prefix}{row}.q)={{{data}*vdda}} v(x{prefix}{row}.qb)={{{1 - data}*vdda}}")
+        gate = "VDDA" if background else "VSS"
+        lines += [f"* the other {rest} cells, holding {background}",
+                  f"X{prefix}RS {rbl} {gate} RX{prefix} VSS sky130_fd_pr__nfet_01v8 {storage} m={rest}",
+                  f"X{prefix}RW RX{prefix} VSS VSS VSS sky130_fd_pr__nfet_01v8 {select} m={rest}"]
         lines += [f"X{prefix}sense {rbl} PCHB OLE VSS DOUT{prefix} VDD VDD VSS rsense",
                   f"C{prefix}out DOUT{prefix} VSS 20f",
                   f"XFF{prefix} VSS DOUT{prefix} VSS VSS VBUF VBUF Q{prefix} sky130_fd_sc_hd__dfxtp_1"]
@@ -516,7 +548,11 @@ def readmc():
     return lines
 
 
+PITCH_Y, WIRE = 3.6, 0.2  # um of bitline a cell, fF/um
 ACCESS_LOW = 8.0  # ns
+FUNCTION_STEP = 0.5  # ns, the longest time step of the function bench
+PREROLL = 3.0  # ns of CLK low before the first edge, time for the first inputs to pass the latches
+ZERO_ROW = ROW - 1  # the read of 0 against 127 ones
 LATCH_CLOSE = 0.3  # ns after CLK falls, by which the output latch has closed
 WAKE_START = 3.0  # ns, SLEEP falls
 SLEEP_START, SLEEP_STOP, SLEEP_WINDOW = 5.0, 400.0, 100.0  # ns

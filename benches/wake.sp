@@ -15,8 +15,10 @@
 
 .param vdd=1.8 vdda=1.8
 
-* KLU: on the macro's matrix it takes a time step several times faster than SPARSE
-.options klu
+* KLU: on the macro's matrix it takes a time step several times faster than SPARSE.
+* noopiter: the plain Newton start never converges against the stored data, so go
+* straight to gmin stepping (the same operating point in half the iterations).
+.options klu noopiter
 
 * supplies: the macro's through 1 ohm, the bench buffers' on their own
 VSUP VSUP VSS {vdd}
