@@ -13,7 +13,7 @@ GENERATED := spice/array.spice spice/orolinestore.spice spice/rowdec.spice \
 	benches/function.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp \
 	benches/leakage.sp benches/droop.sp benches/readmc.sp
 
-.PHONY: all netlists check-generated function sim test clean
+.PHONY: all netlists check-generated function sim test crossings crossing-runs clean
 
 all: netlists
 
@@ -36,6 +36,28 @@ sim: netlists
 test: check-generated
 	signoff run $(CONFIG) -j $(JOBS); status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# The crossings of the ranges that the CI corners leave out, run once outside CI.
+# Each log ends with the rows that the run bears on; doc/crossings.rst records them.
+CROSSING_BENCHES := function access wake leakage write_margin
+CROSSING_ss_hot := --corner ss_cold --at temp=85
+CROSSING_fs_cold := --corner fs_hot --at temp=-20
+CROSSING_ff_low := --corner ff_hot --at vdd=1.62 --at vdda=1.62
+CROSSING_sf_low := --corner sf_hot --at vdd=1.62 --at vdda=1.62
+CROSSING_ff_cold := --corner ff_hot --at temp=-20
+CROSSING_sf_cold := --corner sf_hot --at temp=-20
+CROSSINGS := ss_hot fs_cold ff_low sf_low ff_cold sf_cold
+CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(crossing).log))
+
+crossings: netlists
+	$(MAKE) -j $(JOBS) crossing-runs
+
+crossing-runs: $(CROSSING_LOGS)
+
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	signoff sim $(CONFIG) $(word 1,$(subst ., ,$*)) $(CROSSING_$(word 2,$(subst ., ,$*))) -j 1 \
+		--out build/crossings/$* > $@.part 2>&1 && mv $@.part $@
 
 clean:
 	rm -rf build

@@ -136,13 +136,15 @@ def cell_node(row, column, node):
 
 def initial(memory, background):
     """.ic for every simulated cell: memory holds words, background the column-14 bit of the rest."""
+    # Q alone: ngspice spends time on every .ic node in every iteration of the operating
+    # point, and the cell sets QB itself.
     lines = ["* stored data, by initial condition"]
     for row in range(ROWS):
         word = memory.get(row)
         columns = range(COLUMNS) if row == ROW else [COLUMN]
         for column in columns:
             bit = (word >> column) & 1 if word is not None else background
-            lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}} {cell_node(row, column, 'qb')}={{{1 - bit}*vdda}}")
+            lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}}")
     return lines
 
 
@@ -331,7 +333,7 @@ def access():
     for row in range(ROWS):
         for column in (range(COLUMNS) if row == ROW else [COLUMN]):
             bit = "1" if row == ROW else "0" if row == ZERO_ROW else "background"
-            lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}} {cell_node(row, column, 'qb')}={{(1-{bit})*vdda}}")
+            lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}}")
     douts = " ".join(f"v(dout{bit})" for bit in range(COLUMNS))
     run = ["save " + douts + f" v(clk) v(vdd) v(xdut.rwl{ROW})", f"tran 0.05n {stop:.3f}n 0 0.05n",
            "let vrail = v(vdd)[0]", "let vhalf = vrail/2",
