@@ -8,10 +8,14 @@ BENCH ?= function
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 GENERATED := spice/array.spice spice/orolinestore.spice spice/rowdec.spice \
+	spice/tile.spice spice/usual_column.spice benches/tile_rbl.sp benches/tile_usual.sp \
 	benches/function.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp \
 	benches/leakage.sp benches/droop.sp benches/readmc.sp
 
-.PHONY: all netlists check-generated function sim test clean
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlists check-generated function sim test tile tile-plot clean
 
 all: netlists
 
@@ -19,7 +23,9 @@ netlists:
 	$(PYTHON) spice/array.py
 	$(PYTHON) spice/rowdec.py
 	$(PYTHON) spice/orolinestore.py
+	$(PYTHON) spice/tile.py
 	$(PYTHON) benches/stimulus.py
+	$(PYTHON) benches/tile_rbl.py
 
 # the committed netlists and decks are the ones that the scripts write
 check-generated: netlists
@@ -34,6 +40,16 @@ sim: netlists
 test: check-generated
 	signoff run $(CONFIG) -j $(JOBS); status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# the bitcells, the 16 x 16 tile and the usual-port column, in build/layout
+tile:
+	mkdir -p build
+	$(MAGIC) layout/tile.tcl </dev/null >build/tile.log 2>&1 || { tail -20 build/tile.log; exit 1; }
+	@test -s build/layout/tile.gds -a -s build/layout/usual_column.gds || { tail -20 build/tile.log; exit 1; }
+
+# doc/tile.png, committed
+tile-plot: tile
+	$(KLAYOUT_PYTHON) layout/plot.py
 
 clean:
 	rm -rf build
