@@ -1,0 +1,65 @@
+* orolinestore tile: read bitline capacitance per cell of the usual-port column
+* Written by benches/tile_rbl.py; edit that script, not this file.
+
+.include ../spice/usual_column.spice
+
+.param vdd=1.8 vdda=1.8
+VVDDA VDDA 0 {vdda}
+VLO LO 0 0
+VHI HI 0 {vdd}
+
+* column holding 0
+VRBL0 RBL0 0 dc {vdd} pwl(0 {vdd} 1n {vdd} 11n {vdd-0.7})
+X0 LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
++ HI HI RBL0 VDDA 0 usual_column
+.nodeset v(x0.xr0c0.q)=0 v(x0.xr0c0.qb)={vdda}
+.nodeset v(x0.xr1c0.q)=0 v(x0.xr1c0.qb)={vdda}
+.nodeset v(x0.xr2c0.q)=0 v(x0.xr2c0.qb)={vdda}
+.nodeset v(x0.xr3c0.q)=0 v(x0.xr3c0.qb)={vdda}
+.nodeset v(x0.xr4c0.q)=0 v(x0.xr4c0.qb)={vdda}
+.nodeset v(x0.xr5c0.q)=0 v(x0.xr5c0.qb)={vdda}
+.nodeset v(x0.xr6c0.q)=0 v(x0.xr6c0.qb)={vdda}
+.nodeset v(x0.xr7c0.q)=0 v(x0.xr7c0.qb)={vdda}
+.nodeset v(x0.xr8c0.q)=0 v(x0.xr8c0.qb)={vdda}
+.nodeset v(x0.xr9c0.q)=0 v(x0.xr9c0.qb)={vdda}
+.nodeset v(x0.xr10c0.q)=0 v(x0.xr10c0.qb)={vdda}
+.nodeset v(x0.xr11c0.q)=0 v(x0.xr11c0.qb)={vdda}
+.nodeset v(x0.xr12c0.q)=0 v(x0.xr12c0.qb)={vdda}
+.nodeset v(x0.xr13c0.q)=0 v(x0.xr13c0.qb)={vdda}
+.nodeset v(x0.xr14c0.q)=0 v(x0.xr14c0.qb)={vdda}
+.nodeset v(x0.xr15c0.q)=0 v(x0.xr15c0.qb)={vdda}
+
+* column holding 1
+VRBL1 RBL1 0 dc {vdd} pwl(0 {vdd} 1n {vdd} 11n {vdd-0.7})
+X1 LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
++ HI HI RBL1 VDDA 0 usual_column
+.nodeset v(x1.xr0c0.q)={vdda} v(x1.xr0c0.qb)=0
+.nodeset v(x1.xr1c0.q)={vdda} v(x1.xr1c0.qb)=0
+.nodeset v(x1.xr2c0.q)={vdda} v(x1.xr2c0.qb)=0
+.nodeset v(x1.xr3c0.q)={vdda} v(x1.xr3c0.qb)=0
+.nodeset v(x1.xr4c0.q)={vdda} v(x1.xr4c0.qb)=0
+.nodeset v(x1.xr5c0.q)={vdda} v(x1.xr5c0.qb)=0
+.nodeset v(x1.xr6c0.q)={vdda} v(x1.xr6c0.qb)=0
+.nodeset v(x1.xr7c0.q)={vdda} v(x1.xr7c0.qb)=0
+.nodeset v(x1.xr8c0.q)={vdda} v(x1.xr8c0.qb)=0
+.nodeset v(x1.xr9c0.q)={vdda} v(x1.xr9c0.qb)=0
+.nodeset v(x1.xr10c0.q)={vdda} v(x1.xr10c0.qb)=0
+.nodeset v(x1.xr11c0.q)={vdda} v(x1.xr11c0.qb)=0
+.nodeset v(x1.xr12c0.q)={vdda} v(x1.xr12c0.qb)=0
+.nodeset v(x1.xr13c0.q)={vdda} v(x1.xr13c0.qb)=0
+.nodeset v(x1.xr14c0.q)={vdda} v(x1.xr14c0.qb)=0
+.nodeset v(x1.xr15c0.q)={vdda} v(x1.xr15c0.qb)=0
+
+.control
+save vrbl0#branch vrbl1#branch
+tran 50p 12n
+meas tran charge0 integ i(vrbl0) from=0.5n to=11.5n
+meas tran charge1 integ i(vrbl1) from=0.5n to=11.5n
+let usual_rbl_cap0_ff_per_cell = charge0/0.7*1e15/16
+let usual_rbl_cap1_ff_per_cell = charge1/0.7*1e15/16
+let usual_rbl_cap_ff_per_cell = (usual_rbl_cap0_ff_per_cell + usual_rbl_cap1_ff_per_cell + abs(usual_rbl_cap0_ff_per_cell - usual_rbl_cap1_ff_per_cell))/2
+echo "usual_rbl_cap_ff_per_cell = $&usual_rbl_cap_ff_per_cell"
+echo "usual_rbl_cap0_ff_per_cell = $&usual_rbl_cap0_ff_per_cell"
+echo "usual_rbl_cap1_ff_per_cell = $&usual_rbl_cap1_ff_per_cell"
+.endc
+.end
