@@ -9,9 +9,9 @@ PITCH_X, PITCH_Y = 4.8, 3.6  # um, bitcell
 WIRE = 0.2  # fF/um
 COUPLING = 2.5  # fF from a shielded RBL to each neighbouring write bitline
 
-# bitcell devices that face a bitline, whose contact is shared with the next row
-ACCESS = "w=0.55 l=0.15 ad=0.0798 as=0.0578 pd=0.84 ps=0.21"
-READ = "w=0.42 l=0.15 ad=0.0609 as=0.0441 pd=0.71 ps=0.21"
+# bitcell devices that face a bitline, junction areas as in spice/bitcell.spice
+ACCESS = "w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68"
+READ = "w=0.42 l=0.15 ad=0.1218 as=0.0651 pd=1.42 ps=0.73"
 
 
 def nets(name, count):
