@@ -31,6 +31,16 @@ def header(title):
             ""]
 
 
+def measure(sources):
+    """Charge into each source over the ramp, less its steady current before the ramp (leakage)."""
+    out = []
+    for name in sources:
+        out += [f"meas tran total_{name} integ i({name}) from=0.5n to=11.5n",
+                f"meas tran steady_{name} find i({name}) at=0.9n",
+                f"let charge_{name} = total_{name} - steady_{name}*11e-9"]
+    return out
+
+
 def tile_deck():
     own = {f"WWL{ROW}", f"RWL{ROW}", f"WBL{ZERO}", f"WBLB{ZERO}", f"RBL{ZERO}", f"RBL{ONE}"}
 
@@ -84,7 +94,7 @@ def tile_deck():
         out += [f"alter @{name}[acmag] = 1", f"ac lin 1 {FREQUENCY} {FREQUENCY}", f"alter @{name}[acmag] = 0"]
     out += ["* tran1: both RBLs discharged over the sense swing",
             "tran 50p 12n"]
-    out += [f"meas tran charge_{name} integ i({name}) from=0.5n to=11.5n" for name in measured]
+    out += measure(measured)
 
     omega = "(2*pi*1e6)"
     out += [f"let rbl_cap0_ff_per_cell = charge_vrbl{ZERO}/{SWING}*1e15/{ROWS}",
@@ -103,11 +113,14 @@ def tile_deck():
             f"let rwl_cap_ff_per_cell = -imag(ac6.vrwl{ROW}#branch)/{omega}*1e15/{COLUMNS}",
             f"let calibration_ff = charge_vcal/{SWING}*1e15",
             "let calibration_ac_ff = -imag(ac1.vcal#branch)/(2*pi*1e6)*1e15",
-            "let calibration_pct = 100*imag(ac2.vcal#branch)/(-imag(ac1.vcal#branch))"]
+            "let calibration_pct = 100*imag(ac2.vcal#branch)/(-imag(ac1.vcal#branch))",
+            f"let rbl_leak0_na = -steady_vrbl{ZERO}*1e9",
+            f"let rbl_leak1_na = -steady_vrbl{ONE}*1e9"]
     for name in ("rbl_cap_ff_per_cell", "rbl_cap0_ff_per_cell", "rbl_cap1_ff_per_cell", "rbl_coupling_pct",
                  "rbl_coupling0_pct", "rbl_coupling1_pct", "rbl_ac_cap0_ff_per_cell", "rbl_ac_cap1_ff_per_cell",
                  "wbl_cap_ff_per_cell", "wblb_cap_ff_per_cell", "wwl_cap_ff_per_cell", "rwl_cap_ff_per_cell",
-                 "calibration_ff", "calibration_ac_ff", "calibration_pct"):
+                 "calibration_ff", "calibration_ac_ff", "calibration_pct",
+                 "rbl_leak0_na", "rbl_leak1_na"):
         out.append(f'echo "{name} = $&{name}"')
     return out + [".endc", ".end", ""]
 
@@ -131,10 +144,9 @@ def usual_deck():
     out += [".control",
             "save vrbl0#branch vrbl1#branch",
             "tran 50p 12n",
-            "meas tran charge0 integ i(vrbl0) from=0.5n to=11.5n",
-            "meas tran charge1 integ i(vrbl1) from=0.5n to=11.5n",
-            f"let usual_rbl_cap0_ff_per_cell = charge0/{SWING}*1e15/{ROWS}",
-            f"let usual_rbl_cap1_ff_per_cell = charge1/{SWING}*1e15/{ROWS}",
+            *measure(["vrbl0", "vrbl1"]),
+            f"let usual_rbl_cap0_ff_per_cell = charge_vrbl0/{SWING}*1e15/{ROWS}",
+            f"let usual_rbl_cap1_ff_per_cell = charge_vrbl1/{SWING}*1e15/{ROWS}",
             "let usual_rbl_cap_ff_per_cell = (usual_rbl_cap0_ff_per_cell + usual_rbl_cap1_ff_per_cell"
             " + abs(usual_rbl_cap0_ff_per_cell - usual_rbl_cap1_ff_per_cell))/2"]
     for name in ("usual_rbl_cap_ff_per_cell", "usual_rbl_cap0_ff_per_cell", "usual_rbl_cap1_ff_per_cell"):

@@ -321,9 +321,15 @@ ac lin 1 1meg 1meg
 alter @vrwl7[acmag] = 0
 * tran1: both RBLs discharged over the sense swing
 tran 50p 12n
-meas tran charge_vrbl7 integ i(vrbl7) from=0.5n to=11.5n
-meas tran charge_vrbl8 integ i(vrbl8) from=0.5n to=11.5n
-meas tran charge_vcal integ i(vcal) from=0.5n to=11.5n
+meas tran total_vrbl7 integ i(vrbl7) from=0.5n to=11.5n
+meas tran steady_vrbl7 find i(vrbl7) at=0.9n
+let charge_vrbl7 = total_vrbl7 - steady_vrbl7*11e-9
+meas tran total_vrbl8 integ i(vrbl8) from=0.5n to=11.5n
+meas tran steady_vrbl8 find i(vrbl8) at=0.9n
+let charge_vrbl8 = total_vrbl8 - steady_vrbl8*11e-9
+meas tran total_vcal integ i(vcal) from=0.5n to=11.5n
+meas tran steady_vcal find i(vcal) at=0.9n
+let charge_vcal = total_vcal - steady_vcal*11e-9
 let rbl_cap0_ff_per_cell = charge_vrbl7/0.7*1e15/16
 let rbl_cap1_ff_per_cell = charge_vrbl8/0.7*1e15/16
 let rbl_cap_ff_per_cell = (rbl_cap0_ff_per_cell + rbl_cap1_ff_per_cell + abs(rbl_cap0_ff_per_cell - rbl_cap1_ff_per_cell))/2
@@ -339,6 +345,8 @@ let rwl_cap_ff_per_cell = -imag(ac6.vrwl7#branch)/(2*pi*1e6)*1e15/16
 let calibration_ff = charge_vcal/0.7*1e15
 let calibration_ac_ff = -imag(ac1.vcal#branch)/(2*pi*1e6)*1e15
 let calibration_pct = 100*imag(ac2.vcal#branch)/(-imag(ac1.vcal#branch))
+let rbl_leak0_na = -steady_vrbl7*1e9
+let rbl_leak1_na = -steady_vrbl8*1e9
 echo "rbl_cap_ff_per_cell = $&rbl_cap_ff_per_cell"
 echo "rbl_cap0_ff_per_cell = $&rbl_cap0_ff_per_cell"
 echo "rbl_cap1_ff_per_cell = $&rbl_cap1_ff_per_cell"
@@ -354,5 +362,7 @@ echo "rwl_cap_ff_per_cell = $&rwl_cap_ff_per_cell"
 echo "calibration_ff = $&calibration_ff"
 echo "calibration_ac_ff = $&calibration_ac_ff"
 echo "calibration_pct = $&calibration_pct"
+echo "rbl_leak0_na = $&rbl_leak0_na"
+echo "rbl_leak1_na = $&rbl_leak1_na"
 .endc
 .end

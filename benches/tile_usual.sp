@@ -53,10 +53,14 @@ X1 LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 .control
 save vrbl0#branch vrbl1#branch
 tran 50p 12n
-meas tran charge0 integ i(vrbl0) from=0.5n to=11.5n
-meas tran charge1 integ i(vrbl1) from=0.5n to=11.5n
-let usual_rbl_cap0_ff_per_cell = charge0/0.7*1e15/16
-let usual_rbl_cap1_ff_per_cell = charge1/0.7*1e15/16
+meas tran total_vrbl0 integ i(vrbl0) from=0.5n to=11.5n
+meas tran steady_vrbl0 find i(vrbl0) at=0.9n
+let charge_vrbl0 = total_vrbl0 - steady_vrbl0*11e-9
+meas tran total_vrbl1 integ i(vrbl1) from=0.5n to=11.5n
+meas tran steady_vrbl1 find i(vrbl1) at=0.9n
+let charge_vrbl1 = total_vrbl1 - steady_vrbl1*11e-9
+let usual_rbl_cap0_ff_per_cell = charge_vrbl0/0.7*1e15/16
+let usual_rbl_cap1_ff_per_cell = charge_vrbl1/0.7*1e15/16
 let usual_rbl_cap_ff_per_cell = (usual_rbl_cap0_ff_per_cell + usual_rbl_cap1_ff_per_cell + abs(usual_rbl_cap0_ff_per_cell - usual_rbl_cap1_ff_per_cell))/2
 echo "usual_rbl_cap_ff_per_cell = $&usual_rbl_cap_ff_per_cell"
 echo "usual_rbl_cap0_ff_per_cell = $&usual_rbl_cap0_ff_per_cell"
