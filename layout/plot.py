@@ -5,7 +5,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 1100, 660
+WIDTH, HEIGHT = 1100, 500
 
 
 def main(gds="build/layout/tile.gds", png="doc/tile.png"):
