@@ -85,9 +85,12 @@ proc place {cell name x y} {
     select clear
 }
 
+# device variants, sizes as in spice/bitcell.spice
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
+# write access, wider for the write margin
 device cell_ax_east  $nfet 0.55 bottom {east gate}
+# latch and read port at minimum width
 device cell_pd_top   $nfet 0.42 top {west east}
 device cell_pd_bot   $nfet 0.42 bottom {}
 device cell_pu_bare  $pfet 0.42 none {west east}
