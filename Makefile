@@ -10,10 +10,14 @@ JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemAvailable/ {print int($$2 / 4718592)}
 	[ $$m -lt $$n ] && n=$$m; [ $$n -gt 4 ] && n=4; [ $$n -lt 1 ] && n=1; echo $$n)
 
 GENERATED := spice/array.spice spice/orolinestore.spice spice/rowdec.spice \
+	spice/tile.spice spice/usual_column.spice benches/tile_rbl.sp benches/tile_usual.sp \
 	benches/function.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp \
 	benches/leakage.sp benches/droop.sp benches/readmc.sp
 
-.PHONY: all netlists check-generated function sim test crossings crossing-runs clean
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlists check-generated function sim test tile tile-plot crossings crossing-runs clean
 
 all: netlists
 
@@ -21,20 +25,34 @@ netlists:
 	$(PYTHON) spice/array.py
 	$(PYTHON) spice/rowdec.py
 	$(PYTHON) spice/orolinestore.py
+	$(PYTHON) spice/tile.py
 	$(PYTHON) benches/stimulus.py
+	$(PYTHON) benches/tile_rbl.py
 
 # the committed netlists and decks are the ones that the scripts write
 check-generated: netlists
 	git diff --exit-code -- $(GENERATED)
 
-function: netlists
+# the bitcells, the 16 x 16 tile and the usual-port column, in build/layout
+tile:
+	mkdir -p build
+	$(MAGIC) layout/tile.tcl </dev/null >build/tile.log 2>&1 || { tail -20 build/tile.log; exit 1; }
+	@test -s build/layout/tile.gds -a -s build/layout/usual_column.gds || { tail -20 build/tile.log; exit 1; }
+
+# doc/tile.png, committed
+tile-plot: tile
+	$(KLAYOUT_PYTHON) layout/plot.py
+
+function: netlists tile
 	signoff sim $(CONFIG) function --corner tt
 
-sim: netlists
+sim: netlists tile
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: check-generated
-	signoff run $(CONFIG) -j $(JOBS); status=$$?; \
+# the tile first: the macro's benches simulate its extracted cells
+test: check-generated tile
+	status=0; for config in signoff/tile.toml $(CONFIG); do \
+		signoff run $$config -j $(JOBS) || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # The crossings of the ranges that the CI corners leave out, run once outside CI.
@@ -49,7 +67,7 @@ CROSSING_sf_cold := --corner sf_hot --at temp=-20
 CROSSINGS := ss_hot fs_cold ff_low sf_low ff_cold sf_cold
 CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(crossing).log))
 
-crossings: netlists
+crossings: netlists tile
 	$(MAKE) -j $(JOBS) crossing-runs
 
 crossing-runs: $(CROSSING_LOGS)

@@ -40,8 +40,8 @@ Canext RBLA WBLa 2.5f
 Xa127 VSS RWLLAST WBLa WBLBa RBLA VDDA VSS bitcell
 .ic v(xa127.q)={1*vdda} v(xa127.qb)={0*vdda}
 * the other 127 cells, holding 0
-XaRS RBLA VSS RXa VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0441 pd=0.71 ps=0.21 m=127
-XaRW RXa VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.21 ps=1.42 m=127
+XaRS RBLA VSS RXa VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0651 pd=1.42 ps=0.73 m=127
+XaRW RXa VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0651 as=0.1218 pd=0.73 ps=1.42 m=127
 Xasense RBLA PCHB OLE VSS DOUTa VDD VDD VSS rsense
 Caout DOUTa VSS 20f
 XFFa VSS DOUTa VSS VSS VBUF VBUF Qa sky130_fd_sc_hd__dfxtp_1
@@ -57,8 +57,8 @@ Xb0 VSS RWLFIRST WBLb WBLBb RBLB VDDA VSS bitcell
 Xb127 VSS RWLLAST WBLb WBLBb RBLB VDDA VSS bitcell
 .ic v(xb127.q)={0*vdda} v(xb127.qb)={1*vdda}
 * the other 126 cells, holding 1
-XbRS RBLB VDDA RXb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0441 pd=0.71 ps=0.21 m=126
-XbRW RXb VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.21 ps=1.42 m=126
+XbRS RBLB VDDA RXb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0651 pd=1.42 ps=0.73 m=126
+XbRW RXb VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0651 as=0.1218 pd=0.73 ps=1.42 m=126
 Xbsense RBLB PCHB OLE VSS DOUTb VDD VDD VSS rsense
 Cbout DOUTb VSS 20f
 XFFb VSS DOUTb VSS VSS VBUF VBUF Qb sky130_fd_sc_hd__dfxtp_1
