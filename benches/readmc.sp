@@ -34,9 +34,9 @@ XBRWLFIRST RWLFIRST_SRC VSS VSS VBUF VBUF RWLFIRST sky130_fd_sc_hd__buf_4
 * column a
 VWBLa WBLa VSS {vdd}
 VWBLBa WBLBa VSS {vdd}
-Cawire RBLA VSS 87.2f
-Canear RBLA WBLBa 2.5f
-Canext RBLA WBLa 2.5f
+Cawire RBLA VSS 55.8f
+Canear RBLA WBLBa 1.60f
+Canext RBLA WBLa 1.60f
 Xa127 VSS RWLLAST WBLa WBLBa RBLA VDDA VSS bitcell
 .ic v(xa127.q)={1*vdda} v(xa127.qb)={0*vdda}
 * the other 127 cells, holding 0
@@ -49,9 +49,9 @@ XFFa VSS DOUTa VSS VSS VBUF VBUF Qa sky130_fd_sc_hd__dfxtp_1
 * column b
 VWBLb WBLb VSS {vdd}
 VWBLBb WBLBb VSS {vdd}
-Cbwire RBLB VSS 87.2f
-Cbnear RBLB WBLBb 2.5f
-Cbnext RBLB WBLb 2.5f
+Cbwire RBLB VSS 55.3f
+Cbnear RBLB WBLBb 1.60f
+Cbnext RBLB WBLb 1.60f
 Xb0 VSS RWLFIRST WBLb WBLBb RBLB VDDA VSS bitcell
 .ic v(xb0.q)={1*vdda} v(xb0.qb)={0*vdda}
 Xb127 VSS RWLLAST WBLb WBLBb RBLB VDDA VSS bitcell

@@ -510,7 +510,6 @@ def readmc():
         lines += pattern.source(name, points)
         size = 8 if name == "PCHB" else 4
         lines.append(f"XB{name} {name}_SRC VSS VSS VBUF VBUF {name} sky130_fd_sc_hd__buf_{size}")
-    wire = PITCH_Y * WIRE
     storage, select = read_port("XRS"), read_port("XRW")
     for prefix, background, accessed in (("a", 0, {ROWS - 1: ("RWLLAST", 1)}),
                                          ("b", 1, {0: ("RWLFIRST", 1), ROWS - 1: ("RWLLAST", 0)})):
@@ -518,8 +517,9 @@ def readmc():
         rest = ROWS - len(accessed)
         lines += ["", f"* column {prefix}",
                   f"VWBL{prefix} WBL{prefix} VSS {{vdd}}", f"VWBLB{prefix} WBLB{prefix} VSS {{vdd}}",
-                  f"C{prefix}wire {rbl} VSS {wire * ROWS - 5:.1f}f", f"C{prefix}near {rbl} WBLB{prefix} 2.5f",
-                  f"C{prefix}next {rbl} WBL{prefix} 2.5f"]
+                  f"C{prefix}wire {rbl} VSS {(RBL_WIRE - RBL_COUPLING) * rest:.1f}f",
+                  f"C{prefix}near {rbl} WBLB{prefix} {RBL_COUPLING * ROWS / 2:.2f}f",
+                  f"C{prefix}next {rbl} WBL{prefix} {RBL_COUPLING * ROWS / 2:.2f}f"]
         for row, (rwl, data) in accessed.items():
             lines.append(f"X{prefix}{row} VSS {rwl} WBL{prefix} WBLB{prefix} {rbl} VDDA VSS bitcell")
             lines.append(f".ic v(x{prefix}{row}.q)={{{data}*vdda}} v(x{prefix}{row}.qb)={{{1 - data}*vdda}}")
@@ -550,7 +550,9 @@ def readmc():
     return lines
 
 
-PITCH_Y, WIRE = 3.6, 0.2  # um of bitline a cell, fF/um
+# RBL wiring a cell and its share that couples to switching lines, fF, from the extracted
+# tile at tt (doc/tile.rst); the drawn cells carry their own
+RBL_WIRE, RBL_COUPLING = 0.464, 0.025
 ACCESS_LOW = 8.0  # ns
 FUNCTION_STEP = 0.5  # ns, the longest time step of the function bench
 PREROLL = 3.0  # ns of CLK low before the first edge, time for the first inputs to pass the latches

@@ -5,9 +5,14 @@ from pathlib import Path
 
 ROWS, COLUMNS = 128, 16
 COLUMN, ROW = 14, 127  # far end of the wordlines, far end of the bitlines
-PITCH_X, PITCH_Y = 4.8, 3.6  # um, bitcell
-WIRE = 0.2  # fF/um
-COUPLING = 2.5  # fF from a shielded RBL to each neighbouring write bitline
+# Wiring a cell, fF, from the extracted 16 x 16 tile at tt (tile_rbl bench, extracted less
+# schematic, doc/tile.rst). The drawn cells carry their own, so only the cells that stay
+# as kit-device loads get these.
+WIRE = {"WWL": 2.621, "RWL": 1.903, "WBL": 0.707, "WBLB": 0.758, "RBL": 0.464}
+# Of the RBL's, about 0.025 fF a cell couples to switching lines. A cell extracted alone
+# has none of it to the next column, so every column gets it, half to its own WBLB and
+# half to the next column's WBL.
+COUPLING = 0.025
 
 # bitcell devices that face a bitline, junction areas as in spice/bitcell.spice
 ACCESS = "w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68"
@@ -29,8 +34,6 @@ def wrap(words, width=100):
 
 
 def main():
-    wordline = PITCH_X * COLUMNS * WIRE
-    bitline = PITCH_Y * ROWS * WIRE
     # The supplies come first: ngspice takes a node after the 99th on an instance line
     # for a parameter when its name is one (vdda is), which left the cells floating.
     ports = " ".join(["VDDA VSS", nets("WWL", ROWS), nets("RWL", ROWS), nets("WBL", COLUMNS),
@@ -58,22 +61,22 @@ def main():
             for line, device in (("WBL", ACCESS), ("WBLB", ACCESS), ("RBL", READ)):
                 out.append(f"XL{line}{column} {line}{column} VSS VSS VSS sky130_fd_pr__nfet_01v8 {device} m={ROWS - 1}")
 
-    out += ["", f"* wires, {WIRE} fF/um: {PITCH_X * COLUMNS:g} um wordlines, {PITCH_Y * ROWS:g} um bitlines"]
+    out += ["", "* wiring of the cells that stay as loads"]
     for row in range(ROWS):
-        out.append(f"CWWL{row} WWL{row} VSS {wordline:.1f}f")
-        out.append(f"CRWL{row} RWL{row} VSS {wordline:.1f}f")
+        if row != ROW:
+            for line in ("WWL", "RWL"):
+                out.append(f"C{line}{row} {line}{row} VSS {WIRE[line] * (COLUMNS - 1):.1f}f")
     for column in range(COLUMNS):
-        out.append(f"CWBL{column} WBL{column} VSS {bitline:.1f}f")
-        out.append(f"CWBLB{column} WBLB{column} VSS {bitline:.1f}f")
-        shielded = bitline - 2 * COUPLING
-        out.append(f"CRBL{column} RBL{column} VSS {shielded:.1f}f")
+        if column != COLUMN:
+            for line in ("WBL", "WBLB"):
+                out.append(f"C{line}{column} {line}{column} VSS {WIRE[line] * (ROWS - 1):.1f}f")
+            out.append(f"CRBL{column} RBL{column} VSS {(WIRE['RBL'] - COUPLING) * (ROWS - 1):.1f}f")
 
-    # Each RBL runs between VSS and VDDA lines; what is left couples to WBLB of its own
-    # column and to WBL of the next one.
     out += ["", "* RBL coupling to the write bitlines beside it"]
+    share = COUPLING * ROWS / 2
     for column in range(COLUMNS):
-        out.append(f"CCB{column} RBL{column} WBLB{column} {COUPLING}f")
-        out.append(f"CCN{column} RBL{column} {'WBL' + str(column + 1) if column + 1 < COLUMNS else 'VSS'} {COUPLING}f")
+        out.append(f"CCB{column} RBL{column} WBLB{column} {share:.2f}f")
+        out.append(f"CCN{column} RBL{column} {'WBL' + str(column + 1) if column + 1 < COLUMNS else 'VSS'} {share:.2f}f")
 
     out += [".ends array", ""]
     Path(__file__).with_name("array.spice").write_text("\n".join(out))

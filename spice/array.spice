@@ -470,343 +470,338 @@ XLWBL15 WBL15 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1
 XLWBLB15 WBLB15 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=127
 XLRBL15 RBL15 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0651 pd=1.42 ps=0.73 m=127
 
-* wires, 0.2 fF/um: 76.8 um wordlines, 460.8 um bitlines
-CWWL0 WWL0 VSS 15.4f
-CRWL0 RWL0 VSS 15.4f
-CWWL1 WWL1 VSS 15.4f
-CRWL1 RWL1 VSS 15.4f
-CWWL2 WWL2 VSS 15.4f
-CRWL2 RWL2 VSS 15.4f
-CWWL3 WWL3 VSS 15.4f
-CRWL3 RWL3 VSS 15.4f
-CWWL4 WWL4 VSS 15.4f
-CRWL4 RWL4 VSS 15.4f
-CWWL5 WWL5 VSS 15.4f
-CRWL5 RWL5 VSS 15.4f
-CWWL6 WWL6 VSS 15.4f
-CRWL6 RWL6 VSS 15.4f
-CWWL7 WWL7 VSS 15.4f
-CRWL7 RWL7 VSS 15.4f
-CWWL8 WWL8 VSS 15.4f
-CRWL8 RWL8 VSS 15.4f
-CWWL9 WWL9 VSS 15.4f
-CRWL9 RWL9 VSS 15.4f
-CWWL10 WWL10 VSS 15.4f
-CRWL10 RWL10 VSS 15.4f
-CWWL11 WWL11 VSS 15.4f
-CRWL11 RWL11 VSS 15.4f
-CWWL12 WWL12 VSS 15.4f
-CRWL12 RWL12 VSS 15.4f
-CWWL13 WWL13 VSS 15.4f
-CRWL13 RWL13 VSS 15.4f
-CWWL14 WWL14 VSS 15.4f
-CRWL14 RWL14 VSS 15.4f
-CWWL15 WWL15 VSS 15.4f
-CRWL15 RWL15 VSS 15.4f
-CWWL16 WWL16 VSS 15.4f
-CRWL16 RWL16 VSS 15.4f
-CWWL17 WWL17 VSS 15.4f
-CRWL17 RWL17 VSS 15.4f
-CWWL18 WWL18 VSS 15.4f
-CRWL18 RWL18 VSS 15.4f
-CWWL19 WWL19 VSS 15.4f
-CRWL19 RWL19 VSS 15.4f
-CWWL20 WWL20 VSS 15.4f
-CRWL20 RWL20 VSS 15.4f
-CWWL21 WWL21 VSS 15.4f
-CRWL21 RWL21 VSS 15.4f
-CWWL22 WWL22 VSS 15.4f
-CRWL22 RWL22 VSS 15.4f
-CWWL23 WWL23 VSS 15.4f
-CRWL23 RWL23 VSS 15.4f
-CWWL24 WWL24 VSS 15.4f
-CRWL24 RWL24 VSS 15.4f
-CWWL25 WWL25 VSS 15.4f
-CRWL25 RWL25 VSS 15.4f
-CWWL26 WWL26 VSS 15.4f
-CRWL26 RWL26 VSS 15.4f
-CWWL27 WWL27 VSS 15.4f
-CRWL27 RWL27 VSS 15.4f
-CWWL28 WWL28 VSS 15.4f
-CRWL28 RWL28 VSS 15.4f
-CWWL29 WWL29 VSS 15.4f
-CRWL29 RWL29 VSS 15.4f
-CWWL30 WWL30 VSS 15.4f
-CRWL30 RWL30 VSS 15.4f
-CWWL31 WWL31 VSS 15.4f
-CRWL31 RWL31 VSS 15.4f
-CWWL32 WWL32 VSS 15.4f
-CRWL32 RWL32 VSS 15.4f
-CWWL33 WWL33 VSS 15.4f
-CRWL33 RWL33 VSS 15.4f
-CWWL34 WWL34 VSS 15.4f
-CRWL34 RWL34 VSS 15.4f
-CWWL35 WWL35 VSS 15.4f
-CRWL35 RWL35 VSS 15.4f
-CWWL36 WWL36 VSS 15.4f
-CRWL36 RWL36 VSS 15.4f
-CWWL37 WWL37 VSS 15.4f
-CRWL37 RWL37 VSS 15.4f
-CWWL38 WWL38 VSS 15.4f
-CRWL38 RWL38 VSS 15.4f
-CWWL39 WWL39 VSS 15.4f
-CRWL39 RWL39 VSS 15.4f
-CWWL40 WWL40 VSS 15.4f
-CRWL40 RWL40 VSS 15.4f
-CWWL41 WWL41 VSS 15.4f
-CRWL41 RWL41 VSS 15.4f
-CWWL42 WWL42 VSS 15.4f
-CRWL42 RWL42 VSS 15.4f
-CWWL43 WWL43 VSS 15.4f
-CRWL43 RWL43 VSS 15.4f
-CWWL44 WWL44 VSS 15.4f
-CRWL44 RWL44 VSS 15.4f
-CWWL45 WWL45 VSS 15.4f
-CRWL45 RWL45 VSS 15.4f
-CWWL46 WWL46 VSS 15.4f
-CRWL46 RWL46 VSS 15.4f
-CWWL47 WWL47 VSS 15.4f
-CRWL47 RWL47 VSS 15.4f
-CWWL48 WWL48 VSS 15.4f
-CRWL48 RWL48 VSS 15.4f
-CWWL49 WWL49 VSS 15.4f
-CRWL49 RWL49 VSS 15.4f
-CWWL50 WWL50 VSS 15.4f
-CRWL50 RWL50 VSS 15.4f
-CWWL51 WWL51 VSS 15.4f
-CRWL51 RWL51 VSS 15.4f
-CWWL52 WWL52 VSS 15.4f
-CRWL52 RWL52 VSS 15.4f
-CWWL53 WWL53 VSS 15.4f
-CRWL53 RWL53 VSS 15.4f
-CWWL54 WWL54 VSS 15.4f
-CRWL54 RWL54 VSS 15.4f
-CWWL55 WWL55 VSS 15.4f
-CRWL55 RWL55 VSS 15.4f
-CWWL56 WWL56 VSS 15.4f
-CRWL56 RWL56 VSS 15.4f
-CWWL57 WWL57 VSS 15.4f
-CRWL57 RWL57 VSS 15.4f
-CWWL58 WWL58 VSS 15.4f
-CRWL58 RWL58 VSS 15.4f
-CWWL59 WWL59 VSS 15.4f
-CRWL59 RWL59 VSS 15.4f
-CWWL60 WWL60 VSS 15.4f
-CRWL60 RWL60 VSS 15.4f
-CWWL61 WWL61 VSS 15.4f
-CRWL61 RWL61 VSS 15.4f
-CWWL62 WWL62 VSS 15.4f
-CRWL62 RWL62 VSS 15.4f
-CWWL63 WWL63 VSS 15.4f
-CRWL63 RWL63 VSS 15.4f
-CWWL64 WWL64 VSS 15.4f
-CRWL64 RWL64 VSS 15.4f
-CWWL65 WWL65 VSS 15.4f
-CRWL65 RWL65 VSS 15.4f
-CWWL66 WWL66 VSS 15.4f
-CRWL66 RWL66 VSS 15.4f
-CWWL67 WWL67 VSS 15.4f
-CRWL67 RWL67 VSS 15.4f
-CWWL68 WWL68 VSS 15.4f
-CRWL68 RWL68 VSS 15.4f
-CWWL69 WWL69 VSS 15.4f
-CRWL69 RWL69 VSS 15.4f
-CWWL70 WWL70 VSS 15.4f
-CRWL70 RWL70 VSS 15.4f
-CWWL71 WWL71 VSS 15.4f
-CRWL71 RWL71 VSS 15.4f
-CWWL72 WWL72 VSS 15.4f
-CRWL72 RWL72 VSS 15.4f
-CWWL73 WWL73 VSS 15.4f
-CRWL73 RWL73 VSS 15.4f
-CWWL74 WWL74 VSS 15.4f
-CRWL74 RWL74 VSS 15.4f
-CWWL75 WWL75 VSS 15.4f
-CRWL75 RWL75 VSS 15.4f
-CWWL76 WWL76 VSS 15.4f
-CRWL76 RWL76 VSS 15.4f
-CWWL77 WWL77 VSS 15.4f
-CRWL77 RWL77 VSS 15.4f
-CWWL78 WWL78 VSS 15.4f
-CRWL78 RWL78 VSS 15.4f
-CWWL79 WWL79 VSS 15.4f
-CRWL79 RWL79 VSS 15.4f
-CWWL80 WWL80 VSS 15.4f
-CRWL80 RWL80 VSS 15.4f
-CWWL81 WWL81 VSS 15.4f
-CRWL81 RWL81 VSS 15.4f
-CWWL82 WWL82 VSS 15.4f
-CRWL82 RWL82 VSS 15.4f
-CWWL83 WWL83 VSS 15.4f
-CRWL83 RWL83 VSS 15.4f
-CWWL84 WWL84 VSS 15.4f
-CRWL84 RWL84 VSS 15.4f
-CWWL85 WWL85 VSS 15.4f
-CRWL85 RWL85 VSS 15.4f
-CWWL86 WWL86 VSS 15.4f
-CRWL86 RWL86 VSS 15.4f
-CWWL87 WWL87 VSS 15.4f
-CRWL87 RWL87 VSS 15.4f
-CWWL88 WWL88 VSS 15.4f
-CRWL88 RWL88 VSS 15.4f
-CWWL89 WWL89 VSS 15.4f
-CRWL89 RWL89 VSS 15.4f
-CWWL90 WWL90 VSS 15.4f
-CRWL90 RWL90 VSS 15.4f
-CWWL91 WWL91 VSS 15.4f
-CRWL91 RWL91 VSS 15.4f
-CWWL92 WWL92 VSS 15.4f
-CRWL92 RWL92 VSS 15.4f
-CWWL93 WWL93 VSS 15.4f
-CRWL93 RWL93 VSS 15.4f
-CWWL94 WWL94 VSS 15.4f
-CRWL94 RWL94 VSS 15.4f
-CWWL95 WWL95 VSS 15.4f
-CRWL95 RWL95 VSS 15.4f
-CWWL96 WWL96 VSS 15.4f
-CRWL96 RWL96 VSS 15.4f
-CWWL97 WWL97 VSS 15.4f
-CRWL97 RWL97 VSS 15.4f
-CWWL98 WWL98 VSS 15.4f
-CRWL98 RWL98 VSS 15.4f
-CWWL99 WWL99 VSS 15.4f
-CRWL99 RWL99 VSS 15.4f
-CWWL100 WWL100 VSS 15.4f
-CRWL100 RWL100 VSS 15.4f
-CWWL101 WWL101 VSS 15.4f
-CRWL101 RWL101 VSS 15.4f
-CWWL102 WWL102 VSS 15.4f
-CRWL102 RWL102 VSS 15.4f
-CWWL103 WWL103 VSS 15.4f
-CRWL103 RWL103 VSS 15.4f
-CWWL104 WWL104 VSS 15.4f
-CRWL104 RWL104 VSS 15.4f
-CWWL105 WWL105 VSS 15.4f
-CRWL105 RWL105 VSS 15.4f
-CWWL106 WWL106 VSS 15.4f
-CRWL106 RWL106 VSS 15.4f
-CWWL107 WWL107 VSS 15.4f
-CRWL107 RWL107 VSS 15.4f
-CWWL108 WWL108 VSS 15.4f
-CRWL108 RWL108 VSS 15.4f
-CWWL109 WWL109 VSS 15.4f
-CRWL109 RWL109 VSS 15.4f
-CWWL110 WWL110 VSS 15.4f
-CRWL110 RWL110 VSS 15.4f
-CWWL111 WWL111 VSS 15.4f
-CRWL111 RWL111 VSS 15.4f
-CWWL112 WWL112 VSS 15.4f
-CRWL112 RWL112 VSS 15.4f
-CWWL113 WWL113 VSS 15.4f
-CRWL113 RWL113 VSS 15.4f
-CWWL114 WWL114 VSS 15.4f
-CRWL114 RWL114 VSS 15.4f
-CWWL115 WWL115 VSS 15.4f
-CRWL115 RWL115 VSS 15.4f
-CWWL116 WWL116 VSS 15.4f
-CRWL116 RWL116 VSS 15.4f
-CWWL117 WWL117 VSS 15.4f
-CRWL117 RWL117 VSS 15.4f
-CWWL118 WWL118 VSS 15.4f
-CRWL118 RWL118 VSS 15.4f
-CWWL119 WWL119 VSS 15.4f
-CRWL119 RWL119 VSS 15.4f
-CWWL120 WWL120 VSS 15.4f
-CRWL120 RWL120 VSS 15.4f
-CWWL121 WWL121 VSS 15.4f
-CRWL121 RWL121 VSS 15.4f
-CWWL122 WWL122 VSS 15.4f
-CRWL122 RWL122 VSS 15.4f
-CWWL123 WWL123 VSS 15.4f
-CRWL123 RWL123 VSS 15.4f
-CWWL124 WWL124 VSS 15.4f
-CRWL124 RWL124 VSS 15.4f
-CWWL125 WWL125 VSS 15.4f
-CRWL125 RWL125 VSS 15.4f
-CWWL126 WWL126 VSS 15.4f
-CRWL126 RWL126 VSS 15.4f
-CWWL127 WWL127 VSS 15.4f
-CRWL127 RWL127 VSS 15.4f
-CWBL0 WBL0 VSS 92.2f
-CWBLB0 WBLB0 VSS 92.2f
-CRBL0 RBL0 VSS 87.2f
-CWBL1 WBL1 VSS 92.2f
-CWBLB1 WBLB1 VSS 92.2f
-CRBL1 RBL1 VSS 87.2f
-CWBL2 WBL2 VSS 92.2f
-CWBLB2 WBLB2 VSS 92.2f
-CRBL2 RBL2 VSS 87.2f
-CWBL3 WBL3 VSS 92.2f
-CWBLB3 WBLB3 VSS 92.2f
-CRBL3 RBL3 VSS 87.2f
-CWBL4 WBL4 VSS 92.2f
-CWBLB4 WBLB4 VSS 92.2f
-CRBL4 RBL4 VSS 87.2f
-CWBL5 WBL5 VSS 92.2f
-CWBLB5 WBLB5 VSS 92.2f
-CRBL5 RBL5 VSS 87.2f
-CWBL6 WBL6 VSS 92.2f
-CWBLB6 WBLB6 VSS 92.2f
-CRBL6 RBL6 VSS 87.2f
-CWBL7 WBL7 VSS 92.2f
-CWBLB7 WBLB7 VSS 92.2f
-CRBL7 RBL7 VSS 87.2f
-CWBL8 WBL8 VSS 92.2f
-CWBLB8 WBLB8 VSS 92.2f
-CRBL8 RBL8 VSS 87.2f
-CWBL9 WBL9 VSS 92.2f
-CWBLB9 WBLB9 VSS 92.2f
-CRBL9 RBL9 VSS 87.2f
-CWBL10 WBL10 VSS 92.2f
-CWBLB10 WBLB10 VSS 92.2f
-CRBL10 RBL10 VSS 87.2f
-CWBL11 WBL11 VSS 92.2f
-CWBLB11 WBLB11 VSS 92.2f
-CRBL11 RBL11 VSS 87.2f
-CWBL12 WBL12 VSS 92.2f
-CWBLB12 WBLB12 VSS 92.2f
-CRBL12 RBL12 VSS 87.2f
-CWBL13 WBL13 VSS 92.2f
-CWBLB13 WBLB13 VSS 92.2f
-CRBL13 RBL13 VSS 87.2f
-CWBL14 WBL14 VSS 92.2f
-CWBLB14 WBLB14 VSS 92.2f
-CRBL14 RBL14 VSS 87.2f
-CWBL15 WBL15 VSS 92.2f
-CWBLB15 WBLB15 VSS 92.2f
-CRBL15 RBL15 VSS 87.2f
+* wiring of the cells that stay as loads
+CWWL0 WWL0 VSS 39.3f
+CRWL0 RWL0 VSS 28.5f
+CWWL1 WWL1 VSS 39.3f
+CRWL1 RWL1 VSS 28.5f
+CWWL2 WWL2 VSS 39.3f
+CRWL2 RWL2 VSS 28.5f
+CWWL3 WWL3 VSS 39.3f
+CRWL3 RWL3 VSS 28.5f
+CWWL4 WWL4 VSS 39.3f
+CRWL4 RWL4 VSS 28.5f
+CWWL5 WWL5 VSS 39.3f
+CRWL5 RWL5 VSS 28.5f
+CWWL6 WWL6 VSS 39.3f
+CRWL6 RWL6 VSS 28.5f
+CWWL7 WWL7 VSS 39.3f
+CRWL7 RWL7 VSS 28.5f
+CWWL8 WWL8 VSS 39.3f
+CRWL8 RWL8 VSS 28.5f
+CWWL9 WWL9 VSS 39.3f
+CRWL9 RWL9 VSS 28.5f
+CWWL10 WWL10 VSS 39.3f
+CRWL10 RWL10 VSS 28.5f
+CWWL11 WWL11 VSS 39.3f
+CRWL11 RWL11 VSS 28.5f
+CWWL12 WWL12 VSS 39.3f
+CRWL12 RWL12 VSS 28.5f
+CWWL13 WWL13 VSS 39.3f
+CRWL13 RWL13 VSS 28.5f
+CWWL14 WWL14 VSS 39.3f
+CRWL14 RWL14 VSS 28.5f
+CWWL15 WWL15 VSS 39.3f
+CRWL15 RWL15 VSS 28.5f
+CWWL16 WWL16 VSS 39.3f
+CRWL16 RWL16 VSS 28.5f
+CWWL17 WWL17 VSS 39.3f
+CRWL17 RWL17 VSS 28.5f
+CWWL18 WWL18 VSS 39.3f
+CRWL18 RWL18 VSS 28.5f
+CWWL19 WWL19 VSS 39.3f
+CRWL19 RWL19 VSS 28.5f
+CWWL20 WWL20 VSS 39.3f
+CRWL20 RWL20 VSS 28.5f
+CWWL21 WWL21 VSS 39.3f
+CRWL21 RWL21 VSS 28.5f
+CWWL22 WWL22 VSS 39.3f
+CRWL22 RWL22 VSS 28.5f
+CWWL23 WWL23 VSS 39.3f
+CRWL23 RWL23 VSS 28.5f
+CWWL24 WWL24 VSS 39.3f
+CRWL24 RWL24 VSS 28.5f
+CWWL25 WWL25 VSS 39.3f
+CRWL25 RWL25 VSS 28.5f
+CWWL26 WWL26 VSS 39.3f
+CRWL26 RWL26 VSS 28.5f
+CWWL27 WWL27 VSS 39.3f
+CRWL27 RWL27 VSS 28.5f
+CWWL28 WWL28 VSS 39.3f
+CRWL28 RWL28 VSS 28.5f
+CWWL29 WWL29 VSS 39.3f
+CRWL29 RWL29 VSS 28.5f
+CWWL30 WWL30 VSS 39.3f
+CRWL30 RWL30 VSS 28.5f
+CWWL31 WWL31 VSS 39.3f
+CRWL31 RWL31 VSS 28.5f
+CWWL32 WWL32 VSS 39.3f
+CRWL32 RWL32 VSS 28.5f
+CWWL33 WWL33 VSS 39.3f
+CRWL33 RWL33 VSS 28.5f
+CWWL34 WWL34 VSS 39.3f
+CRWL34 RWL34 VSS 28.5f
+CWWL35 WWL35 VSS 39.3f
+CRWL35 RWL35 VSS 28.5f
+CWWL36 WWL36 VSS 39.3f
+CRWL36 RWL36 VSS 28.5f
+CWWL37 WWL37 VSS 39.3f
+CRWL37 RWL37 VSS 28.5f
+CWWL38 WWL38 VSS 39.3f
+CRWL38 RWL38 VSS 28.5f
+CWWL39 WWL39 VSS 39.3f
+CRWL39 RWL39 VSS 28.5f
+CWWL40 WWL40 VSS 39.3f
+CRWL40 RWL40 VSS 28.5f
+CWWL41 WWL41 VSS 39.3f
+CRWL41 RWL41 VSS 28.5f
+CWWL42 WWL42 VSS 39.3f
+CRWL42 RWL42 VSS 28.5f
+CWWL43 WWL43 VSS 39.3f
+CRWL43 RWL43 VSS 28.5f
+CWWL44 WWL44 VSS 39.3f
+CRWL44 RWL44 VSS 28.5f
+CWWL45 WWL45 VSS 39.3f
+CRWL45 RWL45 VSS 28.5f
+CWWL46 WWL46 VSS 39.3f
+CRWL46 RWL46 VSS 28.5f
+CWWL47 WWL47 VSS 39.3f
+CRWL47 RWL47 VSS 28.5f
+CWWL48 WWL48 VSS 39.3f
+CRWL48 RWL48 VSS 28.5f
+CWWL49 WWL49 VSS 39.3f
+CRWL49 RWL49 VSS 28.5f
+CWWL50 WWL50 VSS 39.3f
+CRWL50 RWL50 VSS 28.5f
+CWWL51 WWL51 VSS 39.3f
+CRWL51 RWL51 VSS 28.5f
+CWWL52 WWL52 VSS 39.3f
+CRWL52 RWL52 VSS 28.5f
+CWWL53 WWL53 VSS 39.3f
+CRWL53 RWL53 VSS 28.5f
+CWWL54 WWL54 VSS 39.3f
+CRWL54 RWL54 VSS 28.5f
+CWWL55 WWL55 VSS 39.3f
+CRWL55 RWL55 VSS 28.5f
+CWWL56 WWL56 VSS 39.3f
+CRWL56 RWL56 VSS 28.5f
+CWWL57 WWL57 VSS 39.3f
+CRWL57 RWL57 VSS 28.5f
+CWWL58 WWL58 VSS 39.3f
+CRWL58 RWL58 VSS 28.5f
+CWWL59 WWL59 VSS 39.3f
+CRWL59 RWL59 VSS 28.5f
+CWWL60 WWL60 VSS 39.3f
+CRWL60 RWL60 VSS 28.5f
+CWWL61 WWL61 VSS 39.3f
+CRWL61 RWL61 VSS 28.5f
+CWWL62 WWL62 VSS 39.3f
+CRWL62 RWL62 VSS 28.5f
+CWWL63 WWL63 VSS 39.3f
+CRWL63 RWL63 VSS 28.5f
+CWWL64 WWL64 VSS 39.3f
+CRWL64 RWL64 VSS 28.5f
+CWWL65 WWL65 VSS 39.3f
+CRWL65 RWL65 VSS 28.5f
+CWWL66 WWL66 VSS 39.3f
+CRWL66 RWL66 VSS 28.5f
+CWWL67 WWL67 VSS 39.3f
+CRWL67 RWL67 VSS 28.5f
+CWWL68 WWL68 VSS 39.3f
+CRWL68 RWL68 VSS 28.5f
+CWWL69 WWL69 VSS 39.3f
+CRWL69 RWL69 VSS 28.5f
+CWWL70 WWL70 VSS 39.3f
+CRWL70 RWL70 VSS 28.5f
+CWWL71 WWL71 VSS 39.3f
+CRWL71 RWL71 VSS 28.5f
+CWWL72 WWL72 VSS 39.3f
+CRWL72 RWL72 VSS 28.5f
+CWWL73 WWL73 VSS 39.3f
+CRWL73 RWL73 VSS 28.5f
+CWWL74 WWL74 VSS 39.3f
+CRWL74 RWL74 VSS 28.5f
+CWWL75 WWL75 VSS 39.3f
+CRWL75 RWL75 VSS 28.5f
+CWWL76 WWL76 VSS 39.3f
+CRWL76 RWL76 VSS 28.5f
+CWWL77 WWL77 VSS 39.3f
+CRWL77 RWL77 VSS 28.5f
+CWWL78 WWL78 VSS 39.3f
+CRWL78 RWL78 VSS 28.5f
+CWWL79 WWL79 VSS 39.3f
+CRWL79 RWL79 VSS 28.5f
+CWWL80 WWL80 VSS 39.3f
+CRWL80 RWL80 VSS 28.5f
+CWWL81 WWL81 VSS 39.3f
+CRWL81 RWL81 VSS 28.5f
+CWWL82 WWL82 VSS 39.3f
+CRWL82 RWL82 VSS 28.5f
+CWWL83 WWL83 VSS 39.3f
+CRWL83 RWL83 VSS 28.5f
+CWWL84 WWL84 VSS 39.3f
+CRWL84 RWL84 VSS 28.5f
+CWWL85 WWL85 VSS 39.3f
+CRWL85 RWL85 VSS 28.5f
+CWWL86 WWL86 VSS 39.3f
+CRWL86 RWL86 VSS 28.5f
+CWWL87 WWL87 VSS 39.3f
+CRWL87 RWL87 VSS 28.5f
+CWWL88 WWL88 VSS 39.3f
+CRWL88 RWL88 VSS 28.5f
+CWWL89 WWL89 VSS 39.3f
+CRWL89 RWL89 VSS 28.5f
+CWWL90 WWL90 VSS 39.3f
+CRWL90 RWL90 VSS 28.5f
+CWWL91 WWL91 VSS 39.3f
+CRWL91 RWL91 VSS 28.5f
+CWWL92 WWL92 VSS 39.3f
+CRWL92 RWL92 VSS 28.5f
+CWWL93 WWL93 VSS 39.3f
+CRWL93 RWL93 VSS 28.5f
+CWWL94 WWL94 VSS 39.3f
+CRWL94 RWL94 VSS 28.5f
+CWWL95 WWL95 VSS 39.3f
+CRWL95 RWL95 VSS 28.5f
+CWWL96 WWL96 VSS 39.3f
+CRWL96 RWL96 VSS 28.5f
+CWWL97 WWL97 VSS 39.3f
+CRWL97 RWL97 VSS 28.5f
+CWWL98 WWL98 VSS 39.3f
+CRWL98 RWL98 VSS 28.5f
+CWWL99 WWL99 VSS 39.3f
+CRWL99 RWL99 VSS 28.5f
+CWWL100 WWL100 VSS 39.3f
+CRWL100 RWL100 VSS 28.5f
+CWWL101 WWL101 VSS 39.3f
+CRWL101 RWL101 VSS 28.5f
+CWWL102 WWL102 VSS 39.3f
+CRWL102 RWL102 VSS 28.5f
+CWWL103 WWL103 VSS 39.3f
+CRWL103 RWL103 VSS 28.5f
+CWWL104 WWL104 VSS 39.3f
+CRWL104 RWL104 VSS 28.5f
+CWWL105 WWL105 VSS 39.3f
+CRWL105 RWL105 VSS 28.5f
+CWWL106 WWL106 VSS 39.3f
+CRWL106 RWL106 VSS 28.5f
+CWWL107 WWL107 VSS 39.3f
+CRWL107 RWL107 VSS 28.5f
+CWWL108 WWL108 VSS 39.3f
+CRWL108 RWL108 VSS 28.5f
+CWWL109 WWL109 VSS 39.3f
+CRWL109 RWL109 VSS 28.5f
+CWWL110 WWL110 VSS 39.3f
+CRWL110 RWL110 VSS 28.5f
+CWWL111 WWL111 VSS 39.3f
+CRWL111 RWL111 VSS 28.5f
+CWWL112 WWL112 VSS 39.3f
+CRWL112 RWL112 VSS 28.5f
+CWWL113 WWL113 VSS 39.3f
+CRWL113 RWL113 VSS 28.5f
+CWWL114 WWL114 VSS 39.3f
+CRWL114 RWL114 VSS 28.5f
+CWWL115 WWL115 VSS 39.3f
+CRWL115 RWL115 VSS 28.5f
+CWWL116 WWL116 VSS 39.3f
+CRWL116 RWL116 VSS 28.5f
+CWWL117 WWL117 VSS 39.3f
+CRWL117 RWL117 VSS 28.5f
+CWWL118 WWL118 VSS 39.3f
+CRWL118 RWL118 VSS 28.5f
+CWWL119 WWL119 VSS 39.3f
+CRWL119 RWL119 VSS 28.5f
+CWWL120 WWL120 VSS 39.3f
+CRWL120 RWL120 VSS 28.5f
+CWWL121 WWL121 VSS 39.3f
+CRWL121 RWL121 VSS 28.5f
+CWWL122 WWL122 VSS 39.3f
+CRWL122 RWL122 VSS 28.5f
+CWWL123 WWL123 VSS 39.3f
+CRWL123 RWL123 VSS 28.5f
+CWWL124 WWL124 VSS 39.3f
+CRWL124 RWL124 VSS 28.5f
+CWWL125 WWL125 VSS 39.3f
+CRWL125 RWL125 VSS 28.5f
+CWWL126 WWL126 VSS 39.3f
+CRWL126 RWL126 VSS 28.5f
+CWBL0 WBL0 VSS 89.8f
+CWBLB0 WBLB0 VSS 96.3f
+CRBL0 RBL0 VSS 55.8f
+CWBL1 WBL1 VSS 89.8f
+CWBLB1 WBLB1 VSS 96.3f
+CRBL1 RBL1 VSS 55.8f
+CWBL2 WBL2 VSS 89.8f
+CWBLB2 WBLB2 VSS 96.3f
+CRBL2 RBL2 VSS 55.8f
+CWBL3 WBL3 VSS 89.8f
+CWBLB3 WBLB3 VSS 96.3f
+CRBL3 RBL3 VSS 55.8f
+CWBL4 WBL4 VSS 89.8f
+CWBLB4 WBLB4 VSS 96.3f
+CRBL4 RBL4 VSS 55.8f
+CWBL5 WBL5 VSS 89.8f
+CWBLB5 WBLB5 VSS 96.3f
+CRBL5 RBL5 VSS 55.8f
+CWBL6 WBL6 VSS 89.8f
+CWBLB6 WBLB6 VSS 96.3f
+CRBL6 RBL6 VSS 55.8f
+CWBL7 WBL7 VSS 89.8f
+CWBLB7 WBLB7 VSS 96.3f
+CRBL7 RBL7 VSS 55.8f
+CWBL8 WBL8 VSS 89.8f
+CWBLB8 WBLB8 VSS 96.3f
+CRBL8 RBL8 VSS 55.8f
+CWBL9 WBL9 VSS 89.8f
+CWBLB9 WBLB9 VSS 96.3f
+CRBL9 RBL9 VSS 55.8f
+CWBL10 WBL10 VSS 89.8f
+CWBLB10 WBLB10 VSS 96.3f
+CRBL10 RBL10 VSS 55.8f
+CWBL11 WBL11 VSS 89.8f
+CWBLB11 WBLB11 VSS 96.3f
+CRBL11 RBL11 VSS 55.8f
+CWBL12 WBL12 VSS 89.8f
+CWBLB12 WBLB12 VSS 96.3f
+CRBL12 RBL12 VSS 55.8f
+CWBL13 WBL13 VSS 89.8f
+CWBLB13 WBLB13 VSS 96.3f
+CRBL13 RBL13 VSS 55.8f
+CWBL15 WBL15 VSS 89.8f
+CWBLB15 WBLB15 VSS 96.3f
+CRBL15 RBL15 VSS 55.8f
 
 * RBL coupling to the write bitlines beside it
-CCB0 RBL0 WBLB0 2.5f
-CCN0 RBL0 WBL1 2.5f
-CCB1 RBL1 WBLB1 2.5f
-CCN1 RBL1 WBL2 2.5f
-CCB2 RBL2 WBLB2 2.5f
-CCN2 RBL2 WBL3 2.5f
-CCB3 RBL3 WBLB3 2.5f
-CCN3 RBL3 WBL4 2.5f
-CCB4 RBL4 WBLB4 2.5f
-CCN4 RBL4 WBL5 2.5f
-CCB5 RBL5 WBLB5 2.5f
-CCN5 RBL5 WBL6 2.5f
-CCB6 RBL6 WBLB6 2.5f
-CCN6 RBL6 WBL7 2.5f
-CCB7 RBL7 WBLB7 2.5f
-CCN7 RBL7 WBL8 2.5f
-CCB8 RBL8 WBLB8 2.5f
-CCN8 RBL8 WBL9 2.5f
-CCB9 RBL9 WBLB9 2.5f
-CCN9 RBL9 WBL10 2.5f
-CCB10 RBL10 WBLB10 2.5f
-CCN10 RBL10 WBL11 2.5f
-CCB11 RBL11 WBLB11 2.5f
-CCN11 RBL11 WBL12 2.5f
-CCB12 RBL12 WBLB12 2.5f
-CCN12 RBL12 WBL13 2.5f
-CCB13 RBL13 WBLB13 2.5f
-CCN13 RBL13 WBL14 2.5f
-CCB14 RBL14 WBLB14 2.5f
-CCN14 RBL14 WBL15 2.5f
-CCB15 RBL15 WBLB15 2.5f
-CCN15 RBL15 VSS 2.5f
+CCB0 RBL0 WBLB0 1.60f
+CCN0 RBL0 WBL1 1.60f
+CCB1 RBL1 WBLB1 1.60f
+CCN1 RBL1 WBL2 1.60f
+CCB2 RBL2 WBLB2 1.60f
+CCN2 RBL2 WBL3 1.60f
+CCB3 RBL3 WBLB3 1.60f
+CCN3 RBL3 WBL4 1.60f
+CCB4 RBL4 WBLB4 1.60f
+CCN4 RBL4 WBL5 1.60f
+CCB5 RBL5 WBLB5 1.60f
+CCN5 RBL5 WBL6 1.60f
+CCB6 RBL6 WBLB6 1.60f
+CCN6 RBL6 WBL7 1.60f
+CCB7 RBL7 WBLB7 1.60f
+CCN7 RBL7 WBL8 1.60f
+CCB8 RBL8 WBLB8 1.60f
+CCN8 RBL8 WBL9 1.60f
+CCB9 RBL9 WBLB9 1.60f
+CCN9 RBL9 WBL10 1.60f
+CCB10 RBL10 WBLB10 1.60f
+CCN10 RBL10 WBL11 1.60f
+CCB11 RBL11 WBLB11 1.60f
+CCN11 RBL11 WBL12 1.60f
+CCB12 RBL12 WBLB12 1.60f
+CCN12 RBL12 WBL13 1.60f
+CCB13 RBL13 WBLB13 1.60f
+CCN13 RBL13 WBL14 1.60f
+CCB14 RBL14 WBLB14 1.60f
+CCN14 RBL14 WBL15 1.60f
+CCB15 RBL15 WBLB15 1.60f
+CCN15 RBL15 VSS 1.60f
 .ends array
