@@ -231,21 +231,20 @@ def column(prefix, cell, rbl, data, count, lines):
 
 
 def leakage():
+    """Read current, keeper and the leakage of 127 cells: in DC, and just after a read of 1."""
     lines = [f"* orolinestore read current against the leakage of a column",
              "* Written by benches/stimulus.py; edit that script, not this file.", ""]
     lines += [f".include ../spice/{block}.spice" for block in ("bitcell", "rsense")]
-    lines += ["", ".param vdd=1.8 vdda=1.8", "",
+    lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", "",
               "* supplies; every RBL held at the precharge level, write bitlines precharged",
-              "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VGND VSS 0 0",
-              "VRBLREAD RBLREAD VSS {vdd}", "VRBLONE RBLONE VSS {vdd}", "VRBLZERO RBLZERO VSS {vdd}"]
-    for prefix in ("read", "one", "zero"):
+              "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0",
+              "VRBLREAD RBLREAD VSS {vdd}", "VRBLZERO RBLZERO VSS {vdd}"]
+    for prefix in ("read", "zero"):
         lines += [f"VWBL{prefix} WBL{prefix} VSS {{vdd}}", f"VWBLB{prefix} WBLB{prefix} VSS {{vdd}}"]
     lines += ["", "* accessed cell holding 1, RWL high",
               "Xread VSS VDD WBLread WBLBread RBLREAD VDDA VSS bitcell",
               ".nodeset v(xread.q)={vdda} v(xread.qb)=0", "",
-              f"* {ROWS - 1} unaccessed cells holding 1, storage devices on"]
-    column("one", "bitcell", "RBLONE", 1, ROWS - 1, lines)
-    lines += ["", f"* {ROWS - 1} unaccessed cells holding 0"]
+              f"* {ROWS - 1} unaccessed cells holding 0; the column below holds the 127 ones"]
     column("zero", "bitcell", "RBLZERO", 0, ROWS - 1, lines)
     lines += ["", "* keeper and read stack against each other, with RBL 0.3 V below the rail",
               "VRBLKEEP RBLKEEP VSS {vdd-0.3}",
@@ -254,47 +253,156 @@ def leakage():
               "VRBLLOW RBLLOW VSS {vdd-0.3}", "VWBLlow WBLlow VSS {vdd}", "VWBLBlow WBLBlow VSS {vdd}",
               "Xlow VSS VDD WBLlow WBLBlow RBLLOW VDDA VSS bitcell",
               ".nodeset v(xlow.q)={vdda} v(xlow.qb)=0", ""]
-    lines += [".control", "op",
-              "let read = -i(vrblread)", "let one = -i(vrblone)", "let zero = -i(vrblzero)",
-              "let leak = one", "if zero > one", "  let leak = zero", "end",
-              "let keep = i(vrblkeep)", "let low = -i(vrbllow)",
-              "let ratio = read/leak", "let read_ua = read*1e6", "let leak_na = leak*1e9",
-              "let keep_ua = keep*1e6", "let keeper_share = keep/low", "let keeper_hold = keep/leak"]
-    lines += [f'echo "{name} = $&{name}"' for name in ("ratio", "read_ua", "leak_na", "keep_ua", "keeper_share", "keeper_hold")]
+
+    # A read of 1 pulls the RX node of every unaccessed 1 down with RBL, and the next
+    # precharge recharges those nodes only slowly, so RBL feeds them well into the next
+    # high phase. The column reads a 1 from row 0, precharges for the shortest low time,
+    # then accesses a 0 in row 127.
+    first, second = 2.0, 2.0 + HIGH_MIN + LOW_MIN
+    lines.append("* column: a read of 1 from row 0, then row 127 holding 0 accessed")
+    column_controls({
+        "PCHB": [(0.0, 0), (first, 1), (first + HIGH_MIN + 1.0, 0), (second, 1), (second + HIGH_MIN + 1.0, 0)],
+        "OLE": [(0.0, 0), (first + 0.2, 1), (first + HIGH_MIN, 0), (second + 0.2, 1), (second + HIGH_MIN, 0)],
+        "RWLFIRST": [(0.0, 0), (first + 0.4, 1), (first + HIGH_MIN + 0.5, 0)],
+        "RWLACC": [(0.0, 0), (second + 0.4, 1), (second + HIGH_MIN + 0.5, 0)],
+    }, lines)
+    wordlines = ["RWLFIRST"] + ["VSS"] * (ROWS - 2) + ["RWLACC"]
+    lines += ["Xcsense RBLC PCHB OLE VSS DOUTC VDD VDD VSS rsense", "CCOUT DOUTC VSS 20f",
+              f"CCWIRE RBLC VSS {3.6 * ROWS * 0.2:.1f}f", "VCELLS RBLC CELLSC 0"]
+    column_cells("c", "bitcell", "RBLC", "CELLSC", [1] * (ROWS - 1) + [0], wordlines, lines)
+
+    lines += ["", ".control", "op",
+              "let read = -i(vrblread)", "let zero = -i(vrblzero)",
+              "let keep = i(vrblkeep)", "let low = -i(vrbllow)", "",
+              "* the transient is a plot of its own, so the DC figures are taken along by name",
+              "* VCELLS carries what the 127 unaccessed cells draw, and none of the wire's charge",
+              "save v(vdd) v(rblc) i(vcells)", f"tran 0.02n {second + HIGH_MIN:.3f}n 0 0.05n",
+              "let vrail = v(vdd)[0]", "let read = op1.read", "let zero = op1.zero",
+              "let keep = op1.keep", "let low = op1.low",
+              "* the operating point has the precharge on: the DC leakage of the 127 ones",
+              "meas tran one find i(vcells) at=0",
+              "let leak_dc = one", "if zero > one", "  let leak_dc = zero", "end",
+              f"meas tran rbl_read min v(rblc) from={first:.3f}n to={first + HIGH_MIN:.3f}n",
+              f"meas tran rbl_precharged find v(rblc) at={second:.3f}n",
+              f"meas tran leak_read max i(vcells) from={second + PCHB_SETTLE:.3f}n to={second + HIGH_MIN:.3f}n",
+              "* a read that did not discharge RBL tests nothing",
+              "if rbl_read > 0.2*vrail", "  let leak_read = read", "end", "",
+              "let leak = leak_dc", "if leak_read > leak_dc", "  let leak = leak_read", "end",
+              "let ratio = read/leak", "let ratio_dc = read/leak_dc", "let read_ua = read*1e6",
+              "let leak_dc_na = leak_dc*1e9", "let leak_read_na = leak_read*1e9",
+              "let keep_ua = keep*1e6", "let keeper_share = keep/low", "let keeper_hold = keep/leak",
+              "let rbl_read_v = rbl_read", "let rbl_precharged_v = rbl_precharged"]
+    names = ("ratio", "ratio_dc", "read_ua", "leak_dc_na", "leak_read_na", "keep_ua", "keeper_share",
+             "keeper_hold", "rbl_read_v", "rbl_precharged_v")
+    lines += [f'echo "{name} = $&{name}"' for name in names]
     lines += [".endc", ".end", ""]
     return lines
 
 
+def column_cells(prefix, cell, rbl, cells, data, wordlines, lines):
+    """A 128-cell column: data and wordlines give each row's bit and RWL net.
+
+    The unaccessed rows sit on net cells, which the caller joins to rbl through a 0 V source,
+    so that source carries exactly the current that they draw from the bitline.
+    """
+    lines += [f"VWBL{prefix} WBL{prefix} VSS {{vdd}}", f"VWBLB{prefix} WBLB{prefix} VSS {{vdd}}"]
+    for row in range(ROWS):
+        net = rbl if wordlines[row] == "RWLACC" else cells
+        lines.append(f"X{prefix}{row} VSS {wordlines[row]} WBL{prefix} WBLB{prefix} {net} VDDA VSS {cell}")
+        lines.append(f".ic v(x{prefix}{row}.q)={{{data[row]}*vdda}} v(x{prefix}{row}.qb)={{{1 - data[row]}*vdda}}")
+
+
+def column_controls(controls, lines):
+    """PWL controls through kit buffers, PCHB on a buf_8 as in the macro's column."""
+    pattern = Pattern(HIGH_MIN, LOW_MIN)
+    for name, points in controls.items():
+        lines += pattern.source(name, points)
+        size = 8 if name == "PCHB" else 4
+        lines.append(f"XB{name} {name}_SRC VSS VSS VBUF VBUF {name} sky130_fd_sc_hd__buf_{size}")
+
+
 def droop():
-    lines = ["* orolinestore read-port comparison: RBL droop with the precharge released",
+    """Both read ports on 128-cell columns: RBL at the accessed RWL edge and over 10 ns after it."""
+    lines = ["* orolinestore read-port comparison: RBL with the precharge off",
              "* Written by benches/stimulus.py; edit that script, not this file.", ""]
     lines += [f".include ../spice/{block}.spice" for block in ("bitcell", "bitcell_usual")]
     lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", "",
-              "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", "",
-              "* precharge released at 2 ns, then the accessed cell's RWL rises",
-              "VPCHB PCHB_SRC VSS pwl(0 0 2n 0 2.2n {vdd})",
-              "XBPCHB PCHB_SRC VSS VSS VBUF VBUF PCHB sky130_fd_sc_hd__buf_2",
-              "VRWL RWL_SRC VSS pwl(0 0 2.5n 0 2.7n {vdd})",
-              "XBRWL RWL_SRC VSS VSS VBUF VBUF RWL sky130_fd_sc_hd__buf_2"]
+              "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", ""]
+
+    # Row 127 holds 0 and is accessed twice: first on the settled column, long enough for the
+    # whole window, then after a read of 1 from row 0 and the shortest precharge.
+    settled = 2.0
+    reading = settled + 1.0 + DROOP_WINDOW + 2.0 + LOW_MIN
+    again = reading + HIGH_MIN + LOW_MIN
+    lines.append("* controls: precharge off in each high phase, RWL 1 ns after it")
+    column_controls({
+        "PCHB": [(0.0, 0), (settled, 1), (reading - LOW_MIN + 1.0, 0), (reading, 1),
+                 (reading + HIGH_MIN + 1.0, 0), (again, 1)],
+        "RWLFIRST": [(0.0, 0), (reading + 1.0, 1), (reading + HIGH_MIN + 0.5, 0)],
+        "RWLACC": [(0.0, 0), (settled + 1.0, 1), (reading - LOW_MIN + 0.5, 0), (again + 1.0, 1)],
+    }, lines)
+
     wire = 3.6 * ROWS * 0.2
-    for prefix, cell in (("r", "bitcell"), ("u", "bitcell_usual")):
-        rbl = f"RBL{prefix.upper()}"
-        lines += ["", f"* {cell}: the accessed cell holds 0, the other {ROWS - 1} hold 1",
-                  f"X{prefix}pre {rbl} PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-                  f"C{prefix}wire {rbl} VSS {wire:.1f}f",
-                  f"VWBL{prefix} WBL{prefix} VSS {{vdd}}", f"VWBLB{prefix} WBLB{prefix} VSS {{vdd}}",
-                  f"X{prefix}read VSS RWL WBL{prefix} WBLB{prefix} {rbl} VDDA VSS {cell}",
-                  f".ic v(x{prefix}read.q)=0 v(x{prefix}read.qb)={{vdda}}"]
-        body = []
-        column(prefix, cell, rbl, 1, ROWS - 1, body)
-        lines += [line.replace(".nodeset", ".ic") for line in body]
-    lines += ["", ".control", "save v(rblr) v(rblu) v(pchb)", "tran 0.05n 12.5n 0 0.1n"]
-    for prefix, name in (("r", "reconfigured"), ("u", "usual")):
-        lines += [f"meas tran start_{prefix} find v(rbl{prefix}) at=2.4n",
-                  f"meas tran end_{prefix} find v(rbl{prefix}) at=12.4n",
-                  f"let {name}_mv = 1000*(start_{prefix} - end_{prefix})",
-                  f'echo "{name}_mv = ${name}_mv"'.replace("$", "$&")]
-    lines += [".endc", ".end", ""]
+    wordlines = ["RWLFIRST"] + ["VSS"] * (ROWS - 2) + ["RWLACC"]
+    for port, cell in (("reconfigured", "bitcell"), ("usual", "bitcell_usual")):
+        prefix = port[0]
+        lines += ["", f"* {port} port: row {ROWS - 1} holds 0, the other {ROWS - 1} hold 1",
+                  f"X{prefix}pre RBL{prefix} PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                  f"C{prefix}wire RBL{prefix} VSS {wire:.1f}f", f"VCELLS{prefix} RBL{prefix} CELLS{prefix} 0"]
+        column_cells(prefix, cell, f"RBL{prefix}", f"CELLS{prefix}", [1] * (ROWS - 1) + [0], wordlines, lines)
+
+    stop = again + 1.0 + STEP_SETTLE + DROOP_WINDOW + 1.0
+    run = ["save v(vdd) v(rwlacc) v(rblr) v(rblu) i(vcellsr) i(vcellsu)", f"tran 0.02n {stop:.3f}n 0 0.05n",
+           "let vrail = v(vdd)[0]", "let vhalf = vrail/2", "let vlow = 0.1*vrail"]
+    for port in ("reconfigured", "usual"):
+        letter = port[0]
+        run += ["", f"* {port} port",
+                f"meas tran leak find i(vcells{letter}) at=0", f"let {port}_leak_na = leak*1e9"]
+        for case, count, start in (("settled", 1, settled), ("read", 2, again)):
+            run += [f"meas tran edge when v(rwlacc)=vhalf rise={count}",
+                    f"let after_edge = edge + {STEP_SETTLE}e-9", f"let window_end = edge + {STEP_SETTLE + DROOP_WINDOW}e-9",
+                    f"meas tran before find v(rbl{letter}) when v(rwlacc)=vlow rise={count}",
+                    f"meas tran after find v(rbl{letter}) at=$&after_edge",
+                    f"meas tran late find v(rbl{letter}) at=$&window_end",
+                    f"let {port}_step_{case}_mv = 1000*(before - after)",
+                    f"let {port}_droop_{case}_mv = 1000*(after - late)"]
+        run += [f"meas tran drawn max i(vcells{letter}) from={again + PCHB_SETTLE:.3f}n to={again + HIGH_MIN:.3f}n",
+                f"let {port}_leak_after_read_na = drawn*1e9",
+                f"let {port}_mv = {port}_droop_settled_mv",
+                f"if {port}_droop_read_mv > {port}_mv", f"  let {port}_mv = {port}_droop_read_mv", "end"]
+        names = [f"{port}_{name}" for name in ("leak_na", "leak_after_read_na", "step_settled_mv", "droop_settled_mv",
+                                                "step_read_mv", "droop_read_mv", "mv")]
+        run += [f'echo "{name} = $&{name}"' for name in names]
+    lines += ["", ".control"] + run + [".endc", ".end", ""]
+    return lines
+
+
+def readport():
+    """Both read ports reading a 1 against 127 zeros: RWL to RBL at half the rail."""
+    lines = ["* orolinestore read-port comparison: a read of 1 against 127 zeros",
+             "* Written by benches/stimulus.py; edit that script, not this file.", ""]
+    lines += [f".include ../spice/{block}.spice" for block in ("bitcell", "bitcell_usual")]
+    lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", "",
+              "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", ""]
+    edge = 2.0
+    lines.append("* controls: precharge off, RWL 1 ns after it")
+    column_controls({"PCHB": [(0.0, 0), (edge, 1)], "RWLACC": [(0.0, 0), (edge + 1.0, 1)]}, lines)
+    wire = 3.6 * ROWS * 0.2
+    for port, cell in (("reconfigured", "bitcell"), ("usual", "bitcell_usual")):
+        prefix = port[0]
+        lines += ["", f"* {port} port: row {ROWS - 1} holds 1, the other {ROWS - 1} hold 0",
+                  f"X{prefix}pre RBL{prefix} PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                  f"C{prefix}wire RBL{prefix} VSS {wire:.1f}f"]
+        column_cells(prefix, cell, f"RBL{prefix}", f"RBL{prefix}", [0] * (ROWS - 1) + [1],
+                     ["VSS"] * (ROWS - 1) + ["RWLACC"], lines)
+    run = ["save v(vdd) v(rwlacc) v(rblr) v(rblu)", f"tran 0.01n {edge + 8.0:.3f}n 0 0.02n",
+           "let vrail = v(vdd)[0]", "let vhalf = vrail/2",
+           f"meas tran edge when v(rwlacc)=vhalf rise=1"]
+    for port in ("reconfigured", "usual"):
+        run += [f"meas tran discharged when v(rbl{port[0]})=vhalf fall=1 from={edge:.3f}n",
+                f"let {port}_read_ps = (discharged - edge)*1e12", f'echo "{port}_read_ps = $&{port}_read_ps"']
+    run += ["let slower_ps = reconfigured_read_ps - usual_read_ps", 'echo "slower_ps = $&slower_ps"']
+    lines += ["", ".control"] + run + [".endc", ".end", ""]
     return lines
 
 
@@ -339,11 +447,9 @@ def access():
 
 
 def wake():
-    """Wake from a collapsed VDDP with CLK low, first read edge at tWK; then with CLK high."""
+    """Wake from a collapsed VDDP with CLK low, first read edge at tWK."""
     lines = harness("orolinestore wake testbench",
-                    ["* Written by benches/stimulus.py; edit that script, not this file.",
-                     "* Case 0 wakes with CLK low and reads at tWK. Case 1 wakes with CLK high and the",
-                     "* WEN latch at 1, aimed at row 127 with the opposite data, and must lose nothing."])
+                    ["* Written by benches/stimulus.py; edit that script, not this file."])
     memory = {ROW: 0xFFFF, COVER[0]: 0}
     pattern = Pattern(high=HIGH_MIN, low=ACCESS_LOW, start=WAKE_START + WAKE_TIME)
     # SLEEP is high from the operating point on, so the wake starts with both header
@@ -353,42 +459,16 @@ def wake():
     first = pattern.cycle(read=ROW)
     second = pattern.cycle(read=COVER[0])
     stop = second + pattern.period
-    lines += ["", ".param case=0", ""]
-
-    # the clock of case 1 stays high through the wake, then falls and reads row 127
-    high = Pattern(high=HIGH_MIN, low=ACCESS_LOW, start=WAKE_START + WAKE_TIME + ACCESS_LOW)
-    high.clock_high_at_start = True
-    high.edges = [0.0]
-    high.high = WAKE_START + WAKE_TIME
-    late = high.cycle(read=ROW)
-    high.high = HIGH_MIN
-    clock_low, clock_high = pattern.clock(), [(0.0, 1), (WAKE_START + WAKE_TIME, 0), (late, 1), (late + HIGH_MIN, 0)]
-    sources = pattern.sources()
-    start = next(index for index, line in enumerate(sources) if line.startswith("VCLK"))
-    end = next(index for index, line in enumerate(sources) if line.startswith("XBCLK"))
-    clock = [line.replace("VCLK CLK_SRC VSS", "VCLK CLK_SRC CLK_HIGH").replace("*vdd}", "*(1-case)*vdd}")
-             for line in pattern.source("CLK", clock_low)]
-    clock += [line.replace("VCLK CLK_SRC VSS", "VCLKHIGH CLK_HIGH VSS").replace("*vdd}", "*case*vdd}")
-              for line in pattern.source("CLK", clock_high)]
-    lines += sources[:start] + clock + sources[end:] + [""]
-    lines += initial(memory, 0)
-    # Case 1 reads the row that case 0 reads second, so the write latches are aimed there.
-    target = COVER[0]
-    lines += [f"* case 1: the write port's latches power up aimed at row {target} with the opposite data"]
-    lines += [f".ic v(xdut.xctrl.{WEN_LATCH})={{case*vdd}}"]
-    lines += [f".ic v(xdut.xctrl.{WA_LATCH.format(bit=bit)})={{{1 - ((target >> bit) & 1)}*case*vdd}}" for bit in range(BITS)]
-    lines += [f".ic v(xdut.xctrl.{DIN_LATCH.format(bit=bit)})={{{(memory[target] >> bit) & 1}*case*vdd}}"
-              for bit in range(COLUMNS)]
+    lines += [""] + pattern.sources() + [""] + initial(memory, 0)
 
     douts = " ".join(f"v(dout{bit})" for bit in range(COLUMNS))
-    wake_window = f"from={WAKE_START:.3f}n to={first:.3f}n"
     run = ["save " + douts + " v(clk) v(vdd) v(sleep) v(ready) v(xdut.vddp) i(vsup)", f"tran 0.05n {stop:.3f}n 0 0.1n",
            "let vrail = v(vdd)[0]", "let vhalf = vrail/2",
            "meas tran asleep when v(sleep)=vhalf fall=1",
            "* a wake that does not start from a discharged VDDP fails",
            f"meas tran vddp_start find v(xdut.vddp) at={WAKE_START:.3f}n",
-           "echo \"vddp_start_v = $&vddp_start\""]
-    run += ["let ready_at_edge = 0",
+           "echo \"vddp_start_v = $&vddp_start\"",
+           "let ready_at_edge = 0",
            f"meas tran ready_at_edge find v(ready) at={first + 0.2:.3f}n",
            "let slowest = 0"]
     for bit in range(COLUMNS):
@@ -400,16 +480,84 @@ def wake():
             "* the following read of 0 on column 14", "let level = vrail",
             f"meas tran level find v(dout{COLUMN}) at={second + pattern.period - 0.3:.3f}n",
             "if level > 0.2*vrail", "  let slowest = 1e-6", "end",
-            "* the supply current flows out of the source's positive node, so it is negative", "let peak = 0", f"meas tran peak min i(vsup) {wake_window}",
-            "let twake_ns = (slowest - asleep)*1e9", "let ipeak_ma = abs(peak)*1e3"]
-    case0 = run + ['echo "twake_ns = $&twake_ns"', 'echo "ipeak_ma = $&ipeak_ma"']
-    run1 = run[:2] + ["let vrail = v(vdd)[0]", "let lost_bits = 0"]
-    for bit in checked(target):
-        stored = (memory[target] >> bit) & 1
-        run1 += ["let level = vrail/2", f"meas tran level find v(dout{bit}) at={late + high.period - 0.3:.3f}n",
-                 f"if level {'<' if stored else '>'} {0.8 if stored else 0.2}*vrail", "  let lost_bits = lost_bits + 1", "end"]
-    run1 += ['echo "lost_bits = $&lost_bits"']
-    lines += ["", ".control"] + case0 + ["alterparam case=1", "reset"] + run1 + [".endc", ".end", ""]
+            "* the supply current flows out of the source's positive node, so it is negative",
+            "let peak = 0", f"meas tran peak min i(vsup) from={WAKE_START:.3f}n to={first:.3f}n",
+            "let twake_ns = (slowest - asleep)*1e9", "let ipeak_ma = abs(peak)*1e3",
+            'echo "twake_ns = $&twake_ns"', 'echo "ipeak_ma = $&ipeak_ma"']
+    lines += ["", ".control"] + run + [".endc", ".end", ""]
+    return lines
+
+
+class HeldClock(Pattern):
+    """A pattern whose CLK is high from the start until it falls at a given time."""
+
+    def __init__(self, fall, **timing):
+        super().__init__(**timing)
+        self.clock_high_at_start = True
+        self.fall = fall
+
+    def clock(self):
+        return [(0.0, 1), (self.fall, 0)] + super().clock()[1:]
+
+
+def wake_high():
+    """Wake with CLK high and the write port's latches aimed at row 127 with opposite data."""
+    fall = WAKE_START + HELD_HIGH
+    read = fall + ACCESS_LOW
+    pattern = HeldClock(fall, high=HIGH_MIN, low=ACCESS_LOW, start=read)
+    pattern.changes["SLEEP"] = [(0.0, 1)]
+    pattern.set("SLEEP", 0, WAKE_START)
+    pattern.cycle(read=ROW)
+    stop = read + pattern.period
+    memory = {ROW: CHECKERBOARD}
+    aimed = CHECKERBOARD ^ 0xFFFF
+
+    lines = harness("orolinestore wake testbench, CLK high through the wake",
+                    ["* Written by benches/stimulus.py; edit that script, not this file."])
+    lines += [""] + pattern.sources() + [""] + initial(memory, 0)
+
+    # A latch left to itself powers up at 0 in ngspice, so the bench aims each one while
+    # VDDP passes 0.5 to 1.2 V. The current is a few percent of what the WEN latch's reset
+    # device sinks at that VDDP, and it stops before the periphery is up.
+    lines += ["", f"* write port's latches aimed at row {ROW} with data {aimed:#06x}",
+              f".param aim={AIM_CURRENT}",
+              "BWINDOW WINDOW VSS V = 0.25*(1+tanh((v(xdut.vddp)-0.5)/0.05))*(1-tanh((v(xdut.vddp)-1.2)/0.05))",
+              "BAIMWEN VSS xdut.xctrl.wen_l I = {aim}*v(window)"]
+    targets = [(f"wa{bit}", f"xlwa{bit}", (ROW >> bit) & 1) for bit in range(BITS)]
+    targets += [(f"dl{bit}", f"xld{bit}", (aimed >> bit) & 1) for bit in range(COLUMNS)]
+    # the storage node holds the inverse of the latched bit
+    for net, latch, bit in targets:
+        ends = f"xdut.xctrl.{latch}.store VSS" if bit else f"VSS xdut.xctrl.{latch}.store"
+        lines.append(f"BAIM{latch.upper()} {ends} I = {{aim}}*v(window)")
+
+    outputs = ["v(xdut.xctrl.wen_l)"] + [f"v(xdut.{'wal' if net.startswith('wa') else 'dl'}{net[2:]})" for net, _, _ in targets]
+    wordlines = [f"v(xdut.wwl{row})" for row in range(ROWS)]
+    saves = ["v(vdd)", "v(ready)", *(f"v(dout{bit})" for bit in range(COLUMNS)), *outputs, *wordlines]
+    run = ["save " + " ".join(saves[index:index + 16]) for index in range(0, len(saves), 16)]
+    run += [f"tran 0.05n {stop:.3f}n 0 0.1n", "let vrail = v(vdd)[0]", "let lost_bits = 0", "",
+            "* the case tests nothing unless READY rose with CLK high and every latch",
+            "* without a reset came up where it was aimed",
+            "let misses = 0", f"meas tran ready_early find v(ready) at={fall - READY_AHEAD:.3f}n",
+            "if ready_early < 0.8*vrail", "  let misses = misses + 1", "end"]
+    for net, _, bit in targets:
+        node = f"v(xdut.{'wal' if net.startswith('wa') else 'dl'}{net[2:]})"
+        run += [f"meas tran latched find {node} at={fall - 0.5:.3f}n",
+                f"if latched {'<' if bit else '>'} {'0.8' if bit else '0.2'}*vrail", "  let misses = misses + 1", "end"]
+    run += ["let lost_bits = lost_bits + 100*misses", "",
+            "* every write wordline stays down until the read",
+            "let row = 0", f"while row < {ROWS}",
+            f"  meas tran wordline max v(xdut.wwl$&row) from=0 to={read:.3f}n",
+            "  if wordline > 0.1*vrail", "    let lost_bits = lost_bits + 1", "  end",
+            "  let row = row + 1", "end", "",
+            f"* row {ROW} read back"]
+    sample = read + pattern.period - 0.3
+    for bit in range(COLUMNS):
+        stored = (memory[ROW] >> bit) & 1
+        run += [f"meas tran level find v(dout{bit}) at={sample:.3f}n",
+                f"if level {'<' if stored else '>'} {0.8 if stored else 0.2}*vrail", "  let lost_bits = lost_bits + 1", "end"]
+    run += [f"meas tran wen_latch max v(xdut.xctrl.wen_l) from={WAKE_START:.3f}n to={fall:.3f}n",
+            'echo "wen_latch_v = $&wen_latch"', 'echo "aim_misses = $&misses"', 'echo "lost_bits = $&lost_bits"']
+    lines += ["", ".control"] + run + [".endc", ".end", ""]
     return lines
 
 
@@ -522,9 +670,13 @@ WAKE_START = 3.0  # ns, SLEEP falls
 SLEEP_START, SLEEP_STOP, SLEEP_WINDOW = 5.0, 400.0, 100.0  # ns
 POWER_WARM, POWER_CYCLES = 2, 4
 CELLS = ROWS + COLUMNS - 1
-# input-latch nodes inside ctrl: the WEN latch's output, and the storage nodes of the
-# address and data latches, which hold the inverse of the latched pin
-WEN_LATCH, WA_LATCH, DIN_LATCH = "wen_l", "xlwa{bit}.store", "xld{bit}.store"
+PCHB_SETTLE = 0.5  # ns after the precharge turns off, past its coupling onto RBL
+DROOP_WINDOW = 10.0  # ns of droop after the accessed RWL edge
+STEP_SETTLE = 0.5  # ns after the RWL edge at half the rail, where the step is taken
+EDGE_LOW = 0.1  # of the rail: the RWL edge has not begun below this
+HELD_HIGH = 20.0  # ns of CLK high after SLEEP falls, past READY at every corner
+READY_AHEAD = 3.0  # ns of CLK high that must follow READY
+AIM_CURRENT = "5u"  # A into each aimed latch while VDDP passes 0.5 to 1.2 V
 
 HIGH_MIN, LOW_MIN = 8.0, 5.0  # ns, shortest clock high and low times
 TACC = 7.0  # ns, the specification's read access time
@@ -534,7 +686,7 @@ WAKE_TIME = 15.0  # ns, tWK
 
 
 def main():
-    for name, maker in (("function", function), ("leakage", leakage), ("droop", droop), ("access", access), ("wake", wake), ("sleep", sleep), ("power", power), ("readmc", readmc)):
+    for name, maker in (("function", function), ("leakage", leakage), ("droop", droop), ("access", access), ("wake", wake), ("wake_high", wake_high), ("readport", readport), ("sleep", sleep), ("power", power), ("readmc", readmc)):
         (HERE / f"{name}.sp").write_text("\n".join(maker()))
 
 

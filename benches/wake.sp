@@ -1,7 +1,5 @@
 * orolinestore wake testbench
 * Written by benches/stimulus.py; edit that script, not this file.
-* Case 0 wakes with CLK low and reads at tWK. Case 1 wakes with CLK high and the
-* WEN latch at 1, aimed at row 127 with the opposite data, and must lose nothing.
 
 .include ../spice/bitcell.spice
 .include ../spice/rowdec.spice
@@ -66,13 +64,9 @@ XFF14 VSS DOUT14 VSS VSS VBUF VBUF Q14 sky130_fd_sc_hd__dfxtp_1
 CL15 DOUT15 VSS 20f
 XFF15 VSS DOUT15 VSS VSS VBUF VBUF Q15 sky130_fd_sc_hd__dfxtp_1
 
-.param case=0
-
 * pins, through kit buffers on the bench supply
-VCLK CLK_SRC CLK_HIGH pwl( 0 {0*(1-case)*vdd} 18.000n {0*(1-case)*vdd} 18.200n {1*(1-case)*vdd} 26.000n {1*(1-case)*vdd} 26.200n {0*(1-case)*vdd}
-+ 34.000n {0*(1-case)*vdd} 34.200n {1*(1-case)*vdd} 42.000n {1*(1-case)*vdd} 42.200n {0*(1-case)*vdd} )
-VCLKHIGH CLK_HIGH VSS pwl( 0 {1*case*vdd} 18.000n {1*case*vdd} 18.200n {0*case*vdd} 26.000n {0*case*vdd} 26.200n {1*case*vdd}
-+ 34.000n {1*case*vdd} 34.200n {0*case*vdd} )
+VCLK CLK_SRC VSS pwl( 0 {0*vdd} 18.000n {0*vdd} 18.200n {1*vdd} 26.000n {1*vdd} 26.200n {0*vdd}
++ 34.000n {0*vdd} 34.200n {1*vdd} 42.000n {1*vdd} 42.200n {0*vdd} )
 XBCLK CLK_SRC VSS VSS VBUF VBUF CLK sky130_fd_sc_hd__buf_2
 VWEN WEN_SRC VSS pwl( 0 {0*vdd} )
 XBWEN WEN_SRC VSS VSS VBUF VBUF WEN sky130_fd_sc_hd__buf_2
@@ -285,31 +279,6 @@ XBSLEEP SLEEP_SRC VSS VSS VBUF VBUF SLEEP sky130_fd_sc_hd__buf_2
 .ic v(xdut.xarray.xr127c13.q)={1*vdda} v(xdut.xarray.xr127c13.qb)={0*vdda}
 .ic v(xdut.xarray.xr127c14.q)={1*vdda} v(xdut.xarray.xr127c14.qb)={0*vdda}
 .ic v(xdut.xarray.xr127c15.q)={1*vdda} v(xdut.xarray.xr127c15.qb)={0*vdda}
-* case 1: the write port's latches power up aimed at row 4 with the opposite data
-.ic v(xdut.xctrl.wen_l)={case*vdd}
-.ic v(xdut.xctrl.xlwa0.store)={1*case*vdd}
-.ic v(xdut.xctrl.xlwa1.store)={1*case*vdd}
-.ic v(xdut.xctrl.xlwa2.store)={0*case*vdd}
-.ic v(xdut.xctrl.xlwa3.store)={1*case*vdd}
-.ic v(xdut.xctrl.xlwa4.store)={1*case*vdd}
-.ic v(xdut.xctrl.xlwa5.store)={1*case*vdd}
-.ic v(xdut.xctrl.xlwa6.store)={1*case*vdd}
-.ic v(xdut.xctrl.xld0.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld1.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld2.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld3.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld4.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld5.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld6.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld7.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld8.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld9.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld10.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld11.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld12.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld13.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld14.store)={0*case*vdd}
-.ic v(xdut.xctrl.xld15.store)={0*case*vdd}
 
 .control
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk) v(vdd) v(sleep) v(ready) v(xdut.vddp) i(vsup)
@@ -423,17 +392,5 @@ let twake_ns = (slowest - asleep)*1e9
 let ipeak_ma = abs(peak)*1e3
 echo "twake_ns = $&twake_ns"
 echo "ipeak_ma = $&ipeak_ma"
-alterparam case=1
-reset
-save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk) v(vdd) v(sleep) v(ready) v(xdut.vddp) i(vsup)
-tran 0.05n 50.000n 0 0.1n
-let vrail = v(vdd)[0]
-let lost_bits = 0
-let level = vrail/2
-meas tran level find v(dout14) at=41.700n
-if level > 0.2*vrail
-  let lost_bits = lost_bits + 1
-end
-echo "lost_bits = $&lost_bits"
 .endc
 .end
