@@ -3,20 +3,23 @@
 
 .include ../spice/bitcell.spice
 .include ../spice/rsense.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8 vdda=1.8
+
+* Gear integration: the trapezoidal rule rings in the currents of the 0 V sources
+* that stand between each RBL and its unaccessed cells.
+.options method=gear
 
 * supplies; every RBL held at the precharge level, write bitlines precharged
 VVDD VDD VSS {vdd}
 VVDDA VDDA VSS {vdda}
+VBUF VBUF VSS {vdd}
 VGND VSS 0 0
 VRBLREAD RBLREAD VSS {vdd}
-VRBLONE RBLONE VSS {vdd}
 VRBLZERO RBLZERO VSS {vdd}
 VWBLread WBLread VSS {vdd}
 VWBLBread WBLBread VSS {vdd}
-VWBLone WBLone VSS {vdd}
-VWBLBone WBLBone VSS {vdd}
 VWBLzero WBLzero VSS {vdd}
 VWBLBzero WBLBzero VSS {vdd}
 
@@ -24,263 +27,7 @@ VWBLBzero WBLBzero VSS {vdd}
 Xread VSS VDD WBLread WBLBread RBLREAD VDDA VSS bitcell
 .nodeset v(xread.q)={vdda} v(xread.qb)=0
 
-* 127 unaccessed cells holding 1, storage devices on
-Xone0 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone0.q)={1*vdda} v(xone0.qb)={0*vdda}
-Xone1 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone1.q)={1*vdda} v(xone1.qb)={0*vdda}
-Xone2 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone2.q)={1*vdda} v(xone2.qb)={0*vdda}
-Xone3 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone3.q)={1*vdda} v(xone3.qb)={0*vdda}
-Xone4 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone4.q)={1*vdda} v(xone4.qb)={0*vdda}
-Xone5 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone5.q)={1*vdda} v(xone5.qb)={0*vdda}
-Xone6 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone6.q)={1*vdda} v(xone6.qb)={0*vdda}
-Xone7 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone7.q)={1*vdda} v(xone7.qb)={0*vdda}
-Xone8 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone8.q)={1*vdda} v(xone8.qb)={0*vdda}
-Xone9 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone9.q)={1*vdda} v(xone9.qb)={0*vdda}
-Xone10 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone10.q)={1*vdda} v(xone10.qb)={0*vdda}
-Xone11 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone11.q)={1*vdda} v(xone11.qb)={0*vdda}
-Xone12 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone12.q)={1*vdda} v(xone12.qb)={0*vdda}
-Xone13 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone13.q)={1*vdda} v(xone13.qb)={0*vdda}
-Xone14 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone14.q)={1*vdda} v(xone14.qb)={0*vdda}
-Xone15 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone15.q)={1*vdda} v(xone15.qb)={0*vdda}
-Xone16 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone16.q)={1*vdda} v(xone16.qb)={0*vdda}
-Xone17 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone17.q)={1*vdda} v(xone17.qb)={0*vdda}
-Xone18 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone18.q)={1*vdda} v(xone18.qb)={0*vdda}
-Xone19 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone19.q)={1*vdda} v(xone19.qb)={0*vdda}
-Xone20 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone20.q)={1*vdda} v(xone20.qb)={0*vdda}
-Xone21 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone21.q)={1*vdda} v(xone21.qb)={0*vdda}
-Xone22 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone22.q)={1*vdda} v(xone22.qb)={0*vdda}
-Xone23 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone23.q)={1*vdda} v(xone23.qb)={0*vdda}
-Xone24 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone24.q)={1*vdda} v(xone24.qb)={0*vdda}
-Xone25 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone25.q)={1*vdda} v(xone25.qb)={0*vdda}
-Xone26 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone26.q)={1*vdda} v(xone26.qb)={0*vdda}
-Xone27 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone27.q)={1*vdda} v(xone27.qb)={0*vdda}
-Xone28 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone28.q)={1*vdda} v(xone28.qb)={0*vdda}
-Xone29 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone29.q)={1*vdda} v(xone29.qb)={0*vdda}
-Xone30 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone30.q)={1*vdda} v(xone30.qb)={0*vdda}
-Xone31 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone31.q)={1*vdda} v(xone31.qb)={0*vdda}
-Xone32 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone32.q)={1*vdda} v(xone32.qb)={0*vdda}
-Xone33 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone33.q)={1*vdda} v(xone33.qb)={0*vdda}
-Xone34 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone34.q)={1*vdda} v(xone34.qb)={0*vdda}
-Xone35 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone35.q)={1*vdda} v(xone35.qb)={0*vdda}
-Xone36 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone36.q)={1*vdda} v(xone36.qb)={0*vdda}
-Xone37 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone37.q)={1*vdda} v(xone37.qb)={0*vdda}
-Xone38 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone38.q)={1*vdda} v(xone38.qb)={0*vdda}
-Xone39 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone39.q)={1*vdda} v(xone39.qb)={0*vdda}
-Xone40 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone40.q)={1*vdda} v(xone40.qb)={0*vdda}
-Xone41 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone41.q)={1*vdda} v(xone41.qb)={0*vdda}
-Xone42 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone42.q)={1*vdda} v(xone42.qb)={0*vdda}
-Xone43 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone43.q)={1*vdda} v(xone43.qb)={0*vdda}
-Xone44 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone44.q)={1*vdda} v(xone44.qb)={0*vdda}
-Xone45 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone45.q)={1*vdda} v(xone45.qb)={0*vdda}
-Xone46 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone46.q)={1*vdda} v(xone46.qb)={0*vdda}
-Xone47 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone47.q)={1*vdda} v(xone47.qb)={0*vdda}
-Xone48 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone48.q)={1*vdda} v(xone48.qb)={0*vdda}
-Xone49 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone49.q)={1*vdda} v(xone49.qb)={0*vdda}
-Xone50 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone50.q)={1*vdda} v(xone50.qb)={0*vdda}
-Xone51 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone51.q)={1*vdda} v(xone51.qb)={0*vdda}
-Xone52 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone52.q)={1*vdda} v(xone52.qb)={0*vdda}
-Xone53 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone53.q)={1*vdda} v(xone53.qb)={0*vdda}
-Xone54 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone54.q)={1*vdda} v(xone54.qb)={0*vdda}
-Xone55 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone55.q)={1*vdda} v(xone55.qb)={0*vdda}
-Xone56 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone56.q)={1*vdda} v(xone56.qb)={0*vdda}
-Xone57 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone57.q)={1*vdda} v(xone57.qb)={0*vdda}
-Xone58 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone58.q)={1*vdda} v(xone58.qb)={0*vdda}
-Xone59 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone59.q)={1*vdda} v(xone59.qb)={0*vdda}
-Xone60 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone60.q)={1*vdda} v(xone60.qb)={0*vdda}
-Xone61 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone61.q)={1*vdda} v(xone61.qb)={0*vdda}
-Xone62 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone62.q)={1*vdda} v(xone62.qb)={0*vdda}
-Xone63 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone63.q)={1*vdda} v(xone63.qb)={0*vdda}
-Xone64 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone64.q)={1*vdda} v(xone64.qb)={0*vdda}
-Xone65 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone65.q)={1*vdda} v(xone65.qb)={0*vdda}
-Xone66 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone66.q)={1*vdda} v(xone66.qb)={0*vdda}
-Xone67 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone67.q)={1*vdda} v(xone67.qb)={0*vdda}
-Xone68 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone68.q)={1*vdda} v(xone68.qb)={0*vdda}
-Xone69 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone69.q)={1*vdda} v(xone69.qb)={0*vdda}
-Xone70 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone70.q)={1*vdda} v(xone70.qb)={0*vdda}
-Xone71 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone71.q)={1*vdda} v(xone71.qb)={0*vdda}
-Xone72 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone72.q)={1*vdda} v(xone72.qb)={0*vdda}
-Xone73 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone73.q)={1*vdda} v(xone73.qb)={0*vdda}
-Xone74 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone74.q)={1*vdda} v(xone74.qb)={0*vdda}
-Xone75 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone75.q)={1*vdda} v(xone75.qb)={0*vdda}
-Xone76 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone76.q)={1*vdda} v(xone76.qb)={0*vdda}
-Xone77 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone77.q)={1*vdda} v(xone77.qb)={0*vdda}
-Xone78 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone78.q)={1*vdda} v(xone78.qb)={0*vdda}
-Xone79 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone79.q)={1*vdda} v(xone79.qb)={0*vdda}
-Xone80 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone80.q)={1*vdda} v(xone80.qb)={0*vdda}
-Xone81 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone81.q)={1*vdda} v(xone81.qb)={0*vdda}
-Xone82 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone82.q)={1*vdda} v(xone82.qb)={0*vdda}
-Xone83 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone83.q)={1*vdda} v(xone83.qb)={0*vdda}
-Xone84 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone84.q)={1*vdda} v(xone84.qb)={0*vdda}
-Xone85 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone85.q)={1*vdda} v(xone85.qb)={0*vdda}
-Xone86 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone86.q)={1*vdda} v(xone86.qb)={0*vdda}
-Xone87 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone87.q)={1*vdda} v(xone87.qb)={0*vdda}
-Xone88 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone88.q)={1*vdda} v(xone88.qb)={0*vdda}
-Xone89 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone89.q)={1*vdda} v(xone89.qb)={0*vdda}
-Xone90 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone90.q)={1*vdda} v(xone90.qb)={0*vdda}
-Xone91 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone91.q)={1*vdda} v(xone91.qb)={0*vdda}
-Xone92 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone92.q)={1*vdda} v(xone92.qb)={0*vdda}
-Xone93 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone93.q)={1*vdda} v(xone93.qb)={0*vdda}
-Xone94 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone94.q)={1*vdda} v(xone94.qb)={0*vdda}
-Xone95 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone95.q)={1*vdda} v(xone95.qb)={0*vdda}
-Xone96 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone96.q)={1*vdda} v(xone96.qb)={0*vdda}
-Xone97 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone97.q)={1*vdda} v(xone97.qb)={0*vdda}
-Xone98 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone98.q)={1*vdda} v(xone98.qb)={0*vdda}
-Xone99 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone99.q)={1*vdda} v(xone99.qb)={0*vdda}
-Xone100 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone100.q)={1*vdda} v(xone100.qb)={0*vdda}
-Xone101 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone101.q)={1*vdda} v(xone101.qb)={0*vdda}
-Xone102 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone102.q)={1*vdda} v(xone102.qb)={0*vdda}
-Xone103 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone103.q)={1*vdda} v(xone103.qb)={0*vdda}
-Xone104 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone104.q)={1*vdda} v(xone104.qb)={0*vdda}
-Xone105 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone105.q)={1*vdda} v(xone105.qb)={0*vdda}
-Xone106 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone106.q)={1*vdda} v(xone106.qb)={0*vdda}
-Xone107 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone107.q)={1*vdda} v(xone107.qb)={0*vdda}
-Xone108 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone108.q)={1*vdda} v(xone108.qb)={0*vdda}
-Xone109 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone109.q)={1*vdda} v(xone109.qb)={0*vdda}
-Xone110 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone110.q)={1*vdda} v(xone110.qb)={0*vdda}
-Xone111 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone111.q)={1*vdda} v(xone111.qb)={0*vdda}
-Xone112 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone112.q)={1*vdda} v(xone112.qb)={0*vdda}
-Xone113 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone113.q)={1*vdda} v(xone113.qb)={0*vdda}
-Xone114 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone114.q)={1*vdda} v(xone114.qb)={0*vdda}
-Xone115 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone115.q)={1*vdda} v(xone115.qb)={0*vdda}
-Xone116 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone116.q)={1*vdda} v(xone116.qb)={0*vdda}
-Xone117 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone117.q)={1*vdda} v(xone117.qb)={0*vdda}
-Xone118 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone118.q)={1*vdda} v(xone118.qb)={0*vdda}
-Xone119 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone119.q)={1*vdda} v(xone119.qb)={0*vdda}
-Xone120 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone120.q)={1*vdda} v(xone120.qb)={0*vdda}
-Xone121 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone121.q)={1*vdda} v(xone121.qb)={0*vdda}
-Xone122 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone122.q)={1*vdda} v(xone122.qb)={0*vdda}
-Xone123 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone123.q)={1*vdda} v(xone123.qb)={0*vdda}
-Xone124 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone124.q)={1*vdda} v(xone124.qb)={0*vdda}
-Xone125 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone125.q)={1*vdda} v(xone125.qb)={0*vdda}
-Xone126 VSS VSS WBLone WBLBone RBLONE VDDA VSS bitcell
-.nodeset v(xone126.q)={1*vdda} v(xone126.qb)={0*vdda}
-
-* 127 unaccessed cells holding 0
+* 127 unaccessed cells holding 0; the column below holds the 127 ones
 Xzero0 VSS VSS WBLzero WBLBzero RBLZERO VDDA VSS bitcell
 .nodeset v(xzero0.q)={0*vdda} v(xzero0.qb)={1*vdda}
 Xzero1 VSS VSS WBLzero WBLBzero RBLZERO VDDA VSS bitcell
@@ -546,28 +293,367 @@ VWBLBlow WBLBlow VSS {vdd}
 Xlow VSS VDD WBLlow WBLBlow RBLLOW VDDA VSS bitcell
 .nodeset v(xlow.q)={vdda} v(xlow.qb)=0
 
+* column: a read of 1 from row 0, then row 127 holding 0 accessed
+VPCHB PCHB_SRC VSS pwl( 0 {0*vdd} 2.000n {0*vdd} 2.200n {1*vdd} 11.000n {1*vdd} 11.200n {0*vdd}
++ 15.000n {0*vdd} 15.200n {1*vdd} 24.000n {1*vdd} 24.200n {0*vdd} )
+XBPCHB PCHB_SRC VSS VSS VBUF VBUF PCHB sky130_fd_sc_hd__buf_8
+VOLE OLE_SRC VSS pwl( 0 {0*vdd} 2.200n {0*vdd} 2.400n {1*vdd} 10.000n {1*vdd} 10.200n {0*vdd}
++ 15.200n {0*vdd} 15.400n {1*vdd} 23.000n {1*vdd} 23.200n {0*vdd} )
+XBOLE OLE_SRC VSS VSS VBUF VBUF OLE sky130_fd_sc_hd__buf_4
+VRWLFIRST RWLFIRST_SRC VSS pwl( 0 {0*vdd} 3.000n {0*vdd} 3.200n {1*vdd} 10.500n {1*vdd} 10.700n
++ {0*vdd} )
+XBRWLFIRST RWLFIRST_SRC VSS VSS VBUF VBUF RWLFIRST sky130_fd_sc_hd__buf_4
+VRWLACC RWLACC_SRC VSS pwl( 0 {0*vdd} 16.000n {0*vdd} 16.200n {1*vdd} 23.500n {1*vdd} 23.700n
++ {0*vdd} )
+XBRWLACC RWLACC_SRC VSS VSS VBUF VBUF RWLACC sky130_fd_sc_hd__buf_4
+Xcsense RBLC PCHB OLE VSS DOUTC VDD VDD VSS rsense
+CCOUT DOUTC VSS 20f
+CCWIRE RBLC VSS 92.2f
+VCELLS RBLC CELLSC 0
+VWBLc WBLc VSS {vdd}
+VWBLBc WBLBc VSS {vdd}
+Xc0 VSS RWLFIRST WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc0.q)={1*vdda} v(xc0.qb)={0*vdda}
+Xc1 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc1.q)={1*vdda} v(xc1.qb)={0*vdda}
+Xc2 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc2.q)={1*vdda} v(xc2.qb)={0*vdda}
+Xc3 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc3.q)={1*vdda} v(xc3.qb)={0*vdda}
+Xc4 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc4.q)={1*vdda} v(xc4.qb)={0*vdda}
+Xc5 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc5.q)={1*vdda} v(xc5.qb)={0*vdda}
+Xc6 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc6.q)={1*vdda} v(xc6.qb)={0*vdda}
+Xc7 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc7.q)={1*vdda} v(xc7.qb)={0*vdda}
+Xc8 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc8.q)={1*vdda} v(xc8.qb)={0*vdda}
+Xc9 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc9.q)={1*vdda} v(xc9.qb)={0*vdda}
+Xc10 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc10.q)={1*vdda} v(xc10.qb)={0*vdda}
+Xc11 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc11.q)={1*vdda} v(xc11.qb)={0*vdda}
+Xc12 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc12.q)={1*vdda} v(xc12.qb)={0*vdda}
+Xc13 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc13.q)={1*vdda} v(xc13.qb)={0*vdda}
+Xc14 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc14.q)={1*vdda} v(xc14.qb)={0*vdda}
+Xc15 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc15.q)={1*vdda} v(xc15.qb)={0*vdda}
+Xc16 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc16.q)={1*vdda} v(xc16.qb)={0*vdda}
+Xc17 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc17.q)={1*vdda} v(xc17.qb)={0*vdda}
+Xc18 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc18.q)={1*vdda} v(xc18.qb)={0*vdda}
+Xc19 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc19.q)={1*vdda} v(xc19.qb)={0*vdda}
+Xc20 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc20.q)={1*vdda} v(xc20.qb)={0*vdda}
+Xc21 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc21.q)={1*vdda} v(xc21.qb)={0*vdda}
+Xc22 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc22.q)={1*vdda} v(xc22.qb)={0*vdda}
+Xc23 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc23.q)={1*vdda} v(xc23.qb)={0*vdda}
+Xc24 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc24.q)={1*vdda} v(xc24.qb)={0*vdda}
+Xc25 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc25.q)={1*vdda} v(xc25.qb)={0*vdda}
+Xc26 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc26.q)={1*vdda} v(xc26.qb)={0*vdda}
+Xc27 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc27.q)={1*vdda} v(xc27.qb)={0*vdda}
+Xc28 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc28.q)={1*vdda} v(xc28.qb)={0*vdda}
+Xc29 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc29.q)={1*vdda} v(xc29.qb)={0*vdda}
+Xc30 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc30.q)={1*vdda} v(xc30.qb)={0*vdda}
+Xc31 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc31.q)={1*vdda} v(xc31.qb)={0*vdda}
+Xc32 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc32.q)={1*vdda} v(xc32.qb)={0*vdda}
+Xc33 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc33.q)={1*vdda} v(xc33.qb)={0*vdda}
+Xc34 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc34.q)={1*vdda} v(xc34.qb)={0*vdda}
+Xc35 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc35.q)={1*vdda} v(xc35.qb)={0*vdda}
+Xc36 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc36.q)={1*vdda} v(xc36.qb)={0*vdda}
+Xc37 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc37.q)={1*vdda} v(xc37.qb)={0*vdda}
+Xc38 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc38.q)={1*vdda} v(xc38.qb)={0*vdda}
+Xc39 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc39.q)={1*vdda} v(xc39.qb)={0*vdda}
+Xc40 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc40.q)={1*vdda} v(xc40.qb)={0*vdda}
+Xc41 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc41.q)={1*vdda} v(xc41.qb)={0*vdda}
+Xc42 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc42.q)={1*vdda} v(xc42.qb)={0*vdda}
+Xc43 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc43.q)={1*vdda} v(xc43.qb)={0*vdda}
+Xc44 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc44.q)={1*vdda} v(xc44.qb)={0*vdda}
+Xc45 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc45.q)={1*vdda} v(xc45.qb)={0*vdda}
+Xc46 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc46.q)={1*vdda} v(xc46.qb)={0*vdda}
+Xc47 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc47.q)={1*vdda} v(xc47.qb)={0*vdda}
+Xc48 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc48.q)={1*vdda} v(xc48.qb)={0*vdda}
+Xc49 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc49.q)={1*vdda} v(xc49.qb)={0*vdda}
+Xc50 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc50.q)={1*vdda} v(xc50.qb)={0*vdda}
+Xc51 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc51.q)={1*vdda} v(xc51.qb)={0*vdda}
+Xc52 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc52.q)={1*vdda} v(xc52.qb)={0*vdda}
+Xc53 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc53.q)={1*vdda} v(xc53.qb)={0*vdda}
+Xc54 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc54.q)={1*vdda} v(xc54.qb)={0*vdda}
+Xc55 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc55.q)={1*vdda} v(xc55.qb)={0*vdda}
+Xc56 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc56.q)={1*vdda} v(xc56.qb)={0*vdda}
+Xc57 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc57.q)={1*vdda} v(xc57.qb)={0*vdda}
+Xc58 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc58.q)={1*vdda} v(xc58.qb)={0*vdda}
+Xc59 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc59.q)={1*vdda} v(xc59.qb)={0*vdda}
+Xc60 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc60.q)={1*vdda} v(xc60.qb)={0*vdda}
+Xc61 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc61.q)={1*vdda} v(xc61.qb)={0*vdda}
+Xc62 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc62.q)={1*vdda} v(xc62.qb)={0*vdda}
+Xc63 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc63.q)={1*vdda} v(xc63.qb)={0*vdda}
+Xc64 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc64.q)={1*vdda} v(xc64.qb)={0*vdda}
+Xc65 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc65.q)={1*vdda} v(xc65.qb)={0*vdda}
+Xc66 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc66.q)={1*vdda} v(xc66.qb)={0*vdda}
+Xc67 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc67.q)={1*vdda} v(xc67.qb)={0*vdda}
+Xc68 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc68.q)={1*vdda} v(xc68.qb)={0*vdda}
+Xc69 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc69.q)={1*vdda} v(xc69.qb)={0*vdda}
+Xc70 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc70.q)={1*vdda} v(xc70.qb)={0*vdda}
+Xc71 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc71.q)={1*vdda} v(xc71.qb)={0*vdda}
+Xc72 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc72.q)={1*vdda} v(xc72.qb)={0*vdda}
+Xc73 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc73.q)={1*vdda} v(xc73.qb)={0*vdda}
+Xc74 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc74.q)={1*vdda} v(xc74.qb)={0*vdda}
+Xc75 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc75.q)={1*vdda} v(xc75.qb)={0*vdda}
+Xc76 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc76.q)={1*vdda} v(xc76.qb)={0*vdda}
+Xc77 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc77.q)={1*vdda} v(xc77.qb)={0*vdda}
+Xc78 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc78.q)={1*vdda} v(xc78.qb)={0*vdda}
+Xc79 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc79.q)={1*vdda} v(xc79.qb)={0*vdda}
+Xc80 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc80.q)={1*vdda} v(xc80.qb)={0*vdda}
+Xc81 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc81.q)={1*vdda} v(xc81.qb)={0*vdda}
+Xc82 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc82.q)={1*vdda} v(xc82.qb)={0*vdda}
+Xc83 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc83.q)={1*vdda} v(xc83.qb)={0*vdda}
+Xc84 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc84.q)={1*vdda} v(xc84.qb)={0*vdda}
+Xc85 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc85.q)={1*vdda} v(xc85.qb)={0*vdda}
+Xc86 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc86.q)={1*vdda} v(xc86.qb)={0*vdda}
+Xc87 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc87.q)={1*vdda} v(xc87.qb)={0*vdda}
+Xc88 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc88.q)={1*vdda} v(xc88.qb)={0*vdda}
+Xc89 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc89.q)={1*vdda} v(xc89.qb)={0*vdda}
+Xc90 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc90.q)={1*vdda} v(xc90.qb)={0*vdda}
+Xc91 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc91.q)={1*vdda} v(xc91.qb)={0*vdda}
+Xc92 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc92.q)={1*vdda} v(xc92.qb)={0*vdda}
+Xc93 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc93.q)={1*vdda} v(xc93.qb)={0*vdda}
+Xc94 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc94.q)={1*vdda} v(xc94.qb)={0*vdda}
+Xc95 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc95.q)={1*vdda} v(xc95.qb)={0*vdda}
+Xc96 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc96.q)={1*vdda} v(xc96.qb)={0*vdda}
+Xc97 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc97.q)={1*vdda} v(xc97.qb)={0*vdda}
+Xc98 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc98.q)={1*vdda} v(xc98.qb)={0*vdda}
+Xc99 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc99.q)={1*vdda} v(xc99.qb)={0*vdda}
+Xc100 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc100.q)={1*vdda} v(xc100.qb)={0*vdda}
+Xc101 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc101.q)={1*vdda} v(xc101.qb)={0*vdda}
+Xc102 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc102.q)={1*vdda} v(xc102.qb)={0*vdda}
+Xc103 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc103.q)={1*vdda} v(xc103.qb)={0*vdda}
+Xc104 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc104.q)={1*vdda} v(xc104.qb)={0*vdda}
+Xc105 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc105.q)={1*vdda} v(xc105.qb)={0*vdda}
+Xc106 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc106.q)={1*vdda} v(xc106.qb)={0*vdda}
+Xc107 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc107.q)={1*vdda} v(xc107.qb)={0*vdda}
+Xc108 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc108.q)={1*vdda} v(xc108.qb)={0*vdda}
+Xc109 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc109.q)={1*vdda} v(xc109.qb)={0*vdda}
+Xc110 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc110.q)={1*vdda} v(xc110.qb)={0*vdda}
+Xc111 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc111.q)={1*vdda} v(xc111.qb)={0*vdda}
+Xc112 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc112.q)={1*vdda} v(xc112.qb)={0*vdda}
+Xc113 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc113.q)={1*vdda} v(xc113.qb)={0*vdda}
+Xc114 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc114.q)={1*vdda} v(xc114.qb)={0*vdda}
+Xc115 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc115.q)={1*vdda} v(xc115.qb)={0*vdda}
+Xc116 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc116.q)={1*vdda} v(xc116.qb)={0*vdda}
+Xc117 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc117.q)={1*vdda} v(xc117.qb)={0*vdda}
+Xc118 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc118.q)={1*vdda} v(xc118.qb)={0*vdda}
+Xc119 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc119.q)={1*vdda} v(xc119.qb)={0*vdda}
+Xc120 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc120.q)={1*vdda} v(xc120.qb)={0*vdda}
+Xc121 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc121.q)={1*vdda} v(xc121.qb)={0*vdda}
+Xc122 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc122.q)={1*vdda} v(xc122.qb)={0*vdda}
+Xc123 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc123.q)={1*vdda} v(xc123.qb)={0*vdda}
+Xc124 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc124.q)={1*vdda} v(xc124.qb)={0*vdda}
+Xc125 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc125.q)={1*vdda} v(xc125.qb)={0*vdda}
+Xc126 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
+.ic v(xc126.q)={1*vdda} v(xc126.qb)={0*vdda}
+Xc127 VSS RWLACC WBLc WBLBc RBLC VDDA VSS bitcell
+.ic v(xc127.q)={0*vdda} v(xc127.qb)={1*vdda}
+
 .control
 op
 let read = -i(vrblread)
-let one = -i(vrblone)
 let zero = -i(vrblzero)
-let leak = one
-if zero > one
-  let leak = zero
-end
 let keep = i(vrblkeep)
 let low = -i(vrbllow)
+
+* VCELLS carries what the 127 unaccessed cells draw, and none of the wire's charge
+save v(vdd) v(pchb) v(ole) v(rblc) v(rwlacc) i(vcells)
+tran 0.02n 23.000n 0 0.05n
+let vrail = v(vdd)[0]
+let vhalf = vrail/2
+* the transient is a plot of its own, so the DC figures are taken along by name
+let read = op1.read
+let zero = op1.zero
+let keep = op1.keep
+let low = op1.low
+* the operating point has the precharge on: the DC leakage of the 127 ones
+meas tran one find i(vcells) at=0
+let leak_dc = one
+if zero > one
+  let leak_dc = zero
+end
+meas tran rbl_read min v(rblc) from=2.000n to=10.000n
+meas tran rbl_precharged find v(rblc) at=15.000n
+meas tran edge when v(rwlacc)=vhalf rise=1 from=15.000n
+let vlow = 0.1*vrail
+let vhigh = 0.9*vrail
+let clear_from = 0
+meas tran released when v(pchb)=vhigh rise=1 from=15.000n
+if released > clear_from
+  let clear_from = released
+end
+meas tran released when v(ole)=vhigh rise=1 from=15.000n
+if released > clear_from
+  let clear_from = released
+end
+meas tran rising when v(rwlacc)=vlow rise=1 from=15.000n
+meas tran risen when v(rwlacc)=vhigh rise=1 from=15.000n
+let clear_from = clear_from + 0.3e-9
+let clear_to = rising - 0.3e-9
+let clear_again = risen + 0.3e-9
+let phase_end = 23.0e-9
+meas tran kick integ i(vcells) from=1.900n to=2.900n
+meas tran kick_from find v(rblc) at=1.900n
+meas tran kick_to find v(rblc) at=2.900n
+let junctions = kick/(kick_to - kick_from)
+let net = i(vcells) - junctions*deriv(v(rblc))
+meas tran early max net from=$&clear_from to=$&clear_to
+meas tran later max net from=$&clear_again to=$&phase_end
+let drawn = early
+if later > early
+  let drawn = later
+end
+let leak_read = drawn
+let junctions_ff = junctions*1e15
+* a read that did not discharge RBL tests nothing
+if rbl_read > 0.2*vrail
+  let leak_read = read
+end
+
+let leak = leak_dc
+if leak_read > leak_dc
+  let leak = leak_read
+end
 let ratio = read/leak
+let ratio_dc = read/leak_dc
 let read_ua = read*1e6
-let leak_na = leak*1e9
+let leak_dc_na = leak_dc*1e9
+let leak_read_na = leak_read*1e9
 let keep_ua = keep*1e6
 let keeper_share = keep/low
 let keeper_hold = keep/leak
+let rbl_read_v = rbl_read
+let rbl_precharged_v = rbl_precharged
 echo "ratio = $&ratio"
+echo "ratio_dc = $&ratio_dc"
 echo "read_ua = $&read_ua"
-echo "leak_na = $&leak_na"
+echo "leak_dc_na = $&leak_dc_na"
+echo "leak_read_na = $&leak_read_na"
+echo "junctions_ff = $&junctions_ff"
 echo "keep_ua = $&keep_ua"
 echo "keeper_share = $&keeper_share"
 echo "keeper_hold = $&keeper_hold"
+echo "rbl_read_v = $&rbl_read_v"
+echo "rbl_precharged_v = $&rbl_precharged_v"
 .endc
 .end

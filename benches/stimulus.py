@@ -235,7 +235,7 @@ def leakage():
     lines = [f"* orolinestore read current against the leakage of a column",
              "* Written by benches/stimulus.py; edit that script, not this file.", ""]
     lines += [f".include ../spice/{block}.spice" for block in ("bitcell", "rsense")]
-    lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", "",
+    lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", "", *GEAR, "",
               "* supplies; every RBL held at the precharge level, write bitlines precharged",
               "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0",
               "VRBLREAD RBLREAD VSS {vdd}", "VRBLZERO RBLZERO VSS {vdd}"]
@@ -263,8 +263,8 @@ def leakage():
     column_controls({
         "PCHB": [(0.0, 0), (first, 1), (first + HIGH_MIN + 1.0, 0), (second, 1), (second + HIGH_MIN + 1.0, 0)],
         "OLE": [(0.0, 0), (first + 0.2, 1), (first + HIGH_MIN, 0), (second + 0.2, 1), (second + HIGH_MIN, 0)],
-        "RWLFIRST": [(0.0, 0), (first + 0.4, 1), (first + HIGH_MIN + 0.5, 0)],
-        "RWLACC": [(0.0, 0), (second + 0.4, 1), (second + HIGH_MIN + 0.5, 0)],
+        "RWLFIRST": [(0.0, 0), (first + 1.0, 1), (first + HIGH_MIN + 0.5, 0)],
+        "RWLACC": [(0.0, 0), (second + 1.0, 1), (second + HIGH_MIN + 0.5, 0)],
     }, lines)
     wordlines = ["RWLFIRST"] + ["VSS"] * (ROWS - 2) + ["RWLACC"]
     lines += ["Xcsense RBLC PCHB OLE VSS DOUTC VDD VDD VSS rsense", "CCOUT DOUTC VSS 20f",
@@ -274,17 +274,20 @@ def leakage():
     lines += ["", ".control", "op",
               "let read = -i(vrblread)", "let zero = -i(vrblzero)",
               "let keep = i(vrblkeep)", "let low = -i(vrbllow)", "",
-              "* the transient is a plot of its own, so the DC figures are taken along by name",
               "* VCELLS carries what the 127 unaccessed cells draw, and none of the wire's charge",
-              "save v(vdd) v(rblc) i(vcells)", f"tran 0.02n {second + HIGH_MIN:.3f}n 0 0.05n",
-              "let vrail = v(vdd)[0]", "let read = op1.read", "let zero = op1.zero",
+              "save v(vdd) v(pchb) v(ole) v(rblc) v(rwlacc) i(vcells)", f"tran 0.02n {second + HIGH_MIN:.3f}n 0 0.05n",
+              "let vrail = v(vdd)[0]", "let vhalf = vrail/2",
+              "* the transient is a plot of its own, so the DC figures are taken along by name",
+              "let read = op1.read", "let zero = op1.zero",
               "let keep = op1.keep", "let low = op1.low",
               "* the operating point has the precharge on: the DC leakage of the 127 ones",
               "meas tran one find i(vcells) at=0",
               "let leak_dc = one", "if zero > one", "  let leak_dc = zero", "end",
               f"meas tran rbl_read min v(rblc) from={first:.3f}n to={first + HIGH_MIN:.3f}n",
               f"meas tran rbl_precharged find v(rblc) at={second:.3f}n",
-              f"meas tran leak_read max i(vcells) from={second + PCHB_SETTLE:.3f}n to={second + HIGH_MIN:.3f}n",
+              f"meas tran edge when v(rwlacc)=vhalf rise=1 from={second:.3f}n",
+              *drawn_lines(second, ("pchb", "ole")), *drawn_max("i(vcells)", "v(rblc)", first), "let leak_read = drawn",
+              "let junctions_ff = junctions*1e15",
               "* a read that did not discharge RBL tests nothing",
               "if rbl_read > 0.2*vrail", "  let leak_read = read", "end", "",
               "let leak = leak_dc", "if leak_read > leak_dc", "  let leak = leak_read", "end",
@@ -292,8 +295,8 @@ def leakage():
               "let leak_dc_na = leak_dc*1e9", "let leak_read_na = leak_read*1e9",
               "let keep_ua = keep*1e6", "let keeper_share = keep/low", "let keeper_hold = keep/leak",
               "let rbl_read_v = rbl_read", "let rbl_precharged_v = rbl_precharged"]
-    names = ("ratio", "ratio_dc", "read_ua", "leak_dc_na", "leak_read_na", "keep_ua", "keeper_share",
-             "keeper_hold", "rbl_read_v", "rbl_precharged_v")
+    names = ("ratio", "ratio_dc", "read_ua", "leak_dc_na", "leak_read_na", "junctions_ff", "keep_ua",
+             "keeper_share", "keeper_hold", "rbl_read_v", "rbl_precharged_v")
     lines += [f'echo "{name} = $&{name}"' for name in names]
     lines += [".endc", ".end", ""]
     return lines
@@ -326,21 +329,20 @@ def droop():
     lines = ["* orolinestore read-port comparison: RBL with the precharge off",
              "* Written by benches/stimulus.py; edit that script, not this file.", ""]
     lines += [f".include ../spice/{block}.spice" for block in ("bitcell", "bitcell_usual")]
-    lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", "",
+    lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8 read_first=0", "", *GEAR, "",
               "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", ""]
 
-    # Row 127 holds 0 and is accessed twice: first on the settled column, long enough for the
-    # whole window, then after a read of 1 from row 0 and the shortest precharge.
-    settled = 2.0
-    reading = settled + 1.0 + DROOP_WINDOW + 2.0 + LOW_MIN
-    again = reading + HIGH_MIN + LOW_MIN
+    # Row 127 holds 0 and is accessed in the second cycle. The first run leaves the column
+    # settled; the second reads a 1 from row 0 in the first cycle.
+    reading, again = 2.0, 2.0 + HIGH_MIN + LOW_MIN
     lines.append("* controls: precharge off in each high phase, RWL 1 ns after it")
     column_controls({
-        "PCHB": [(0.0, 0), (settled, 1), (reading - LOW_MIN + 1.0, 0), (reading, 1),
-                 (reading + HIGH_MIN + 1.0, 0), (again, 1)],
-        "RWLFIRST": [(0.0, 0), (reading + 1.0, 1), (reading + HIGH_MIN + 0.5, 0)],
-        "RWLACC": [(0.0, 0), (settled + 1.0, 1), (reading - LOW_MIN + 0.5, 0), (again + 1.0, 1)],
+        "PCHB": [(0.0, 0), (reading, 1), (reading + HIGH_MIN + 1.0, 0), (again, 1)],
+        "RWLACC": [(0.0, 0), (again + 1.0, 1)],
     }, lines)
+    first = []
+    column_controls({"RWLFIRST": [(0.0, 0), (reading + 1.0, 1), (reading + HIGH_MIN + 0.5, 0)]}, first)
+    lines += [line.replace("*vdd}", "*read_first*vdd}") for line in first]
 
     wire = 3.6 * ROWS * 0.2
     wordlines = ["RWLFIRST"] + ["VSS"] * (ROWS - 2) + ["RWLACC"]
@@ -351,30 +353,68 @@ def droop():
                   f"C{prefix}wire RBL{prefix} VSS {wire:.1f}f", f"VCELLS{prefix} RBL{prefix} CELLS{prefix} 0"]
         column_cells(prefix, cell, f"RBL{prefix}", f"CELLS{prefix}", [1] * (ROWS - 1) + [0], wordlines, lines)
 
-    stop = again + 1.0 + STEP_SETTLE + DROOP_WINDOW + 1.0
-    run = ["save v(vdd) v(rwlacc) v(rblr) v(rblu) i(vcellsr) i(vcellsu)", f"tran 0.02n {stop:.3f}n 0 0.05n",
-           "let vrail = v(vdd)[0]", "let vhalf = vrail/2", "let vlow = 0.1*vrail"]
-    for port in ("reconfigured", "usual"):
-        letter = port[0]
-        run += ["", f"* {port} port",
-                f"meas tran leak find i(vcells{letter}) at=0", f"let {port}_leak_na = leak*1e9"]
-        for case, count, start in (("settled", 1, settled), ("read", 2, again)):
-            run += [f"meas tran edge when v(rwlacc)=vhalf rise={count}",
-                    f"let after_edge = edge + {STEP_SETTLE}e-9", f"let window_end = edge + {STEP_SETTLE + DROOP_WINDOW}e-9",
-                    f"meas tran before find v(rbl{letter}) when v(rwlacc)=vlow rise={count}",
+    stop = again + 1.0 + STEP_SETTLE + DROOP_WINDOW + 0.5
+    run = ["save v(vdd) v(pchb) v(rwlacc) v(rblr) v(rblu) i(vcellsr) i(vcellsu)"]
+    for case, read_first in (("settled", 0), ("read", 1)):
+        run += ["", f"* {case} column", f"alterparam read_first={read_first}", "reset",
+                f"tran 0.02n {stop:.3f}n 0 0.05n",
+                "let vrail = v(vdd)[0]", "let vhalf = vrail/2",
+                "meas tran edge when v(rwlacc)=vhalf rise=1",
+                f"let after_edge = edge + {STEP_SETTLE}e-9", f"let window_end = edge + {STEP_SETTLE + DROOP_WINDOW}e-9"]
+        run += drawn_lines(again)
+        for port in ("reconfigured", "usual"):
+            letter = port[0]
+            names = [f"{port}_step_{case}_mv", f"{port}_droop_{case}_mv", f"{port}_drawn_{case}_na"]
+            run += [f"meas tran before find v(rbl{letter}) when v(rwlacc)=vlow rise=1",
                     f"meas tran after find v(rbl{letter}) at=$&after_edge",
                     f"meas tran late find v(rbl{letter}) at=$&window_end",
-                    f"let {port}_step_{case}_mv = 1000*(before - after)",
-                    f"let {port}_droop_{case}_mv = 1000*(after - late)"]
-        run += [f"meas tran drawn max i(vcells{letter}) from={again + PCHB_SETTLE:.3f}n to={again + HIGH_MIN:.3f}n",
-                f"let {port}_leak_after_read_na = drawn*1e9",
-                f"let {port}_mv = {port}_droop_settled_mv",
-                f"if {port}_droop_read_mv > {port}_mv", f"  let {port}_mv = {port}_droop_read_mv", "end"]
-        names = [f"{port}_{name}" for name in ("leak_na", "leak_after_read_na", "step_settled_mv", "droop_settled_mv",
-                                                "step_read_mv", "droop_read_mv", "mv")]
-        run += [f'echo "{name} = $&{name}"' for name in names]
+                    f"let {names[0]} = 1000*(before - after)", f"let {names[1]} = 1000*(after - late)",
+                    *drawn_max(f"i(vcells{letter})", f"v(rbl{letter})", reading), f"let {names[2]} = drawn*1e9"]
+            if case == "settled":
+                run += [f"meas tran leak find i(vcells{letter}) at=0", f"let {port}_leak_na = leak*1e9"]
+                names.append(f"{port}_leak_na")
+            run += [f'echo "{name} = $&{name}"' for name in names]
+
+    run += ["", "* the locked figures: the worse droop of the two runs"]
+    for port in ("reconfigured", "usual"):
+        run += [f"let {port}_mv = tran1.{port}_droop_settled_mv",
+                f"if {port}_droop_read_mv > {port}_mv", f"  let {port}_mv = {port}_droop_read_mv", "end",
+                f'echo "{port}_mv = $&{port}_mv"']
     lines += ["", ".control"] + run + [".endc", ".end", ""]
     return lines
+
+
+def drawn_lines(start, controls=("pchb",)):
+    """Windows of the high phase that starts at start (ns), clear of the control edges.
+
+    The windows open 0.3 ns after the last of controls has passed 90% of the rail, and leave
+    out the RWLACC edge from 0.3 ns before it passes 10% to 0.3 ns after it passes 90%.
+    """
+    lines = ["let vlow = 0.1*vrail", "let vhigh = 0.9*vrail", "let clear_from = 0"]
+    for control in controls:
+        lines += [f"meas tran released when v({control})=vhigh rise=1 from={start:.3f}n",
+                  "if released > clear_from", "  let clear_from = released", "end"]
+    return lines + [f"meas tran rising when v(rwlacc)=vlow rise=1 from={start:.3f}n",
+                    f"meas tran risen when v(rwlacc)=vhigh rise=1 from={start:.3f}n",
+                    f"let clear_from = clear_from + {EDGE_CLEAR}e-9", f"let clear_to = rising - {EDGE_CLEAR}e-9",
+                    f"let clear_again = risen + {EDGE_CLEAR}e-9", f"let phase_end = {start + HIGH_MIN}e-9"]
+
+
+def drawn_max(current, node, kick):
+    """The largest current that the cells draw in the windows of drawn_lines, kept in drawn.
+
+    A 0 V source also carries the charge of the cells' junctions whenever RBL moves. Their
+    capacitance is taken from the precharge release at kick (ns), while the cells are still
+    settled, and its current is taken out before the windows are searched.
+    """
+    return [f"meas tran kick integ {current} from={kick - 0.1:.3f}n to={kick + 0.9:.3f}n",
+            f"meas tran kick_from find {node} at={kick - 0.1:.3f}n",
+            f"meas tran kick_to find {node} at={kick + 0.9:.3f}n",
+            "let junctions = kick/(kick_to - kick_from)",
+            f"let net = {current} - junctions*deriv({node})",
+            "meas tran early max net from=$&clear_from to=$&clear_to",
+            "meas tran later max net from=$&clear_again to=$&phase_end",
+            "let drawn = early", "if later > early", "  let drawn = later", "end"]
 
 
 def readport():
@@ -382,7 +422,7 @@ def readport():
     lines = ["* orolinestore read-port comparison: a read of 1 against 127 zeros",
              "* Written by benches/stimulus.py; edit that script, not this file.", ""]
     lines += [f".include ../spice/{block}.spice" for block in ("bitcell", "bitcell_usual")]
-    lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", "",
+    lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", "", ".options method=gear", "",
               "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", ""]
     edge = 2.0
     lines.append("* controls: precharge off, RWL 1 ns after it")
@@ -670,7 +710,9 @@ WAKE_START = 3.0  # ns, SLEEP falls
 SLEEP_START, SLEEP_STOP, SLEEP_WINDOW = 5.0, 400.0, 100.0  # ns
 POWER_WARM, POWER_CYCLES = 2, 4
 CELLS = ROWS + COLUMNS - 1
-PCHB_SETTLE = 0.5  # ns after the precharge turns off, past its coupling onto RBL
+GEAR = ["* Gear integration: the trapezoidal rule rings in the currents of the 0 V sources",
+        "* that stand between each RBL and its unaccessed cells.", ".options method=gear"]
+EDGE_CLEAR = 0.3  # ns around a control edge where junction charge swamps the leakage
 DROOP_WINDOW = 10.0  # ns of droop after the accessed RWL edge
 STEP_SETTLE = 0.5  # ns after the RWL edge at half the rail, where the step is taken
 EDGE_LOW = 0.1  # of the rail: the RWL edge has not begun below this

@@ -3,7 +3,8 @@ Design review
 
 The design review of the plan worked concrete cases through the plan before design, and
 kept each fault that a failing case could show (DR1 to DR18). A second reading of the plan
-and the specification added the cases R1 to R3. This table keeps the findings that bear on
+and the specification added the cases R1 to R3, and a reading of the first whole circuit
+and its benches added the L cases. This table keeps the findings that bear on
 what is built, each with its failing case, its severity, the fix that is in the design and
 the run that covers it. "Not yet
 covered" means that the part that would carry the test is not built, and the item is on the
@@ -67,7 +68,8 @@ Findings
      - Keeper at most a tenth of the read current at fs_hot and at least ten times the
        leakage at sf_hot; budget and model use the read current less the keeper's.
      - leakage bench prints the keeper current beside the read current (rows keeper_share at
-       fs_hot and keeper_hold at sf_hot). The model part is not built yet.
+       fs_hot, keeper_hold at ss_cold, fs_hot and sf_hot, see L3). The model part is not
+       built yet.
    * - DR7
      - The hardest write corner (slow NMOS, fast PMOS) was never simulated, because the
        kit's fs section is the opposite of its header comment.
@@ -88,8 +90,8 @@ Findings
        more through the package resistance.
      - minor
      - Two-stage header: a first stage, then the main stage turned on by power-good.
-     - wake bench prints the peak supply current of the wake (ipeak_ma): 13.1 mA at tt, 8.0 mA
-       at ss_cold.
+     - wake bench prints the peak supply current of the wake (ipeak_ma), held to 20 mA at
+       ff_hot by row wake_peak_current (see L4).
    * - DR10
      - Back-to-back reads of 1 drop DOUT for a few nanoseconds after the edge, and after a
        wake the output latches hold random data.
@@ -136,8 +138,9 @@ Findings
      - serious
      - The WEN and REN latches are held reset until READY and load the pins only in the next
        precharge phase.
-     - wake bench, second case: CLK high through the wake, the WEN latch set to 1 by initial
-       condition and aimed at a stored row with the opposite data (row wake_clock_high).
+     - wake_high bench: CLK high through the wake, the WEN latch and the write latches aimed
+       at row 127 with the opposite data while VDDP ramps (row wake_clock_high and its
+       planted fault, see L1).
    * - DR17
      - At 1.62 V the kit's NMOS slows and its PMOS speeds up with heat, so the hot end, not
        the cold one, bounds the keeper and the write.
@@ -165,7 +168,7 @@ Findings
      - minor
      - The main stage's gate is slewed, and the wake bench prints the peak supply current
        against a 20 mA budget.
-     - wake bench: 13.1 mA at tt and 8.0 mA at ss_cold.
+     - wake bench, row wake_peak_current (see L4).
    * - DR21
      - Sleep entry could lock up with the main stage fighting the VDDP discharge.
      - minor
@@ -210,3 +213,50 @@ Findings
        127 ones must hold DOUT at 0 until the latch closes.
      - readmc bench (rows read_column_mismatch and read_zero_mismatch); access bench (row
        wordline_time, every corner).
+   * - L1
+     - The clock-high wake case set the enable and write latches by initial condition while
+       VDDP was 0 V. The charge drained and every latch powered up at 0, so the case gave 0
+       lost bits even with the enable latches' reset device removed.
+     - serious
+     - A bench of its own (wake_high) aims the WEN latch at 1 and the write address and data
+       latches at row 127 with the inverse of its data, by a 5 uA current in a window of VDDP
+       from 0.5 to 1.2 V. It fails itself if a latch without a reset misses its aim, counts
+       every write wordline that passes 0.1 VDD before the read, and reads row 127 back.
+     - wake_high, ss_cold (row wake_clock_high): 0 lost bits, WEN latch at most 11 mV. The
+       planted fault that ties the reset device's gate to VSS gives 17 (WWL127 and all 16
+       bits of row 127), with the WEN latch at 1.62 V.
+   * - L2
+     - The droop window spanned the accessed cell's RWL edge, so the usual port's figure was
+       the charge that its accessed cell takes from RBL at that edge, not leakage.
+     - serious
+     - The droop bench prints, for each port, the step at the RWL edge and the droop over
+       the 10 ns after it, on a settled column and on one that has just read a 1 and been
+       precharged for the shortest low time. The locked figures are the worse droop. A read
+       of 1 against 127 zeros is timed for each port in the readport bench.
+     - droop, every corner (rows rbl_droop_reconfigured and rbl_droop_usual): after a read
+       of 1 the reconfigured port droops 16.1 to 21.8 mV in 10 ns and the usual one 0.3 to
+       0.6 mV. Settled, the reconfigured port droops 0.04 to 0.25 mV with no step, and the
+       usual one steps 0.7 to 1.1 mV. The comparison of the two ports is in the read-port
+       note.
+   * - L3
+     - The leakage rows took a DC point. After a read of 1 the 127 unaccessed cells recharge
+       their inner nodes from RBL and draw 0.35 to 0.41 uA through the next high phase, about
+       150 to 750 times their DC leakage.
+     - serious
+     - The leakage bench reads a 1 on a 128-cell column with the real sense block, precharges
+       for the shortest low time, and takes the largest current that the 127 cells draw in
+       the next high phase, through a 0 V source of their own and clear of the control edges.
+       The rows take the worse of that and DC. The keeper was lengthened from l=1.5 to
+       l=1.1, because at 1.62 V it was only 8.7 to 8.9 times that current.
+     - leakage: read_current_ratio 421 at ff_hot; keeper_hold 11.6 at ss_cold, 12.0 at fs_hot
+       and 17.1 at sf_hot (row now at these three corners); keeper_window 392 at sf_hot;
+       keeper_share 0.084 at fs_hot. access at ss_cold and fs_hot, and readmc at fs_hot
+       with 5 samples, rerun with the new keeper.
+   * - L4
+     - No run measured the wake inrush at the fast corner, where the header alone peaks at
+       10.2 mA and the macro was estimated near the 20 mA budget.
+     - minor
+     - The wake bench prints ipeak_ma at ff_hot, and a row of the project's own
+       (wake_peak_current) holds it to 20 mA at ff_hot at both ends of the temperature
+       range.
+     - wake, ff_hot: 17.8 mA at 85 C and 18.4 mA at -20 C.

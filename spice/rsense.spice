@@ -6,9 +6,11 @@
 XPC RBL PCHB VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * half keeper
-* About 4 uA at fs_hot, under a tenth of the cell's 52 uA, and still a thousand
-* times the leakage of 127 cells at sf_hot. It lets go once SO rises.
-XKP RBL SO VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* After a read of 1 the 127 unaccessed cells draw 0.4 to 0.5 uA from RBL while their
+* inner nodes recharge, at every corner. At l=1.0 the keeper stays above ten times that at
+* 1.62 V (4.5 uA at ss_cold, 5.4 uA at fs_hot) and under a tenth of the read current at
+* fs_hot. It lets go once SO rises.
+XKP RBL SO VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense inverter
 * High-skewed: it trips 0.84 V below the rail at ss_cold and 0.6 V at fs_hot.
