@@ -229,29 +229,28 @@ Findings
      - The droop window spanned the accessed cell's RWL edge, so the usual port's figure was
        the charge that its accessed cell takes from RBL at that edge, not leakage.
      - serious
-     - The droop bench prints, for each port, the step at the RWL edge and the droop over
-       the 10 ns after it, on a settled column and on one that has just read a 1 and been
-       precharged for the shortest low time. The locked figures are the worse droop. A read
-       of 1 against 127 zeros is timed for each port in the readport bench.
+     - The droop bench prints, for each port, the step across the RWL edge and the droop
+       over the 10 ns after it, on a settled column and on one that has just read a 1 and
+       been precharged for the shortest low time. The locked figures are the worse droop. A
+       read of 1 against 127 zeros is timed for each port in the readport bench.
      - droop, every corner (rows rbl_droop_reconfigured and rbl_droop_usual): after a read
-       of 1 the reconfigured port droops 16.1 to 21.8 mV in 10 ns and the usual one 0.3 to
-       0.6 mV. Settled, the reconfigured port droops 0.04 to 0.25 mV with no step, and the
-       usual one steps 0.7 to 1.1 mV. The comparison of the two ports is in the read-port
-       note.
+       of 1 the reconfigured port droops 16.1 to 21.8 mV in 10 ns and the usual one 0.30 to
+       0.63 mV. Settled, the reconfigured port droops 0.04 to 0.25 mV with no step, and the
+       usual one steps 0.70 to 1.10 mV. The two ports are compared in the read-port note.
    * - L3
      - The leakage rows took a DC point. After a read of 1 the 127 unaccessed cells recharge
-       their inner nodes from RBL and draw 0.35 to 0.41 uA through the next high phase, about
-       150 to 750 times their DC leakage.
+       their inner nodes from RBL and draw 416 to 572 nA early in the next high phase, 200 to
+       930 times their DC leakage. The keeper was only 7.1 to 8.4 times that current.
      - serious
-     - The leakage bench reads a 1 on a 128-cell column with the real sense block, precharges
-       for the shortest low time, and takes the largest current that the 127 cells draw in
-       the next high phase, through a 0 V source of their own and clear of the control edges.
-       The rows take the worse of that and DC. The keeper was lengthened from l=1.5 to
-       l=1.1, because at 1.62 V it was only 8.7 to 8.9 times that current.
-     - leakage: read_current_ratio 421 at ff_hot; keeper_hold 11.6 at ss_cold, 12.0 at fs_hot
-       and 17.1 at sf_hot (row now at these three corners); keeper_window 392 at sf_hot;
-       keeper_share 0.084 at fs_hot. access at ss_cold and fs_hot, and readmc at fs_hot
-       with 5 samples, rerun with the new keeper.
+     - The leakage bench reads a 1 on a 128-cell column with the real sense block,
+       precharges for the shortest low time, and takes the largest current that the 127
+       cells draw in the next high phase, through a 0 V source of their own, less their
+       junction charge and away from the control edges. The rows take the worse of that and
+       DC. The keeper was shortened from l=1.5 to l=1.0.
+     - leakage: read_current_ratio 268 at ff_hot; keeper_hold 10.8 at ss_cold, 10.9 at fs_hot
+       and 12.1 at sf_hot (row now at these three corners); keeper_window 254 at sf_hot;
+       keeper_share 0.093 at fs_hot. access at ss_cold and fs_hot, and readmc at fs_hot with
+       5 samples, rerun with the new keeper.
    * - L4
      - No run measured the wake inrush at the fast corner, where the header alone peaks at
        10.2 mA and the macro was estimated near the 20 mA budget.

@@ -43,12 +43,12 @@ Results
      - 2.80 / 2.93
      - 1.97 / 1.94
      - 0.53 / 0.23
-   * - Current of 127 ones after a read, nA
-     - DRAWN_TT
-     - DRAWN_SS
-     - DRAWN_SF
-     - DRAWN_FF
-     - DRAWN_FS
+   * - Largest current of 127 ones after a read, nA
+     - 567 / 0.82
+     - 571 / 0.22
+     - 598 / 3.58
+     - 611 / 2.33
+     - 664 / 0.19
    * - Step at the RWL edge, settled, mV
      - 0.003 / 1.10
      - 0.003 / 0.70
@@ -83,8 +83,9 @@ What the figures show
 On a settled column the reconfigured port holds RBL better. It has no step at the RWL
 edge, because the accessed cell's inner node sits behind its storage device, which is off
 in a cell holding 0. In the usual port the RWL device sits on RBL and the inner node, near
-0 V, takes 0.7 to 1.1 mV from RBL as the device turns on, and most of the usual port's
-droop over the next 10 ns is the tail of that charge sharing.
+0 V, takes 0.7 to 1.1 mV from RBL as the device turns on. Its droop over the next 10 ns
+also comes mostly from the accessed cell: at tt the 127 other cells draw 0.23 nA, which
+accounts for about 0.02 mV of the 0.30 mV.
 
 The DC leakage does not follow the book. At the hot corners with fast NMOS (sf_hot and
 ff_hot) the two ports leak within 5% of each other, and at the other corners the
@@ -99,9 +100,9 @@ where the book's difference comes from.
 The reconfigured port has a cost that the book's comparison leaves out. After a read of 1,
 the inner node of every unaccessed cell holding 1 has fallen with RBL through its storage
 device, which is on. The next precharge restores RBL in about a nanosecond, but those
-nodes climb back through devices that are nearly off, and 127 of them draw a few hundred
-nanoamperes from RBL well into the next high phase. On an RBL with no keeper that is a
-droop of 16 to 22 mV in 10 ns, about 30 to 60 times the usual port's. The current is a
-charge, so it hardly changes with the corner, and it sets the keeper's lower bound at
-1.62 V (failure note "Keeper too weak for the current that follows a read of 1"). It is still small against the sense inverter's
-trip point, 0.6 to 0.84 V below the rail.
+nodes climb back through devices that are nearly off, and together they draw 570 to
+660 nA from RBL early in the next high phase. On an RBL with no keeper that is a droop of
+16 to 22 mV in 10 ns, 30 to 60 times the usual port's. The current is a charge, so it
+hardly changes with the corner, and it sets the keeper's lower bound at 1.62 V (failure
+note "Keeper too weak for the current that follows a read of 1"). It is still small
+against the sense inverter's trip point, 0.6 to 0.84 V below the rail.
