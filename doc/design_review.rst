@@ -222,9 +222,9 @@ Findings
        latches at row 127 with the inverse of its data, by a 5 uA current in a window of VDDP
        from 0.5 to 1.2 V. It fails itself if a latch without a reset misses its aim, counts
        every write wordline that passes 0.1 VDD before the read, and reads row 127 back.
-     - wake_high, ss_cold (row wake_clock_high): 0 lost bits, WEN latch at most 11 mV. The
-       planted fault that ties the reset device's gate to VSS gives 17 (WWL127 and all 16
-       bits of row 127), with the WEN latch at 1.62 V.
+     - wake_high, ss_cold (row wake_clock_high): 0 lost bits, WEN latch at most 11 mV; at
+       fs_hot, run once, 0 and 18 mV. The planted fault that ties the reset device's gate to
+       VSS gives 17 (WWL127 and all 16 bits of row 127), with the WEN latch at 1.62 V.
    * - L2
      - The droop window spanned the accessed cell's RWL edge, so the usual port's figure was
        the charge that its accessed cell takes from RBL at that edge, not leakage.

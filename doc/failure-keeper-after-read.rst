@@ -34,6 +34,6 @@ Fix
   fs_hot as well as sf_hot. At fs_hot the read current is only 121 times the current after a
   read, so any keeper that meets both bounds there sits within about 10% of each.
 
-  With the new keeper the access bench gave 4.59 ns at ss_cold and 3.22 ns at fs_hot with
-  VDDA 0.2 V above VDD, and readmc at fs_hot with 5 samples gave 3.26 ns (mean plus 3 sigma)
-  and no failed read of 0.
+  With the new keeper the access bench gave 4.80 ns at ss_cold and 3.40 ns at fs_hot (4.59
+  and 3.22 ns with VDDA 0.2 V above VDD), the same as with the old keeper to 0.01 ns, and
+  readmc at fs_hot with 5 samples gave 3.26 ns (mean plus 3 sigma) and no failed read of 0.

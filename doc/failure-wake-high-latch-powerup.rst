@@ -22,6 +22,8 @@ Fix
   every bit of row 127 read back wrong.
 
   At ss_cold the clean macro gives 0 lost bits with the WEN latch at most 11 mV, and every
-  address and data latch lands where it was aimed. With the reset device's gate tied to VSS
-  (the planted fault in tests/faults/fault_circuit.patch) the WEN latch comes up at 1.62 V,
-  WWL127 rises and all 16 bits of row 127 are lost: 17.
+  address and data latch lands where it was aimed; at fs_hot, run once, 0 with the latch at
+  most 18 mV. With the reset device's gate tied to VSS (the planted fault in
+  tests/faults/fault_circuit.patch) the WEN latch comes up at 1.62 V, WWL127 rises and all
+  16 bits of row 127 are lost, so the bench prints 17. The sign-off's faults check gave the
+  same 17 bits at ss_cold on its patched copy.
