@@ -1,6 +1,6 @@
 * orolinestore access-time testbench
 * Written by benches/stimulus.py; edit that script, not this file.
-* CLK high 8.0 ns and low 5.0 ns, the datasheet's shortest, so a late bit is lost as in a chip.
+* CLK high 8.0 ns and low 6.0 ns, the datasheet's shortest, so a late bit is lost as in a chip.
 
 .include ../spice/bitcell.spice
 .include ../spice/rowdec.spice
@@ -71,7 +71,7 @@ XFF15 VSS DOUT15 VSS VSS VBUF VBUF Q15 sky130_fd_sc_hd__dfxtp_1
 
 * pins, through kit buffers on the bench supply
 VCLK CLK_SRC VSS pwl( 0 {0*vdd} 3.000n {0*vdd} 3.200n {1*vdd} 11.000n {1*vdd} 11.200n {0*vdd}
-+ 16.000n {0*vdd} 16.200n {1*vdd} 24.000n {1*vdd} 24.200n {0*vdd} )
++ 17.000n {0*vdd} 17.200n {1*vdd} 25.000n {1*vdd} 25.200n {0*vdd} )
 XBCLK CLK_SRC VSS VSS VBUF VBUF CLK sky130_fd_sc_hd__buf_2
 VWEN WEN_SRC VSS pwl( 0 {0*vdd} )
 XBWEN WEN_SRC VSS VSS VBUF VBUF WEN sky130_fd_sc_hd__buf_2
@@ -287,89 +287,89 @@ XBSLEEP SLEEP_SRC VSS VSS VBUF VBUF SLEEP sky130_fd_sc_hd__buf_2
 
 .control
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk) v(vdd) v(xdut.rwl127)
-tran 0.05n 24.800n 0 0.05n
+tran 0.05n 25.800n 0 0.05n
 let vrail = v(vdd)[0]
 let vhalf = vrail/2
-meas tran clock when v(clk)=vhalf rise=1 from=15.000n
-meas tran wordline when v(xdut.rwl127)=vhalf rise=1 from=15.000n
+meas tran clock when v(clk)=vhalf rise=1 from=16.000n
+meas tran wordline when v(xdut.rwl127)=vhalf rise=1 from=16.000n
 let slowest = 0
 let arrival = 1e-6
-meas tran arrival when v(dout0)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout0)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout1)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout1)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout2)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout2)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout3)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout3)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout4)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout4)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout5)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout5)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout6)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout6)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout7)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout7)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout8)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout8)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout9)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout9)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout10)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout10)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout11)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout11)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout12)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout12)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout13)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout13)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout14)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout14)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout15)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout15)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
@@ -460,89 +460,89 @@ echo "wordline_ns = $&wordline_ns"
 alterparam background=1
 reset
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk) v(vdd) v(xdut.rwl127)
-tran 0.05n 24.800n 0 0.05n
+tran 0.05n 25.800n 0 0.05n
 let vrail = v(vdd)[0]
 let vhalf = vrail/2
-meas tran clock when v(clk)=vhalf rise=1 from=15.000n
-meas tran wordline when v(xdut.rwl127)=vhalf rise=1 from=15.000n
+meas tran clock when v(clk)=vhalf rise=1 from=16.000n
+meas tran wordline when v(xdut.rwl127)=vhalf rise=1 from=16.000n
 let slowest = 0
 let arrival = 1e-6
-meas tran arrival when v(dout0)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout0)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout1)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout1)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout2)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout2)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout3)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout3)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout4)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout4)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout5)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout5)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout6)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout6)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout7)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout7)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout8)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout8)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout9)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout9)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout10)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout10)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout11)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout11)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout12)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout12)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout13)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout13)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout14)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout14)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end
 let arrival = 1e-6
-meas tran arrival when v(dout15)=vhalf rise=1 from=16.000n to=24.300n
+meas tran arrival when v(dout15)=vhalf rise=1 from=17.000n to=25.300n
 if arrival > slowest
   let slowest = arrival
 end

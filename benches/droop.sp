@@ -18,9 +18,9 @@ VGND VSS 0 0
 
 * controls: precharge off in each high phase, RWL 1 ns after it
 VPCHB PCHB_SRC VSS pwl( 0 {0*vdd} 2.000n {0*vdd} 2.200n {1*vdd} 11.000n {1*vdd} 11.200n {0*vdd}
-+ 15.000n {0*vdd} 15.200n {1*vdd} )
++ 16.000n {0*vdd} 16.200n {1*vdd} )
 XBPCHB PCHB_SRC VSS VSS VBUF VBUF PCHB sky130_fd_sc_hd__buf_8
-VRWLACC RWLACC_SRC VSS pwl( 0 {0*vdd} 16.000n {0*vdd} 16.200n {1*vdd} )
+VRWLACC RWLACC_SRC VSS pwl( 0 {0*vdd} 17.000n {0*vdd} 17.200n {1*vdd} )
 XBRWLACC RWLACC_SRC VSS VSS VBUF VBUF RWLACC sky130_fd_sc_hd__buf_4
 VRWLFIRST RWLFIRST_SRC VSS pwl( 0 {0*read_first*vdd} 3.000n {0*read_first*vdd} 3.200n {1*read_first*vdd} 10.500n {1*read_first*vdd} 10.700n
 + {0*read_first*vdd} )
@@ -556,7 +556,7 @@ save v(vdd) v(pchb) v(rwlacc) v(rblr) v(rblu) i(vcellsr) i(vcellsu)
 * settled column
 alterparam read_first=0
 reset
-tran 0.02n 27.000n 0 0.05n
+tran 0.02n 28.000n 0 0.05n
 let vrail = v(vdd)[0]
 let vhalf = vrail/2
 meas tran edge when v(rwlacc)=vhalf rise=1
@@ -565,16 +565,16 @@ let window_end = edge + 10.5e-9
 let vlow = 0.1*vrail
 let vhigh = 0.9*vrail
 let clear_from = 0
-meas tran released when v(pchb)=vhigh rise=1 from=15.000n
+meas tran released when v(pchb)=vhigh rise=1 from=16.000n
 if released > clear_from
   let clear_from = released
 end
-meas tran rising when v(rwlacc)=vlow rise=1 from=15.000n
-meas tran risen when v(rwlacc)=vhigh rise=1 from=15.000n
+meas tran rising when v(rwlacc)=vlow rise=1 from=16.000n
+meas tran risen when v(rwlacc)=vhigh rise=1 from=16.000n
 let clear_from = clear_from + 0.3e-9
 let clear_to = rising - 0.3e-9
 let clear_again = risen + 0.3e-9
-let phase_end = 23.0e-9
+let phase_end = 24.0e-9
 meas tran before find v(rblr) when v(rwlacc)=vlow rise=1
 meas tran after find v(rblr) at=$&after_edge
 meas tran late find v(rblr) at=$&window_end
@@ -625,7 +625,7 @@ echo "usual_leak_na = $&usual_leak_na"
 * read column
 alterparam read_first=1
 reset
-tran 0.02n 27.000n 0 0.05n
+tran 0.02n 28.000n 0 0.05n
 let vrail = v(vdd)[0]
 let vhalf = vrail/2
 meas tran edge when v(rwlacc)=vhalf rise=1
@@ -634,16 +634,16 @@ let window_end = edge + 10.5e-9
 let vlow = 0.1*vrail
 let vhigh = 0.9*vrail
 let clear_from = 0
-meas tran released when v(pchb)=vhigh rise=1 from=15.000n
+meas tran released when v(pchb)=vhigh rise=1 from=16.000n
 if released > clear_from
   let clear_from = released
 end
-meas tran rising when v(rwlacc)=vlow rise=1 from=15.000n
-meas tran risen when v(rwlacc)=vhigh rise=1 from=15.000n
+meas tran rising when v(rwlacc)=vlow rise=1 from=16.000n
+meas tran risen when v(rwlacc)=vhigh rise=1 from=16.000n
 let clear_from = clear_from + 0.3e-9
 let clear_to = rising - 0.3e-9
 let clear_again = risen + 0.3e-9
-let phase_end = 23.0e-9
+let phase_end = 24.0e-9
 meas tran before find v(rblr) when v(rwlacc)=vlow rise=1
 meas tran after find v(rblr) at=$&after_edge
 meas tran late find v(rblr) at=$&window_end

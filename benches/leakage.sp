@@ -295,15 +295,15 @@ Xlow VSS VDD WBLlow WBLBlow RBLLOW VDDA VSS bitcell
 
 * column: a read of 1 from row 0, then row 127 holding 0 accessed
 VPCHB PCHB_SRC VSS pwl( 0 {0*vdd} 2.000n {0*vdd} 2.200n {1*vdd} 11.000n {1*vdd} 11.200n {0*vdd}
-+ 15.000n {0*vdd} 15.200n {1*vdd} 24.000n {1*vdd} 24.200n {0*vdd} )
++ 16.000n {0*vdd} 16.200n {1*vdd} 25.000n {1*vdd} 25.200n {0*vdd} )
 XBPCHB PCHB_SRC VSS VSS VBUF VBUF PCHB sky130_fd_sc_hd__buf_8
 VOLE OLE_SRC VSS pwl( 0 {0*vdd} 2.200n {0*vdd} 2.400n {1*vdd} 10.000n {1*vdd} 10.200n {0*vdd}
-+ 15.200n {0*vdd} 15.400n {1*vdd} 23.000n {1*vdd} 23.200n {0*vdd} )
++ 16.200n {0*vdd} 16.400n {1*vdd} 24.000n {1*vdd} 24.200n {0*vdd} )
 XBOLE OLE_SRC VSS VSS VBUF VBUF OLE sky130_fd_sc_hd__buf_4
 VRWLFIRST RWLFIRST_SRC VSS pwl( 0 {0*vdd} 3.000n {0*vdd} 3.200n {1*vdd} 10.500n {1*vdd} 10.700n
 + {0*vdd} )
 XBRWLFIRST RWLFIRST_SRC VSS VSS VBUF VBUF RWLFIRST sky130_fd_sc_hd__buf_4
-VRWLACC RWLACC_SRC VSS pwl( 0 {0*vdd} 16.000n {0*vdd} 16.200n {1*vdd} 23.500n {1*vdd} 23.700n
+VRWLACC RWLACC_SRC VSS pwl( 0 {0*vdd} 17.000n {0*vdd} 17.200n {1*vdd} 24.500n {1*vdd} 24.700n
 + {0*vdd} )
 XBRWLACC RWLACC_SRC VSS VSS VBUF VBUF RWLACC sky130_fd_sc_hd__buf_4
 Xcsense RBLC PCHB OLE VSS DOUTC VDD VDD VSS rsense
@@ -577,7 +577,7 @@ let low = -i(vrbllow)
 
 * VCELLS carries what the 127 unaccessed cells draw, their own wiring included
 save v(vdd) v(pchb) v(ole) v(rblc) v(rwlacc) i(vcells)
-tran 0.02n 23.000n 0 0.05n
+tran 0.02n 24.000n 0 0.05n
 let vrail = v(vdd)[0]
 let vhalf = vrail/2
 * the transient is a plot of its own, so the DC figures are taken along by name
@@ -592,25 +592,25 @@ if zero > one
   let leak_dc = zero
 end
 meas tran rbl_read min v(rblc) from=2.000n to=10.000n
-meas tran rbl_precharged find v(rblc) at=15.000n
-meas tran edge when v(rwlacc)=vhalf rise=1 from=15.000n
+meas tran rbl_precharged find v(rblc) at=16.000n
+meas tran edge when v(rwlacc)=vhalf rise=1 from=16.000n
 let vlow = 0.1*vrail
 let vhigh = 0.9*vrail
 let clear_from = 0
-meas tran released when v(pchb)=vhigh rise=1 from=15.000n
+meas tran released when v(pchb)=vhigh rise=1 from=16.000n
 if released > clear_from
   let clear_from = released
 end
-meas tran released when v(ole)=vhigh rise=1 from=15.000n
+meas tran released when v(ole)=vhigh rise=1 from=16.000n
 if released > clear_from
   let clear_from = released
 end
-meas tran rising when v(rwlacc)=vlow rise=1 from=15.000n
-meas tran risen when v(rwlacc)=vhigh rise=1 from=15.000n
+meas tran rising when v(rwlacc)=vlow rise=1 from=16.000n
+meas tran risen when v(rwlacc)=vhigh rise=1 from=16.000n
 let clear_from = clear_from + 0.3e-9
 let clear_to = rising - 0.3e-9
 let clear_again = risen + 0.3e-9
-let phase_end = 23.0e-9
+let phase_end = 24.0e-9
 meas tran kick integ i(vcells) from=1.900n to=2.900n
 meas tran kick_from find v(rblc) at=1.900n
 meas tran kick_to find v(rblc) at=2.900n

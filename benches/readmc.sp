@@ -19,15 +19,15 @@ VGND VSS 0 0
 
 * controls through kit buffers, sized as the macro's drivers
 VPCHB PCHB_SRC VSS pwl( 0 {0*vdd} 2.000n {0*vdd} 2.200n {1*vdd} 11.000n {1*vdd} 11.200n {0*vdd}
-+ 15.000n {0*vdd} 15.200n {1*vdd} 24.000n {1*vdd} 24.200n {0*vdd} )
++ 16.000n {0*vdd} 16.200n {1*vdd} 25.000n {1*vdd} 25.200n {0*vdd} )
 XBPCHB PCHB_SRC VSS VSS VBUF VBUF PCHB sky130_fd_sc_hd__buf_8
 VOLE OLE_SRC VSS pwl( 0 {0*vdd} 2.200n {0*vdd} 2.400n {1*vdd} 10.000n {1*vdd} 10.200n {0*vdd}
-+ 15.200n {0*vdd} 15.400n {1*vdd} 23.000n {1*vdd} 23.200n {0*vdd} )
++ 16.200n {0*vdd} 16.400n {1*vdd} 24.000n {1*vdd} 24.200n {0*vdd} )
 XBOLE OLE_SRC VSS VSS VBUF VBUF OLE sky130_fd_sc_hd__buf_4
 VRWLLAST RWLLAST_SRC VSS pwl( 0 {0*vdd} 2.400n {0*vdd} 2.600n {1*vdd} 10.500n {1*vdd} 10.700n
-+ {0*vdd} 15.400n {0*vdd} 15.600n {1*vdd} 23.500n {1*vdd} 23.700n {0*vdd} )
++ {0*vdd} 16.400n {0*vdd} 16.600n {1*vdd} 24.500n {1*vdd} 24.700n {0*vdd} )
 XBRWLLAST RWLLAST_SRC VSS VSS VBUF VBUF RWLLAST sky130_fd_sc_hd__buf_4
-VRWLFIRST RWLFIRST_SRC VSS pwl( 0 {0*vdd} 15.400n {0*vdd} 15.600n {1*vdd} 23.500n {1*vdd} 23.700n
+VRWLFIRST RWLFIRST_SRC VSS pwl( 0 {0*vdd} 16.400n {0*vdd} 16.600n {1*vdd} 24.500n {1*vdd} 24.700n
 + {0*vdd} )
 XBRWLFIRST RWLFIRST_SRC VSS VSS VBUF VBUF RWLFIRST sky130_fd_sc_hd__buf_4
 
@@ -65,7 +65,7 @@ XFFb VSS DOUTb VSS VSS VBUF VBUF Qb sky130_fd_sc_hd__dfxtp_1
 
 .control
 save v(douta) v(doutb) v(rwllast) v(rwlfirst) v(vdd)
-tran 0.02n 25.000n 0 0.05n
+tran 0.02n 26.000n 0 0.05n
 let vrail = v(vdd)[0]
 let vhalf = vrail/2
 let read0_fail = 0
@@ -74,12 +74,12 @@ meas tran level max v(doutb) from=7.800n to=10.000n
 if level > 0.2*vrail
   let read0_fail = 1
 end
-meas tran start_a when v(rwllast)=vhalf rise=1 from=15.000n
-meas tran start_b when v(rwlfirst)=vhalf rise=1 from=15.000n
+meas tran start_a when v(rwllast)=vhalf rise=1 from=16.000n
+meas tran start_b when v(rwlfirst)=vhalf rise=1 from=16.000n
 let arrival_a = 1e-6
 let arrival_b = 1e-6
-meas tran arrival_a when v(douta)=vhalf rise=1 from=15.000n to=23.000n
-meas tran arrival_b when v(doutb)=vhalf rise=1 from=15.000n to=23.000n
+meas tran arrival_a when v(douta)=vhalf rise=1 from=16.000n to=24.000n
+meas tran arrival_b when v(doutb)=vhalf rise=1 from=16.000n to=24.000n
 let column_a = arrival_a - start_a
 let column_b = arrival_b - start_b
 let tcol_ns = column_a*1e9

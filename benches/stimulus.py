@@ -757,7 +757,7 @@ HELD_HIGH = 20.0  # ns of CLK high after SLEEP falls, past READY at every corner
 READY_AHEAD = 3.0  # ns of CLK high that must follow READY
 AIM_CURRENT = "5u"  # A into each aimed latch while VDDP passes 0.5 to 1.2 V
 
-HIGH_MIN, LOW_MIN = 8.0, 5.0  # ns, shortest clock high and low times
+HIGH_MIN, LOW_MIN = 8.0, 6.0  # ns, shortest clock high and low times
 TACC = 7.0  # ns, the specification's read access time
 COLUMN_BUDGET = 5.4  # ns from RWL to DOUT: 7 ns of access less 1.6 ns of CLK to RWL
 SLEEP_LENGTH = 60.0  # ns of SLEEP high, long enough for VDDP to collapse at every corner
