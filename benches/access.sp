@@ -287,7 +287,7 @@ XBSLEEP SLEEP_SRC VSS VSS VBUF VBUF SLEEP sky130_fd_sc_hd__buf_2
 
 .control
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk) v(vdd) v(xdut.rwl127)
-tran 0.05n 25.800n 0 0.05n
+tran 0.1n 25.800n 0 0.1n
 let vrail = v(vdd)[0]
 let vhalf = vrail/2
 meas tran clock when v(clk)=vhalf rise=1 from=16.000n
@@ -460,7 +460,7 @@ echo "wordline_ns = $&wordline_ns"
 alterparam background=1
 reset
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk) v(vdd) v(xdut.rwl127)
-tran 0.05n 25.800n 0 0.05n
+tran 0.1n 25.800n 0 0.1n
 let vrail = v(vdd)[0]
 let vhalf = vrail/2
 meas tran clock when v(clk)=vhalf rise=1 from=16.000n

@@ -480,7 +480,8 @@ def access():
             bit = "1" if row == ROW else "0" if row == ZERO_ROW else "background"
             lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}}")
     douts = " ".join(f"v(dout{bit})" for bit in range(COLUMNS))
-    run = ["save " + douts + f" v(clk) v(vdd) v(xdut.rwl{ROW})", f"tran 0.05n {stop:.3f}n 0 0.05n",
+    # A 0.1 ns step cap moves tacc by 3 ps against 0.05 ns, at three quarters of the CPU time.
+    run = ["save " + douts + f" v(clk) v(vdd) v(xdut.rwl{ROW})", f"tran 0.1n {stop:.3f}n 0 0.1n",
            "let vrail = v(vdd)[0]", "let vhalf = vrail/2",
            f"meas tran clock when v(clk)=vhalf rise=1 from={read_one - 1:.3f}n",
            f"meas tran wordline when v(xdut.rwl{ROW})=vhalf rise=1 from={read_one - 1:.3f}n",
