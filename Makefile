@@ -75,7 +75,8 @@ crossing-runs: $(CROSSING_LOGS)
 build/crossings/%.log:
 	@mkdir -p build/crossings
 	signoff sim $(CONFIG) $(word 1,$(subst ., ,$*)) $(CROSSING_$(word 2,$(subst ., ,$*))) -j 1 \
-		--out build/crossings/$* > $@.part 2>&1 && mv $@.part $@
+		--out build/crossings/$* > $@.part 2>&1; echo "signoff sim exit status $$?" >> $@.part
+	mv $@.part $@
 
 clean:
 	rm -rf build

@@ -8,7 +8,9 @@ and its benches added the L cases. This table keeps the findings that bear on
 what is built, each with its failing case, its severity, the fix that is in the design and
 the run that covers it. "Not yet
 covered" means that the part that would carry the test is not built, and the item is on the
-pending list (signoff/pending). Every run named here is a schematic run.
+pending list (signoff/pending). The DR and R rows name runs of the first whole circuit,
+on the schematic. The L rows give figures from the whole ``signoff run`` of 2026-12-24, in
+which the bitcells are the drawn ones, extracted, and the periphery is schematic.
 
 Findings
 --------
@@ -207,8 +209,9 @@ Findings
        2,048 cells past the 7 ns access time, and no run shows it.
      - serious
      - A fixed-seed mismatch run of the critical column's read: 30 samples at ss_cold and
-       fs_hot, the accessed cell, keeper, sense inverter and latch each with their own draw,
-       the other 127 cells at 0 and then at 1. Mean plus 3 sigma of RWL to DOUT is held to
+       fs_hot, the accessed cells, keeper, sense inverter and latch each with their own draw,
+       the other 127 cells at 0 and then at 1 (since L5 as one read-port pair with m, which
+       shares one draw). Mean plus 3 sigma of RWL to DOUT is held to
        5.4 ns, which is 7 ns less the 1.6 ns budget of CLK to RWL, and a read of 0 against
        127 ones must hold DOUT at 0 until the latch closes.
      - readmc bench (rows read_column_mismatch and read_zero_mismatch); access bench (row
@@ -223,7 +226,8 @@ Findings
        from 0.5 to 1.2 V. It fails itself if a latch without a reset misses its aim, counts
        every write wordline that passes 0.1 VDD before the read, and reads row 127 back.
      - wake_high, ss_cold (row wake_clock_high): 0 lost bits, WEN latch at most 11 mV; at
-       fs_hot, run once, 0 and 18 mV. The planted fault that ties the reset device's gate to
+       fs_hot, run once on the schematic cell, 0 and 18 mV. The function bench also checks
+       every WWL through its sleep and wake (at most 15 mV at every corner). The planted fault that ties the reset device's gate to
        VSS gives 17 (WWL127 and all 16 bits of row 127), with the WEN latch at 1.62 V.
    * - L2
      - The droop window spanned the accessed cell's RWL edge, so the usual port's figure was
@@ -234,9 +238,9 @@ Findings
        been precharged for the shortest low time. The locked figures are the worse droop. A
        read of 1 against 127 zeros is timed for each port in the readport bench.
      - droop, every corner (rows rbl_droop_reconfigured and rbl_droop_usual): after a read
-       of 1 the reconfigured port droops 16.1 to 21.8 mV in 10 ns and the usual one 0.30 to
-       0.63 mV. Settled, the reconfigured port droops 0.04 to 0.25 mV with no step, and the
-       usual one steps 0.70 to 1.10 mV. The two ports are compared in the read-port note.
+       of 1 the reconfigured port droops 21.3 to 29.3 mV in 10 ns and the usual one 0.38 to
+       0.87 mV. Settled, the reconfigured port droops 0.05 to 0.31 mV with no step, and the
+       usual one steps 1.3 to 2.2 mV. The two ports are compared in the read-port note.
    * - L3
      - The leakage rows took a DC point. After a read of 1 the 127 unaccessed cells recharge
        their inner nodes from RBL and draw 416 to 572 nA early in the next high phase, 200 to
@@ -246,16 +250,31 @@ Findings
        precharges for the shortest low time, and takes the largest current that the 127
        cells draw in the next high phase, through a 0 V source of their own, less their
        junction charge and away from the control edges. The rows take the worse of that and
-       DC. The keeper was shortened from l=1.5 to l=1.0.
-     - leakage: read_current_ratio 268 at ff_hot; keeper_hold 10.8 at ss_cold, 10.9 at fs_hot
-       and 12.1 at sf_hot (row now at these three corners); keeper_window 254 at sf_hot;
-       keeper_share 0.093 at fs_hot. access at ss_cold and fs_hot, and readmc at fs_hot with
-       5 samples, rerun with the new keeper.
+       DC. The keeper was shortened from l=1.5 to l=1.0. With the drawn cell the window fell
+       to 215 at sf_hot, so the shortest CLK low time rose from 5 to 6 ns (failure note
+       "Keeper window narrower with the drawn cell").
+     - leakage: read_current_ratio 298 at ff_hot; keeper_hold 19.3 at ss_cold, 16.1 at fs_hot
+       and 12.9 at sf_hot (row now at these three corners); keeper_window 272 at sf_hot;
+       keeper_share 0.093 at fs_hot.
    * - L4
      - No run measured the wake inrush at the fast corner, where the header alone peaks at
        10.2 mA and the macro was estimated near the 20 mA budget.
      - minor
      - The wake bench prints ipeak_ma at ff_hot, and a row of the project's own
-       (wake_peak_current) holds it to 20 mA at ff_hot at both ends of the temperature
-       range.
-     - wake, ff_hot: 17.8 mA at 85 C and 18.4 mA at -20 C.
+       (wake_peak_current) holds it to 20 mA at ff_hot with the temperature at -20 C, which
+       draws more than 85 C.
+     - wake, ff_hot at -20 C (row wake_peak_current): 18.3 mA. On the schematic cell, run
+       once: 17.8 mA at ff_hot, 85 C, and 8.0 to 15.8 mA at the other corners.
+   * - L5
+     - A whole sign-off run took 181 CPU minutes, about 90 of the 120 that CI may take on a
+       2-core machine, before the tile and the other new benches. The job count followed
+       the cores alone, and a run beside other work was killed for memory.
+     - minor
+     - JOBS is capped by free memory at 4.5 GB a job. The full-macro decks go straight to
+       gmin stepping and set Q alone by initial condition (ngspice spends time on every
+       .ic node in every iteration of the operating point). The access deck reads in two
+       cycles with a 0.1 ns step cap. The function pattern writes one word and reads
+       another in each cycle, reads three rows after the wake, and checks every WWL through
+       the sleep instead. readmc keeps the accessed cells and lumps the other 127 as one
+       read-port pair with m.
+     - The whole run's CPU time, in the README's run-time table.

@@ -10,7 +10,9 @@ The array is an 8T cell whose read port is reconfigured: the storage transistor 
 read bitline (RBL) and the read-wordline transistor goes to ground, so a cell holding 0
 leaves RBL behind an off device and a floating node instead of a leaking stack. Every block
 is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 devices, with junction areas on
-every device and estimated wire capacitance on every long net.
+every device. The bitcell is drawn in Magic, and every macro and column bench simulates it
+extracted; the periphery is still schematic, with estimated wire capacitance on every long
+net.
 
 ## Block diagram
 
@@ -51,43 +53,82 @@ every device and estimated wire capacitance on every long net.
 | spice/header.spice | two-stage header, VDDP discharge, power-good detector, clamps, READY |
 | spice/ctrl.spice | phase generator and the PCH-transparent input latches |
 | spice/orolinestore.spice | the macro's connections; typed out by spice/orolinestore.py |
+| layout/tile.tcl | the drawn bitcell and usual-port cell, the 16 x 16 tile and the usual-port column (Magic, from the kit's device generators) |
+| spice/tile.spice, spice/usual_column.spice | the tile's and the column's schematics for LVS; typed out by spice/tile.py |
 
 The benches in benches/ are plain ngspice decks. The full-macro decks (function, access,
-wake, sleep, power) and the column decks (leakage, droop, readmc) are typed out by
-benches/stimulus.py and committed beside it; write_margin.sp is written by hand.
+wake, wake_high, sleep, power) and the column decks (leakage, droop, readport, readmc) are
+typed out by benches/stimulus.py, the tile's decks by benches/tile_rbl.py, and all are
+committed beside their scripts; write_margin.sp is written by hand.
+
+## The drawn tile
+
+![16 x 16 tile](doc/tile.png)
+
+The cell is 5.9 by 2.6 um (15.3 um2) under the ordinary logic rules, with no guard ring and
+at most one gate contact a device. Every read port faces the same way, and each RBL runs in
+m1 under a VSS strip in m2 with a VSS line beside it. The tile is 94.4 by 41.6 um
+(3,936 um2 by its bounding box). Its RBL carries at most 0.95 fF a cell (ff_hot, cells
+holding 1) and couples at most 4.3% of that to switching lines, from the extracted tile in
+`signoff run signoff/tile.toml`. doc/tile.rst gives the layout, the per-line wiring that
+the array's load devices now carry, and how each figure was measured.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with estimated wire
-loads; nothing is drawn yet), from `signoff sim signoff/orolinestore.toml BENCH --corner
-CORNER` runs of the committed decks on 2026-12-24. Mismatch rows give mean less (or plus)
-3 sigma over fixed-seed samples. `make test` runs every row at all its corners; the rows
+Every transistor figure below comes from the whole `signoff run signoff/orolinestore.toml`
+of 2026-12-24, with the drawn bitcells extracted and the periphery and bench devices as
+schematic ("extracted cells"), or from `signoff run signoff/tile.toml` on the extracted
+tile ("extracted tile"). signoff's own table words every macro row "met on the schematic",
+because the macro's other blocks have no layout; the run's cells.spice holds the extracted
+bitcells. Mismatch rows give mean less (or plus) 3 sigma over fixed-seed samples. The rows
 not met, and the parts not built, are in signoff/pending.
 
-| Row (specification) | Limit | Figure | Run |
+| Row (specification or the project's own) | Limit | Figure | Where |
 |---|---|---|---|
-| function_typical: wrong bits, checkerboard, inverse, simultaneous read/write, sleep/wake retention | 0 | 0 bits | function, tt |
-| function_corners (same bench) | 0 | 0 bits at ss_cold and fs_hot | function, ss_cold; function, fs_hot |
-| read_access_time, CLK to DOUT, worse of both backgrounds | <= 7 ns | 2.81 ns tt, 4.80 ns ss_cold, 3.39 ns fs_hot | access, tt / ss_cold / fs_hot |
-| read_access_time_stretch (stretch goal) | <= 5 ns | 4.80 ns ss_cold | access, ss_cold |
-| wordline_time, CLK to RWL of row 127 | <= 1.6 ns | 0.80 ns tt, 1.17 ns ss_cold, 0.98 ns fs_hot | access, tt / ss_cold / fs_hot |
-| read_access_vdda_high, VDDA 0.2 V over VDD | <= 7 ns | 4.59 ns ss_cold, 3.25 ns fs_hot | access, ss_cold / fs_hot, vdda = 1.82 V |
-| read_access_vdda_low, VDDA 0.2 V under VDD | <= 7 ns | 2.80 ns tt; 2.35 ns sf_hot, the worst of the row's corners | access, tt, vdda = 1.78 V; `signoff run` in .ci/run for ff_hot and sf_hot |
-| wake_time, SLEEP falling to valid DOUT | <= 30 ns | 17.6 ns tt, 19.3 ns ss_cold | wake, tt / ss_cold |
-| wake_clock_high, bits lost in a wake with CLK high and the WEN latch at 1 | 0 | 0 bits tt and ss_cold | wake, tt / ss_cold |
-| sleep_current, 16 columns and periphery, 85 C | <= 5 uA | 1.30 uA (array 1.07, periphery 0.22) | sleep, tt |
-| supply_power, 50 MHz, writes and reads of row 127 in turn | <= 500 uW | 427 uW | power, tt |
-| read_current_ratio, read current over 127 leaking cells | >= 100 | 77,706 ff_hot | leakage, ff_hot |
-| keeper_share, keeper over read current | <= 0.1 | 0.061 fs_hot | leakage, fs_hot |
-| keeper_hold, keeper over 127 leaking cells | >= 10 | 1,691 sf_hot | leakage, sf_hot |
-| keeper_window, read current over 127 leaking cells | >= 230 | 51,172 sf_hot | leakage, sf_hot |
-| write_margin, mean less 3 sigma, 50 samples | >= 150 mV | 459 mV ss_cold | write_margin, ss_cold |
-| write_margin_fs_hot | >= 150 mV | 319 mV fs_hot | write_margin, fs_hot |
-| write_margin_vdda_high, VDDA 0.2 V over VDD | >= 150 mV | 377 mV ss_cold, 219 mV fs_hot | write_margin, ss_cold / fs_hot, vdda = 1.82 V |
-| read_column_mismatch, RWL to DOUT, mean plus 3 sigma, 30 samples | <= 5.4 ns | 4.35 ns ss_cold | readmc, ss_cold |
-| read_zero_mismatch, reads of 0 against 127 ones that fail | 0 | 0 of 30 at tt, ss_cold and fs_hot | readmc, tt / ss_cold / fs_hot |
-| rbl_droop_reconfigured / rbl_droop_usual, RBL droop over 10 ns with the precharge off, a read of 0 against 127 ones | measured | 0.06 / 1.23 mV tt, 0.24 / 1.35 mV sf_hot | droop, tt / sf_hot |
-| model_access_agreement | <= 10 % | none: the model is not built | on the pending list |
+| function_typical and function_corners: wrong bits in checkerboard, inverse, simultaneous read/write, sleep/wake retention | 0 | 0 at every corner; every WWL at most 15 mV through sleep and wake | extracted cells |
+| read_access_time, CLK to DOUT, worse of both backgrounds | <= 7 ns | 4.64 ns ss_cold, 3.25 fs_hot, 2.70 tt, 2.30 sf_hot, 1.78 ff_hot | extracted cells |
+| read_access_time_stretch | <= 5 ns | 4.64 ns ss_cold, met | extracted cells |
+| wordline_time, CLK to RWL of row 127 | <= 1.6 ns | 1.20 ns ss_cold, 0.83 tt | extracted cells |
+| read_access_vdda_high, VDDA 0.2 V over VDD | <= 7 ns | 4.54 ns ss_cold, 2.92 fs_hot | extracted cells |
+| read_access_vdda_low, VDDA 0.2 V under VDD | <= 7 ns | 2.20 ns sf_hot, 1.78 ff_hot | extracted cells |
+| wake_time, SLEEP falling to valid DOUT | <= 30 ns | 19.1 ns ss_cold | extracted cells |
+| wake_clock_high, WWLs risen and bits lost in a wake with CLK high and the write latches aimed at row 127 | 0 | 0 ss_cold (WEN latch at most 11 mV) | extracted cells |
+| wake_peak_current, VDD current while VDDP charges | <= 20 mA | 18.3 mA ff_hot at -20 C; 8.0 ss_cold | extracted cells |
+| sleep_current, 16 columns and periphery, 85 C | <= 5 uA | 1.44 uA tt | extracted cells |
+| supply_power, 50 MHz, writes and reads of row 127 in turn | <= 500 uW | 443 uW tt | extracted cells |
+| read_current_ratio, read current over the 127 cells, worse of DC and after a read of 1 | >= 100 | 298 ff_hot | extracted cells |
+| keeper_share, keeper over read current | <= 0.1 | 0.093 fs_hot | extracted cells |
+| keeper_hold, keeper over the 127 cells, worse of DC and after a read of 1 | >= 10 | 12.9 sf_hot, 16.1 fs_hot, 19.3 ss_cold | extracted cells |
+| keeper_window, read current over the 127 cells | >= 230 | 272 sf_hot | extracted cells |
+| write_margin, 50 samples | >= 150 mV | 456 mV ss_cold | extracted cells |
+| write_margin_fs_hot | >= 150 mV | 326 mV fs_hot | extracted cells |
+| write_margin_vdda_high, VDDA 0.2 V over VDD | >= 150 mV | 226 mV fs_hot (worse of ss_cold and fs_hot) | extracted cells |
+| read_column_mismatch, RWL to DOUT, 30 samples | <= 5.4 ns | 4.09 ns ss_cold | extracted cells |
+| read_zero_mismatch, failed reads of 0 against 127 ones | 0 | 0 of 30 at ss_cold and fs_hot | extracted cells |
+| rbl_droop_reconfigured / rbl_droop_usual, worse of a settled column and one that has just read a 1 | measured | 21.3 to 29.3 mV / 0.38 to 0.87 mV | extracted cells |
+| rbl_cap_per_cell | <= 1.0 fF | 0.95 fF ff_hot, 0.79 ss_cold, 0.78 tt | extracted tile |
+| rbl_coupling_pct | <= 5% | 4.3% ff_hot | extracted tile |
+| model_access_agreement | <= 10% | none: the model is not built | on the pending list |
+
+## The two read ports
+
+The droop bench holds both ports on 128-cell columns of drawn cells, with a 0 in the
+accessed row and 1 in the other 127, releases the precharge and prints the step of RBL at
+the accessed RWL edge and its droop over the 10 ns after it, with no keeper. On a settled
+column the reconfigured port barely moves (no step, 0.05 to 0.31 mV of droop), while the
+usual port steps 1.3 to 2.2 mV at the edge, because its accessed cell's inner node takes
+charge from RBL as the RWL device turns on. After a read of 1 and the shortest precharge the
+picture turns round: the inner nodes of the 127 unaccessed ones have fallen with RBL through
+their storage devices, and while they recharge they draw 400 to 560 nA from RBL, a droop of
+21 to 29 mV in 10 ns against the usual port's 0.4 to 0.9 mV. That current sets the keeper's
+lower bound and the shortest CLK low time.
+
+Robust SRAM Designs and Analysis (section 4.4) gives the reconfigured port 54% less RBL
+subthreshold leakage and a read 368 ps slower. Our runs show neither. In DC the two ports
+leak within 5% of each other at sf_hot and ff_hot, and the reconfigured port leaks 2.3 to
+2.5 times as much at the other corners. A read of 1 against 127 zeros is 3 to 12 ps slower
+on the reconfigured port (readport bench, `signoff sim ... readport`, every corner). The
+figures, corner by corner, are in doc/read_ports.rst.
 
 ## Operating conditions
 
@@ -95,8 +136,9 @@ not met, and the parts not built, are in signoff/pending.
 - While the macro is awake, VDDA stays within 0.2 V of VDD. Beyond that the write margin
   at slow NMOS and fast PMOS falls under the specification's 150 mV (doc/failure-write-access-device.rst).
 - CLK high for at least 8 ns (the access time and the output latch's closing) and low for
-  at least 5 ns (the full precharge of the read and write bitlines). The function and
-  access benches run at these minimums.
+  at least 6 ns (the precharge of the bitlines, and the recharge of the unaccessed cells'
+  inner nodes after a read of 1, doc/failure-keeper-window-drawn-cell.rst). The function,
+  access, leakage, droop and readmc benches run at these minimums.
 - Inputs pass through latches that are open in the internal precharge phase PCH, which
   follows CLK low, and close at the rising edge of CLK; the benches launch them 0.5 ns
   after the rising edge.
@@ -108,17 +150,25 @@ not met, and the parts not built, are in signoff/pending.
 
 Two commands do the whole set-up and run:
 
-    make function     # the function bench at the typical corner (schematic)
+    make function     # draws the tile, then the function bench at the typical corner
     .ci/run           # installs what it needs, then runs the tests: make test
 
-`make test` runs `signoff run signoff/orolinestore.toml` whole and prints signoff/pending.
+`make test` draws the tile (`make tile`, into build/layout), runs `signoff run` whole on
+signoff/tile.toml and on signoff/orolinestore.toml, and prints signoff/pending. The job
+count is the number of cores, no more than the free memory holds at 4.5 GB a job, and at
+most four.
 
 The project needs `signoff`, the machine's tested sign-off command: it runs every bench at
 the corners and mismatch samples that the rows of signoff/orolinestore.toml name and holds
 each figure to its limit. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing row is on the list in signoff/pending, which CI prints; nothing else is skipped.
-ngspice 45, GNU make and Python 3 (for the scripts that type out the netlists and decks)
-are the other tools; the process kit is sky130A under PDK_ROOT.
+ngspice 45, Magic, Netgen and KLayout (which signoff's DRC, LVS and extraction use), GNU
+make and Python 3 (for the scripts that type out the netlists and decks) are the other
+tools; the process kit is sky130A under PDK_ROOT.
+
+Outside CI, `make crossings` runs the function, access, wake, leakage and write_margin
+benches at the six crossings of the ranges that CI leaves out; doc/crossings.rst records
+them.
 
 While working, one bench at one corner:
 
@@ -153,5 +203,9 @@ self-test rows on the pending list.
 
 - doc/design_review.rst: the findings of the design review of the plan, their fixes and the
   runs that cover them.
+- doc/tile.rst: the drawn cell and tile, the tile's rows and the wiring that the array's
+  loads take from it.
+- doc/read_ports.rst: the two read ports side by side at every corner.
+- doc/crossings.rst: the crossings of the ranges outside CI, each with its run.
 - doc/failure-*.rst: each design failure met so far, with its cause and fix.
 - signoff/pending: what is not met or not built yet.
