@@ -136,16 +136,38 @@ def cell_node(row, column, node):
 
 def initial(memory, background):
     """.ic for every simulated cell: memory holds words, background the column-14 bit of the rest."""
-    # Q alone: ngspice spends time on every .ic node in every iteration of the operating
-    # point, and the cell sets QB itself.
     lines = ["* stored data, by initial condition"]
     for row in range(ROWS):
         word = memory.get(row)
         columns = range(COLUMNS) if row == ROW else [COLUMN]
         for column in columns:
             bit = (word >> column) & 1 if word is not None else background
-            lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}}")
+            lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}} {cell_node(row, column, 'qb')}={{{1 - bit}*vdda}}")
     return lines
+
+
+def held(cells, counter):
+    """Adds to counter every cell that the operating point left without its stored bit.
+
+    cells is [(row, column, bit)]. With Q alone set by .ic, or at some cold corners, the
+    operating point can fail, and ngspice then starts the transient from whatever it had,
+    with cells flipped; that must fail the bench and not pass as a slow or wrong read.
+    """
+    lines = ["let varray = v(vdda)[0]"]
+    for row, column, bit in cells:
+        lines += ["let stored = varray/2", f"meas tran stored find {cell_node(row, column, 'q')} at=0",
+                  f"if stored {'<' if bit else '>'} varray/2", f"  let {counter} = {counter} + 1", "end"]
+    return lines
+
+
+def none_background(cells):
+    """stored_cells with None for the background, whose value the deck's parameter sets."""
+    return [(row, column, None if row not in (ROW, ZERO_ROW) else bit) for row, column, bit in cells]
+
+
+def stored_cells(memory, background):
+    return [(row, column, (memory[row] >> column) & 1 if row in memory else background)
+            for row in range(ROWS) for column in (range(COLUMNS) if row == ROW else [COLUMN])]
 
 
 def checked(row):
@@ -219,11 +241,15 @@ def function():
                      f"* CLK high {HIGH_MIN} ns and low {LOW_MIN} ns, the datasheet's shortest."])
     lines += [""] + pattern.sources() + [""] + initial(initial_memory, 0)
     wordlines = [f"v(xdut.wwl{row})" for row in range(ROWS)]
-    lines += ["", ".control", "save " + " ".join(f"v(dout{bit})" for bit in range(COLUMNS)) + " v(xdut.vddp) v(vdd)",
+    cells = stored_cells(initial_memory, 0)
+    lines += ["", ".control", "save " + " ".join(f"v(dout{bit})" for bit in range(COLUMNS)) + " v(xdut.vddp) v(vdd) v(vdda)",
+              *("save " + " ".join(cell_node(*cell[:2], "q") for cell in cells[start:start + 16])
+                for start in range(0, len(cells), 16)),
               *("save " + " ".join(wordlines[start:start + 16]) for start in range(0, ROWS, 16)),
               # The step cap follows tstep. The sources' corners are breakpoints, so the edges
               # still get fine steps, and the quiet phases no longer hold the run to 0.1 ns.
               f"tran {FUNCTION_STEP}n {stop:.3f}n", "let vrail = v(vdd)[0]", "let vhalf = vrail/2", "let errors = 0"]
+    lines += ["* a cell that the operating point left flipped is an error"] + held(cells, "errors")
     lines += check_lines(samples[:before_wake])
     lines += ["* the retention check counts only from a collapsed VDDP",
               "let vddp_sleep = 1", f"meas tran vddp_sleep min v(xdut.vddp) from={sleep_at:.3f}n to={wake_at:.3f}n",
@@ -244,7 +270,7 @@ def column(prefix, cell, rbl, data, count, lines):
     """count cells of one kind on one RBL, write port idle, holding data; rows 0 up."""
     for row in range(count):
         lines.append(f"X{prefix}{row} VSS VSS WBL{prefix} WBLB{prefix} {rbl} VDDA VSS {cell}")
-        lines.append(f".nodeset v(x{prefix}{row}.q)={{{data}*vdda}} v(x{prefix}{row}.qb)={{{1 - data}*vdda}}")
+        lines.append(f".ic v(x{prefix}{row}.q)={{{data}*vdda}} v(x{prefix}{row}.qb)={{{1 - data}*vdda}}")
 
 
 def leakage():
@@ -260,7 +286,7 @@ def leakage():
         lines += [f"VWBL{prefix} WBL{prefix} VSS {{vdd}}", f"VWBLB{prefix} WBLB{prefix} VSS {{vdd}}"]
     lines += ["", "* accessed cell holding 1, RWL high",
               "Xread VSS VDD WBLread WBLBread RBLREAD VDDA VSS bitcell",
-              ".nodeset v(xread.q)={vdda} v(xread.qb)=0", "",
+              ".ic v(xread.q)={vdda} v(xread.qb)=0", "",
               f"* {ROWS - 1} unaccessed cells holding 0; the column below holds the 127 ones"]
     column("zero", "bitcell", "RBLZERO", 0, ROWS - 1, lines)
     lines += ["", "* keeper and read stack against each other, with RBL 0.3 V below the rail",
@@ -269,7 +295,7 @@ def leakage():
               "CDOUT DOUTKEEP VSS 20f",
               "VRBLLOW RBLLOW VSS {vdd-0.3}", "VWBLlow WBLlow VSS {vdd}", "VWBLBlow WBLBlow VSS {vdd}",
               "Xlow VSS VDD WBLlow WBLBlow RBLLOW VDDA VSS bitcell",
-              ".nodeset v(xlow.q)={vdda} v(xlow.qb)=0", ""]
+              ".ic v(xlow.q)={vdda} v(xlow.qb)=0", ""]
 
     # A read of 1 pulls the RX node of every unaccessed 1 down with RBL, and the next
     # precharge recharges those nodes only slowly, so RBL feeds them well into the next
@@ -288,15 +314,18 @@ def leakage():
               "VCELLS RBLC CELLSC 0"]
     column_cells("c", "bitcell", "RBLC", "CELLSC", [1] * (ROWS - 1) + [0], wordlines, lines)
 
-    lines += ["", ".control", "op",
-              "let read = -i(vrblread)", "let zero = -i(vrblzero)",
-              "let keep = i(vrblkeep)", "let low = -i(vrbllow)", "",
+    # The DC figures come from the transient's operating point, which holds every cell
+    # by .ic. A plain op takes the cells from nodesets, and at sf, 1.62 V, 85 C it left the
+    # accessed cell reading 5.9 uA instead of 95 uA.
+    lines += ["", ".control",
               "* VCELLS carries what the 127 unaccessed cells draw, their own wiring included",
-              "save v(vdd) v(pchb) v(ole) v(rblc) v(rwlacc) i(vcells)", f"tran 0.02n {second + HIGH_MIN:.3f}n 0 0.05n",
+              "save v(vdd) v(pchb) v(ole) v(rblc) v(rwlacc) i(vcells) i(vrblread) i(vrblzero) i(vrblkeep) i(vrbllow)",
+              f"tran 0.02n {second + HIGH_MIN:.3f}n 0 0.05n",
               "let vrail = v(vdd)[0]", "let vhalf = vrail/2",
-              "* the transient is a plot of its own, so the DC figures are taken along by name",
-              "let read = op1.read", "let zero = op1.zero",
-              "let keep = op1.keep", "let low = op1.low",
+              "meas tran read find i(vrblread) at=0", "let read = -read",
+              "meas tran zero find i(vrblzero) at=0", "let zero = -zero",
+              "meas tran keep find i(vrblkeep) at=0",
+              "meas tran low find i(vrbllow) at=0", "let low = -low",
               "* the operating point has the precharge on: the DC leakage of the 127 ones",
               "meas tran one find i(vcells) at=0",
               "let leak_dc = one", "if zero > one", "  let leak_dc = zero", "end",
@@ -329,7 +358,7 @@ def column_cells(prefix, cell, rbl, cells, data, wordlines, lines):
     for row in range(ROWS):
         net = rbl if wordlines[row] == "RWLACC" else cells
         lines.append(f"X{prefix}{row} VSS {wordlines[row]} WBL{prefix} WBLB{prefix} {net} VDDA VSS {cell}")
-        lines.append(f".ic v(x{prefix}{row}.q)={{{data[row]}*vdda}}")
+        lines.append(f".ic v(x{prefix}{row}.q)={{{data[row]}*vdda}} v(x{prefix}{row}.qb)={{{1 - data[row]}*vdda}}")
 
 
 def column_controls(controls, lines):
@@ -478,10 +507,14 @@ def access():
     for row in range(ROWS):
         for column in (range(COLUMNS) if row == ROW else [COLUMN]):
             bit = "1" if row == ROW else "0" if row == ZERO_ROW else "background"
-            lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}}")
+            lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}} {cell_node(row, column, 'qb')}={{(1-{bit})*vdda}}")
     douts = " ".join(f"v(dout{bit})" for bit in range(COLUMNS))
+    cells = stored_cells({ROW: 0xFFFF, ZERO_ROW: 0}, 0)
     # A 0.1 ns step cap moves tacc by 3 ps against 0.05 ns, at three quarters of the CPU time.
-    run = ["save " + douts + f" v(clk) v(vdd) v(xdut.rwl{ROW})", f"tran 0.1n {stop:.3f}n 0 0.1n",
+    run = ["save " + douts + f" v(clk) v(vdd) v(vdda) v(xdut.rwl{ROW})",
+           *("save " + " ".join(cell_node(*cell[:2], "q") for cell in cells[start:start + 16])
+             for start in range(0, len(cells), 16)),
+           f"tran 0.1n {stop:.3f}n 0 0.1n",
            "let vrail = v(vdd)[0]", "let vhalf = vrail/2",
            f"meas tran clock when v(clk)=vhalf rise=1 from={read_one - 1:.3f}n",
            f"meas tran wordline when v(xdut.rwl{ROW})=vhalf rise=1 from={read_one - 1:.3f}n",
@@ -496,9 +529,16 @@ def access():
     for bit in range(COLUMNS):
         run += ["let level = vrail", f"meas tran level max v(dout{bit}) from={read_zero + TACC:.3f}n to={read_zero + HIGH_MIN + LATCH_CLOSE:.3f}n",
                 "if level > 0.2*vrail", "  let slowest = 1e-6", "end"]
-    run += ["let tacc_ns = (slowest - clock)*1e9", "let wordline_ns = (wordline - clock)*1e9",
-            'echo "tacc_ns = $&tacc_ns"', 'echo "wordline_ns = $&wordline_ns"']
-    lines += ["", ".control"] + run + ["alterparam background=1", "reset"] + run + [".endc", ".end", ""]
+    run += ["let tacc_ns = (slowest - clock)*1e9", "let wordline_ns = (wordline - clock)*1e9"]
+
+    def case(background):
+        # a cell that the operating point left flipped fails the run
+        check = ["let upset = 0"] + held([(row, column, background if bit is None else bit)
+                                          for row, column, bit in none_background(cells)], "upset")
+        return run + check + ["if upset > 0", "  let tacc_ns = 1000", "end", 'echo "upset_cells = $&upset"',
+                              'echo "tacc_ns = $&tacc_ns"', 'echo "wordline_ns = $&wordline_ns"']
+
+    lines += ["", ".control"] + case(0) + ["alterparam background=1", "reset"] + case(1) + [".endc", ".end", ""]
     return lines
 
 
