@@ -271,10 +271,12 @@ Findings
        the cores alone, and a run beside other work was killed for memory.
      - minor
      - JOBS is capped by free memory at 4.5 GB a job. The full-macro decks go straight to
-       gmin stepping and set Q alone by initial condition (ngspice spends time on every
-       .ic node in every iteration of the operating point). The access deck reads in two
-       cycles with a 0.1 ns step cap. The function pattern writes one word and reads
+       gmin stepping. Setting Q alone by initial condition was tried and dropped, because
+       the operating point then failed at some cold corners (failure note "Operating point
+       that leaves stored cells flipped"). The access deck reads in two cycles with a
+       0.1 ns step cap. The function pattern writes one word and reads
        another in each cycle, reads three rows after the wake, and checks every WWL through
        the sleep instead. readmc keeps the accessed cells and lumps the other 127 as one
        read-port pair with m.
-     - The whole run's CPU time, in the README's run-time table.
+     - The README's run-time table: .ci/run on a clean clone took 93 CPU minutes and 26
+       minutes of wall time at four jobs.

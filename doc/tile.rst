@@ -145,11 +145,12 @@ row.
      - 1.903
      - 0.32
 
-The column netlist still carries estimated wires of 0.2 fF/um on a 4.8 by 3.6 um pitch
-and 2.5 fF from each RBL to each neighbouring write bitline. The drawn pitch is 5.9 by
-2.6 um. The wordlines carry more than the estimate and RBL less. At tt, 3.3 % of the 0.74 fF
-that the AC run sees is about 0.025 fF a cell from RBL to all switching lines together,
-most of it to RWL and WWL.
+spice/array.py gives these wiring figures to the cells that stay as kit-device loads (15 a
+row on every wordline but row 127's, 127 a column on every bitline but column 14's), since
+the drawn cells carry their own. At tt, 3.3 % of the 0.74 fF that the AC run sees is about
+0.025 fF a cell from RBL to all switching lines together, most of it to RWL and WWL. A cell
+extracted alone has none of it towards the next column, so array.py puts 0.025 fF a cell on
+every RBL, half to its own WBLB and half to the next column's WBL.
 
 In the macro's configuration
 ----------------------------
@@ -168,8 +169,8 @@ so the macro's benches simulate the extracted cells. ``make tile`` must run befo
 ``signoff run signoff/orolinestore.toml``. With the drawn cells, the leakage bench at tt
 gave a read current of 108 uA, 0.58 nA of leakage from 127 cells (ratio 186,830), and a
 keeper share of 0.043 (``signoff sim signoff/orolinestore.toml leakage --corner tt``).
-That run is the only macro bench run on the drawn cells so far. The column, access and
-droop benches have not been rerun with them.
+Every macro and column bench of the sign-off now runs on the drawn cells; the README gives
+their figures.
 
 Planted fault
 -------------

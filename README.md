@@ -76,7 +76,7 @@ the array's load devices now carry, and how each figure was measured.
 ## Results
 
 Every transistor figure below comes from the whole `signoff run signoff/orolinestore.toml`
-of 2026-12-24, with the drawn bitcells extracted and the periphery and bench devices as
+in `.ci/run` on a clean clone on 2026-12-24, with the drawn bitcells extracted and the periphery and bench devices as
 schematic ("extracted cells"), or from `signoff run signoff/tile.toml` on the extracted
 tile ("extracted tile"). signoff's own table words every macro row "met on the schematic",
 because the macro's other blocks have no layout; the run's cells.spice holds the extracted
@@ -86,11 +86,11 @@ not met, and the parts not built, are in signoff/pending.
 | Row (specification or the project's own) | Limit | Figure | Where |
 |---|---|---|---|
 | function_typical and function_corners: wrong bits in checkerboard, inverse, simultaneous read/write, sleep/wake retention | 0 | 0 at every corner; every WWL at most 15 mV through sleep and wake | extracted cells |
-| read_access_time, CLK to DOUT, worse of both backgrounds | <= 7 ns | 4.64 ns ss_cold, 3.25 fs_hot, 2.70 tt, 2.30 sf_hot, 1.78 ff_hot | extracted cells |
-| read_access_time_stretch | <= 5 ns | 4.64 ns ss_cold, met | extracted cells |
-| wordline_time, CLK to RWL of row 127 | <= 1.6 ns | 1.20 ns ss_cold, 0.83 tt | extracted cells |
-| read_access_vdda_high, VDDA 0.2 V over VDD | <= 7 ns | 4.54 ns ss_cold, 2.92 fs_hot | extracted cells |
-| read_access_vdda_low, VDDA 0.2 V under VDD | <= 7 ns | 2.20 ns sf_hot, 1.78 ff_hot | extracted cells |
+| read_access_time, CLK to DOUT, worse of both backgrounds | <= 7 ns | 4.65 ns ss_cold, 3.27 fs_hot, 2.69 tt, 2.32 sf_hot, 1.78 ff_hot | extracted cells |
+| read_access_time_stretch | <= 5 ns | 4.65 ns ss_cold, met | extracted cells |
+| wordline_time, CLK to RWL of row 127 | <= 1.6 ns | 1.21 ns ss_cold | extracted cells |
+| read_access_vdda_high, VDDA 0.2 V over VDD | <= 7 ns | 4.55 ns ss_cold | extracted cells |
+| read_access_vdda_low, VDDA 0.2 V under VDD | <= 7 ns | 2.22 ns sf_hot | extracted cells |
 | wake_time, SLEEP falling to valid DOUT | <= 30 ns | 19.1 ns ss_cold | extracted cells |
 | wake_clock_high, WWLs risen and bits lost in a wake with CLK high and the write latches aimed at row 127 | 0 | 0 ss_cold (WEN latch at most 11 mV) | extracted cells |
 | wake_peak_current, VDD current while VDDP charges | <= 20 mA | 18.3 mA ff_hot at -20 C; 8.0 ss_cold | extracted cells |
@@ -100,6 +100,8 @@ not met, and the parts not built, are in signoff/pending.
 | keeper_share, keeper over read current | <= 0.1 | 0.093 fs_hot | extracted cells |
 | keeper_hold, keeper over the 127 cells, worse of DC and after a read of 1 | >= 10 | 12.9 sf_hot, 16.1 fs_hot, 19.3 ss_cold | extracted cells |
 | keeper_window, read current over the 127 cells | >= 230 | 272 sf_hot | extracted cells |
+| keeper_hold_low_supply, as keeper_hold at ff, 1.62 V, 85 C (a crossing) | >= 10 | 11.3 | extracted cells |
+| read_current_ratio_slow_hot, as read_current_ratio at ss, 1.62 V, 85 C (a crossing) | >= 100 | 179 | extracted cells |
 | write_margin, 50 samples | >= 150 mV | 456 mV ss_cold | extracted cells |
 | write_margin_fs_hot | >= 150 mV | 326 mV fs_hot | extracted cells |
 | write_margin_vdda_high, VDDA 0.2 V over VDD | >= 150 mV | 226 mV fs_hot (worse of ss_cold and fs_hot) | extracted cells |
@@ -174,30 +176,34 @@ While working, one bench at one corner:
 
     make sim BENCH=access CORNER=tt     # signoff sim signoff/orolinestore.toml access --corner tt
 
-## CPU time at tt
+## Run time
 
-User CPU time of `signoff sim signoff/orolinestore.toml BENCH --corner tt` on this
-machine, one ngspice thread a run, with the KLU solver in every full-macro deck
-(doc/failure-function-cpu-time.rst). A bench with several runs (the access bench's two
-VDDA variants, the samples) gives their sum.
+The runs of each bench in one whole `make test`, and the time of its slowest run, measured
+in the `.ci/run` of 2026-12-24 on a clean clone (8 cores, four jobs) from each run's deck
+and log timestamps. Each run is one single-threaded ngspice process on a core of its own, so
+its wall time is its CPU time to within the load of the other jobs. The full-macro decks
+use the KLU solver and go straight to gmin stepping (doc/failure-function-cpu-time.rst and
+design review L5).
 
-| Bench | Runs at tt | CPU time |
-|---|---|---|
-| function | 1 | 12.4 min |
-| access | 3 (VDDA at 1.80, 1.82 and 1.78 V) | 14.6 min (4.9 a run) |
-| wake | 1 (two cases) | 4.0 min |
-| sleep | 1 (85 C) | 1.4 min |
-| power | 1 | 3.7 min |
-| leakage | 1 | 0.2 min |
-| write_margin | 2 x 50 samples | 0.6 min |
-| droop | 1 | 0.3 min |
-| readmc | 30 samples | 21.5 min (0.7 a sample) |
+| Bench | Runs in a whole run | Slowest run | All runs |
+|---|---|---|---|
+| function | 5 (every corner) | 7.3 min, ss_cold | 35.2 min |
+| access | 9 (every corner, four with VDDA 0.2 V off VDD), two backgrounds each | 3.9 min, tt | 27.2 min |
+| wake | 2 (ss_cold; ff_hot at -20 C) | 2.1 min | 4.1 min |
+| wake_high | 1 (ss_cold), and 1 more in the planted fault's copy | 1.8 min | 3.7 min |
+| sleep | 1 (tt, 85 C) | 1.5 min | 1.5 min |
+| power | 1 (tt) | 3.3 min | 3.3 min |
+| leakage | 6 | 1.0 min | 5.3 min |
+| droop | 5 | 1.1 min | 5.1 min |
+| write_margin | 200 (4 x 50 samples) | under 0.01 min | 1.2 min |
+| readmc | 60 (2 x 30 samples) | 0.03 min | 1.6 min |
+| tile (rbl, usual) | 6 | 1.8 min | 3.9 min |
 
-`.ci/run` on a clean clone with an empty HOME took 39 minutes of wall time on 2026-12-24
-(`make test` at four jobs on an 8-core machine; the whole run is about 150 CPU minutes, so
-it takes longer on fewer cores). Its `signoff run` ended SIGNOFF OPEN: 19 of 25 rows
-passed, function_typical among them, and the six rows that failed are the model and
-self-test rows on the pending list.
+`/usr/bin/time .ci/run` on that clean clone, with an empty HOME, took 26 minutes of wall
+time and 93 CPU minutes (5,448 s user, 147 s system), so two jobs on a 2-core machine need
+about 50 minutes. It ended with SIGNOFF PASS for the tile and SIGNOFF OPEN for the macro:
+22 of 28 rows passed, function_typical among them, and the six that failed are the model and
+self-test rows on the pending list. Both planted faults were caught.
 
 ## Documents
 
