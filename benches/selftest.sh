@@ -29,5 +29,5 @@ done
 unknowns=$(sed -n 's/^unknown outputs after reset = \([0-9]\+\)$/\1/p' reset.log)
 [ -n "$unknowns" ] || { echo "reset case gave no count"; exit 1; }
 
-echo "selftest.failures = $failures"
-echo "selftest.reset_unknowns = $unknowns"
+echo "failures = $failures"
+echo "reset_unknowns = $unknowns"

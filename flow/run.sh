@@ -28,6 +28,6 @@ drc=$reports/5_route_drc.rpt
 [ -f "$drc" ] || { echo "missing report $drc" >&2; exit 1; }
 violations=$(grep -c "^violation type" "$drc" || true)
 
-echo "flow.setup_slack_ns = $setup"
-echo "flow.hold_slack_ns = $hold"
-echo "flow.route_violations = $violations"
+echo "setup_slack_ns = $setup"
+echo "hold_slack_ns = $hold"
+echo "route_violations = $violations"
