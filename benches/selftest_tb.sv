@@ -60,11 +60,21 @@ module selftest_tb;
     .DOUT(dout), .READY(ready), .SLEEP(sleep_pin), .VDD(vdd), .VDDA(vdda)
   );
 
-  // accesses that reach the macro before READY
+  // A clean run makes 128 reads and 128 writes in each of five elements of each pass.
+  // Both ports work in the same cycle 512 times a pass: all of M1, M2 and M4, M3 but for
+  // its first read (after the bubble), and the first read of M5 (with M4's last write).
+  localparam int RUN_READS = 1280, RUN_WRITES = 1280, RUN_SHARED = 1024;
+
+  // accesses as the macro sees them
   int early_accesses = 0;
-  always @(posedge clk_pin)
+  int reads = 0, writes = 0, shared = 0;
+  always @(posedge clk_pin) begin
     if ((wen_pin === 1'b1 || ren_pin === 1'b1) && ready !== 1'b1)
       early_accesses++;
+    if (wen_pin === 1'b1) writes++;
+    if (ren_pin === 1'b1) reads++;
+    if (wen_pin === 1'b1 && ren_pin === 1'b1) shared++;
+  end
 
   function automatic int unknown_bits();
     logic [63:0] outputs;
@@ -172,10 +182,12 @@ module selftest_tb;
 
     $display("%s: done %b, fail %b, ready_lost %b, address %0d, bit %0d, %0d cycles from start",
              name, done, fail, ready_lost, fail_addr, fail_bit, cycles);
+    $display("%s: %0d reads, %0d writes, %0d cycles with both", name, reads, writes, shared);
 
     case (test)
       CLEAN, EARLY_START:
-        correct = done === 1'b1 && fail === 1'b0 && early_accesses == 0;
+        correct = done === 1'b1 && fail === 1'b0 && early_accesses == 0
+               && reads == RUN_READS && writes == RUN_WRITES && shared == RUN_SHARED;
       STUCK0:
         correct = done === 1'b1 && fail === 1'b1 && ready_lost === 1'b0
                && fail_addr == STUCK0_ADDR && fail_bit == STUCK0_BIT;
