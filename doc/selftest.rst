@@ -9,22 +9,22 @@ returned what was written, with the address and bit of the first that did not.
 Ports
 -----
 
-=============  =========  ==================================================================
-Port           Direction  Function
-=============  =========  ==================================================================
-clk            input      The chip's clock, 50 MHz, also on the macro's CLK
-rst_n          input      Asynchronous reset, active low
-start          input      A rising edge, sampled on clk, starts a run from IDLE or after done
-done           output     High from the end of a run until the next start
-fail           output     At least one read was wrong or unknown, or READY fell
-fail_addr[6:0] output     Address of the first wrong read
-fail_bit[3:0]  output     Lowest wrong bit of that read
-ready_lost     output     READY fell during the run, which then ended at once
-WEN, WA, DIN   output     The macro's write port, from registers
-REN, RA        output     The macro's read port, from registers
-DOUT[15:0]     input      The macro's read data
-READY          input      The macro's READY, through a two-flop synchroniser
-=============  =========  ==================================================================
+==============  =========  =================================================================
+Port            Direction  Function
+==============  =========  =================================================================
+clk             input      The chip's clock, 50 MHz, also on the macro's CLK
+rst_n           input      Asynchronous reset, active low
+start           input      A rising edge, sampled on clk, starts a run from IDLE or after done
+done            output     High from the end of a run until the next start
+fail            output     At least one read was wrong or unknown, or READY fell
+fail_addr[6:0]  output     Address of the first wrong read
+fail_bit[3:0]   output     Lowest wrong bit of that read
+ready_lost      output     READY fell during the run, which then ended at once
+WEN, WA, DIN    output     The macro's write port, from registers
+REN, RA         output     The macro's read port, from registers
+DOUT[15:0]      input      The macro's read data
+READY           input      The macro's READY, through a two-flop synchroniser
+==============  =========  =================================================================
 
 Every macro input comes straight from a register on the rising edge, so it reaches the
 pin a clock-to-q after the edge and stays there for the whole cycle. This is the hold that
@@ -76,11 +76,13 @@ Case            What the testbench does                             Expected ver
 ==============  ==================================================  ==========================
 reset           counts unknown bits on every controller output,     0 unknown bits
                 DOUT and READY two cycles after reset
-clean           a plain run                                         pass
+clean           a plain run                                         pass, with 1,280 reads,
+                                                                    1,280 writes and 1,024
+                                                                    cycles with both
 stuck0          forces word 77 bit 9 of the model's array to 0      fail at address 77, bit 9
 stuck1          forces word 3 bit 14 to 1                           fail at address 3, bit 14
 early_start     start while asleep, wake 20 cycles later            no access before READY,
-                                                                    then pass
+                                                                    then as clean
 vdd_low         VDD 1.55 V and VDDA 1.65 V for one cycle in M2      fail
 vdda_high       VDD 1.9 V and VDDA 2.05 V for one cycle in M2       fail
 x_address       WA[2] at X for one write                            fail
@@ -115,10 +117,10 @@ violations. The flow repairs and times the slow (ss, 1.60 V, 100 C) and fast (ff
 5% derate on every delay. Its work area goes to the run's folder (build/flow by hand), so
 nothing of it lands in git.
 
-The macro's pins are modelled by port delays. Its inputs must be set up 0.5 ns before the
-edge and held 0.5 ns after it (the model's own tSU and tH are 0.3 ns), so those are the
-output delays, with the macro's clock pin taken as ideal. DOUT gets an input delay of
-7 ns, the longest tACC, and none for hold, because tOH is not given yet.
+The macro's pins are modelled by port delays. Until the datasheet gives the macro's setup
+and hold at its pins, we take 0.5 ns for each (the model checks 0.3 ns), as output
+delays of 0.5 and -0.5 ns, with the macro's clock pin taken as ideal. DOUT gets an input
+delay of 7 ns, the longest tACC, and none for hold, because tOH is not given yet.
 
 =========================  ========  ============================================
 Figure                     Value     Path
@@ -130,9 +132,8 @@ flow.route_violations      0
 
 These figures come from ``signoff sim signoff/orolinestore.toml flow`` on 2026-12-24.
 Two runs of ``flow/run.sh`` by hand, with NUM_CORES=2 and NUM_CORES=1, gave the same
-figures. The routed block has
-62 registers, 230 logic cells and 86 buffers from timing repair on a die of 104 by
-104 um.
+figures. The routed block has 62 registers, 230 logic cells and 86 buffers from timing
+repair on a die of 104 by 104 um.
 
 Run time
 --------
@@ -146,5 +147,5 @@ NUM_CORES  Wall time  CPU time (user + system)
 2          2.1 min    2.9 min
 =========  =========  ========================
 
-Global and detailed routing take most of it. CI runs the flow with NUM_CORES=2, and the
-selftest bench takes a few seconds.
+Global and detailed routing take most of it. The flow uses two cores unless NUM_CORES
+says otherwise. The selftest bench takes a few seconds.
