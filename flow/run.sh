@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # mbist through the stock OpenROAD flow; prints the routed slack and violations
 set -euo pipefail
+: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow}" "${PDK_ROOT:?PDK_ROOT must hold sky130A}"
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${SIGNOFF_DIR:-$root/build/flow}
 work=$out/orfs
