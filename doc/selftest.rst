@@ -34,7 +34,9 @@ Sequence
 --------
 
 After start the controller waits until the synchronised READY is high, so a start given
-while the macro sleeps waits for the wake. Each pass then runs
+while the macro sleeps waits for the wake. The synchroniser costs two cycles, and the
+first write reaches the macro at the sixth edge after READY rises, well after tWK. That is the slow route of finding DR19 of the design review, and a chip that
+needs the 30 ns wake counts its first edge instead. Each pass then runs
 
 ====  ===========  =====================
 M0    up           write 0
