@@ -72,9 +72,27 @@ crossings: netlists tile
 
 crossing-runs: $(CROSSING_LOGS)
 
+# At fast NMOS and -20 C the full-macro operating point stays in gmin stepping for more than
+# 20 CPU minutes, so these runs take it from a 5 ns transient (ngspice's optran) in copies
+# of the decks under build/, with a configuration that points at them.
+OPTRAN_CROSSINGS := function.ff_cold access.ff_cold access.sf_cold
+OPTRAN_CONFIG := build/crossings/optran.toml
+CROSSING_CONFIG := $(CONFIG)
+
+$(OPTRAN_CONFIG): $(CONFIG)
+	@mkdir -p build/crossings/decks
+	for deck in benches/function.sp benches/access.sp; do \
+		awk '/^tran /{print "optran 0 0 0 10p 5n 0"} {print}' $$deck | \
+		sed 's|^\.include \.\./spice/|.include ../../../spice/|' > build/crossings/decks/$$(basename $$deck); done
+	sed -e 's|deck = "benches/function.sp"|deck = "build/crossings/decks/function.sp"|' \
+		-e 's|deck = "benches/access.sp"|deck = "build/crossings/decks/access.sp"|' $(CONFIG) > $@
+
+$(foreach run,$(OPTRAN_CROSSINGS),build/crossings/$(run).log): $(OPTRAN_CONFIG)
+$(foreach run,$(OPTRAN_CROSSINGS),build/crossings/$(run).log): CROSSING_CONFIG := $(OPTRAN_CONFIG)
+
 build/crossings/%.log:
 	@mkdir -p build/crossings
-	signoff sim $(CONFIG) $(word 1,$(subst ., ,$*)) $(CROSSING_$(word 2,$(subst ., ,$*))) -j 1 \
+	signoff sim $(CROSSING_CONFIG) $(word 1,$(subst ., ,$*)) $(CROSSING_$(word 2,$(subst ., ,$*))) -j 1 \
 		--out build/crossings/$* > $@.part 2>&1; echo "signoff sim exit status $$?" >> $@.part
 	mv $@.part $@
 

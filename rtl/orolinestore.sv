@@ -29,8 +29,8 @@ module orolinestore (
   localparam real T_CKH_MIN_NS = 8.0;
   localparam real T_CKL_MIN_NS = 6.0;
   localparam real T_WK_NS = 15.0;
-  localparam real T_SU_NS = 0.3;
-  localparam real T_H_NS = 0.3;
+  localparam real T_SU_NS = 0.25;
+  localparam real T_H_NS = 0.2;
 
   localparam int WORDS = 128;
   localparam int BITS = 16;
