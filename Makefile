@@ -12,7 +12,8 @@ JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemAvailable/ {print int($$2 / 4718592)}
 GENERATED := spice/array.spice spice/orolinestore.spice spice/rowdec.spice \
 	spice/tile.spice spice/usual_column.spice benches/tile_rbl.sp benches/tile_usual.sp \
 	benches/function.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp \
-	benches/leakage.sp benches/droop.sp benches/readmc.sp benches/wake_high.sp benches/readport.sp
+	benches/leakage.sp benches/droop.sp benches/readmc.sp benches/wake_high.sp benches/readport.sp \
+	benches/setup_hold.sp
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -27,6 +28,7 @@ netlists:
 	$(PYTHON) spice/orolinestore.py
 	$(PYTHON) spice/tile.py
 	$(PYTHON) benches/stimulus.py
+	$(PYTHON) benches/setup_hold.py
 	$(PYTHON) benches/tile_rbl.py
 
 # the committed netlists and decks are the ones that the scripts write

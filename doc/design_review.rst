@@ -108,8 +108,10 @@ Findings
      - minor
      - tSU and tH in the datasheet from a bench, and model timing checks that make the
        memory X.
-     - not yet covered: the setup and hold bench, the datasheet and the model are not built
-       (pending list, setup_hold).
+     - setup_hold bench at every corner, rows setup_time (tSU = 0.25 ns) and hold_time
+       (tH = 0.2 ns): hold needs 0.077 ns at ff_hot and 0.120 ns at fs_hot against the
+       0.5 ns launch (doc/setup_hold.rst). The model's timing checks are not built (pending
+       list, setup_hold).
    * - DR12
      - The access time of a read of 0 measured only the latch opening.
      - minor

@@ -110,6 +110,8 @@ not met, and the parts not built, are in signoff/pending.
 | rbl_droop_reconfigured / rbl_droop_usual, worse of a settled column and one that has just read a 1 | measured | 21.3 to 29.3 mV / 0.38 to 0.87 mV | extracted cells |
 | rbl_cap_per_cell | <= 1.0 fF | 0.95 fF ff_hot, 0.79 ss_cold, 0.78 tt | extracted tile |
 | rbl_coupling_pct | <= 5% | 4.3% ff_hot | extracted tile |
+| setup_time, any input pin to the CLK edge at the pins, the datasheet's tSU | <= 0.25 ns | 0.163 ns ss_cold (address), 0.131 sf_hot, 0.112 tt, 0.090 fs_hot, 0.078 ff_hot | schematic, `signoff sim` |
+| hold_time, any input pin after the CLK edge at the pins, the datasheet's tH | <= 0.2 ns | 0.120 ns fs_hot (enable), 0.094 ss_cold, 0.087 tt, 0.077 ff_hot, 0.069 sf_hot | schematic, `signoff sim` |
 | model_access_agreement | <= 10% | none: the model is not built | on the pending list |
 
 ## The two read ports
@@ -142,8 +144,9 @@ figures, corner by corner, are in doc/read_ports.rst.
   inner nodes after a read of 1, doc/failure-keeper-window-drawn-cell.rst). The function,
   access, leakage, droop and readmc benches run at these minimums.
 - Inputs pass through latches that are open in the internal precharge phase PCH, which
-  follows CLK low, and close at the rising edge of CLK; the benches launch them 0.5 ns
-  after the rising edge.
+  follows CLK low, and close at the rising edge of CLK. Every input must be set up
+  tSU = 0.25 ns before that edge and held tH = 0.2 ns after it, both at the pins. The
+  benches launch inputs 0.5 ns after the rising edge.
 - Sleep needs CLK, WEN and REN low for one cycle before SLEEP rises. After SLEEP falls, the
   first counted rising edge may come tWK = 15 ns later with CLK low until then; READY is
   high by that edge.
@@ -213,5 +216,6 @@ self-test rows on the pending list. Both planted faults were caught.
   loads take from it.
 - doc/read_ports.rst: the two read ports side by side at every corner.
 - doc/crossings.rst: the crossings of the ranges outside CI, each with its run.
+- doc/setup_hold.rst: setup and hold at the pins, each pin kind at every corner.
 - doc/failure-*.rst: each design failure met so far, with its cause and fix.
 - signoff/pending: what is not met or not built yet.
