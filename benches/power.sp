@@ -306,5 +306,13 @@ let drawn = -(v(vdd)*i(vsup) + v(vdda)*i(vsupa))
 meas tran average avg drawn from=44.000n to=124.000n
 let power_uw = average*1e6
 echo "power_uw = $&power_uw"
+meas tran write0 integ drawn from=44.000n to=64.000n
+meas tran write2 integ drawn from=84.000n to=104.000n
+let write_energy_pj = (write0 + write2)/2*1e12
+echo "write_energy_pj = $&write_energy_pj"
+meas tran read1 integ drawn from=64.000n to=84.000n
+meas tran read3 integ drawn from=104.000n to=124.000n
+let read_energy_pj = (read1 + read3)/2*1e12
+echo "read_energy_pj = $&read_energy_pj"
 .endc
 .end

@@ -556,5 +556,8 @@ let usual_read_ps = (discharged - edge)*1e12
 echo "usual_read_ps = $&usual_read_ps"
 let slower_ps = reconfigured_read_ps - usual_read_ps
 echo "slower_ps = $&slower_ps"
+set wr_singlescale
+set wr_vecnames
+wrdata readport.txt v(rwlacc) v(rblr) v(rblu)
 .endc
 .end

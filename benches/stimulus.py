@@ -484,7 +484,8 @@ def readport():
     for port in ("reconfigured", "usual"):
         run += [f"meas tran discharged when v(rbl{port[0]})=vhalf fall=1 from={edge:.3f}n",
                 f"let {port}_read_ps = (discharged - edge)*1e12", f'echo "{port}_read_ps = $&{port}_read_ps"']
-    run += ["let slower_ps = reconfigured_read_ps - usual_read_ps", 'echo "slower_ps = $&slower_ps"']
+    run += ["let slower_ps = reconfigured_read_ps - usual_read_ps", 'echo "slower_ps = $&slower_ps"',
+            "set wr_singlescale", "set wr_vecnames", "wrdata readport.txt v(rwlacc) v(rblr) v(rblu)"]
     lines += ["", ".control"] + run + [".endc", ".end", ""]
     return lines
 
@@ -542,9 +543,9 @@ def access():
     return lines
 
 
-def wake():
+def wake(plot=False):
     """Wake from a collapsed VDDP with CLK low, first read edge at tWK."""
-    lines = harness("orolinestore wake testbench",
+    lines = harness("orolinestore wake testbench" + (", waveforms for the datasheet" if plot else ""),
                     ["* Written by benches/stimulus.py; edit that script, not this file."])
     memory = {ROW: 0xFFFF, COVER[0]: 0}
     pattern = Pattern(high=HIGH_MIN, low=ACCESS_LOW, start=WAKE_START + WAKE_TIME)
@@ -580,6 +581,9 @@ def wake():
             "let peak = 0", f"meas tran peak min i(vsup) from={WAKE_START:.3f}n to={first:.3f}n",
             "let twake_ns = (slowest - asleep)*1e9", "let ipeak_ma = abs(peak)*1e3",
             'echo "twake_ns = $&twake_ns"', 'echo "ipeak_ma = $&ipeak_ma"']
+    if plot:
+        run += ["set wr_singlescale", "set wr_vecnames",
+                f"wrdata wake.txt v(sleep) v(xdut.vddp) v(ready) v(clk) v(dout{COLUMN}) i(vsup)"]
     lines += ["", ".control"] + run + [".endc", ".end", ""]
     return lines
 
@@ -698,6 +702,42 @@ def power():
     lines += ["", ".control", "save v(vdd) v(vdda) i(vsup) i(vsupa)", f"tran 0.2n {stop:.3f}n 0 0.2n",
               "let drawn = -(v(vdd)*i(vsup) + v(vdda)*i(vsupa))",
               f"meas tran average avg drawn from={start:.3f}n to={stop:.3f}n",
+              "let power_uw = average*1e6", 'echo "power_uw = $&power_uw"']
+
+    # each cycle from its rising edge to the next, the precharge after it included
+    edges = pattern.edges[POWER_WARM:] + [stop]
+    for kind in ("write", "read"):
+        first = 0 if kind == "write" else 1
+        cycles = range(first, POWER_CYCLES, 2)
+        for index in cycles:
+            lines.append(f"meas tran {kind}{index} integ drawn from={edges[index]:.3f}n to={edges[index + 1]:.3f}n")
+        total = " + ".join(f"{kind}{index}" for index in cycles)
+        lines += [f"let {kind}_energy_pj = ({total})/{len(cycles)}*1e12", f'echo "{kind}_energy_pj = $&{kind}_energy_pj"']
+    lines += [".endc", ".end", ""]
+    return lines
+
+
+def linebuffer():
+    """A line buffer at 50 MHz: a write and a read of different words in every cycle.
+
+    Only row 127 has 16 real cells. It holds 0xFFFF and is read in every other cycle, and
+    the other reads fetch column-14 rows whose other bits read 0, so the reads discharge half
+    the RBLs on average, as random data would. DOUT toggles every bit in every cycle, twice
+    as often as random data, so the figure is high by that share.
+    """
+    pattern = Pattern(high=10.0, low=10.0)
+    data = [CHECKERBOARD, CHECKERBOARD ^ 0xFFFF]
+    for cycle in range(POWER_WARM + POWER_CYCLES):
+        read = ROW if cycle % 2 == 0 else COVER[(cycle + 4) % len(COVER)]
+        pattern.cycle(write=(COVER[cycle % len(COVER)], data[cycle % 2]), read=read)
+    start = pattern.edges[POWER_WARM]
+    stop = start + POWER_CYCLES * pattern.period
+    lines = harness("orolinestore line-buffer power testbench",
+                    ["* Written by benches/stimulus.py; edit that script, not this file."])
+    lines += [""] + pattern.sources() + [""] + initial({ROW: 0xFFFF}, 0)
+    lines += ["", ".control", "save v(vdd) v(vdda) i(vsup) i(vsupa)", f"tran 0.2n {stop:.3f}n 0 0.2n",
+              "let drawn = -(v(vdd)*i(vsup) + v(vdda)*i(vsupa))",
+              f"meas tran average avg drawn from={start:.3f}n to={stop:.3f}n",
               "let power_uw = average*1e6", 'echo "power_uw = $&power_uw"', ".endc", ".end", ""]
     return lines
 
@@ -806,7 +846,10 @@ WAKE_TIME = 15.0  # ns, tWK
 
 
 def main():
-    for name, maker in (("function", function), ("leakage", leakage), ("droop", droop), ("access", access), ("wake", wake), ("wake_high", wake_high), ("readport", readport), ("sleep", sleep), ("power", power), ("readmc", readmc)):
+    makers = {"function": function, "leakage": leakage, "droop": droop, "access": access, "wake": wake,
+              "wake_high": wake_high, "readport": readport, "sleep": sleep, "power": power, "readmc": readmc,
+              "wake_plot": lambda: wake(plot=True), "linebuffer": linebuffer}
+    for name, maker in makers.items():
         (HERE / f"{name}.sp").write_text("\n".join(maker()))
 
 
