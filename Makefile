@@ -13,12 +13,13 @@ GENERATED := spice/array.spice spice/orolinestore.spice spice/rowdec.spice \
 	spice/tile.spice spice/usual_column.spice benches/tile_rbl.sp benches/tile_usual.sp \
 	benches/function.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp \
 	benches/leakage.sp benches/droop.sp benches/readmc.sp benches/wake_high.sp benches/readport.sp \
-	benches/setup_hold.sp
+	benches/setup_hold.sp benches/wake_plot.sp benches/linebuffer.sp
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists check-generated function sim test tile tile-plot crossings crossing-runs clean
+.PHONY: all netlists check-generated function sim test tile tile-plot crossings crossing-runs \
+	plot-runs datasheet-plots datasheet-figures clean
 
 all: netlists
 
@@ -79,6 +80,27 @@ build/crossings/%.log:
 	signoff sim $(CONFIG) $(word 1,$(subst ., ,$*)) $(CROSSING_$(word 2,$(subst ., ,$*))) -j 1 \
 		--out build/crossings/$* > $@.part 2>&1; echo "signoff sim exit status $$?" >> $@.part
 	mv $@.part $@
+
+# The datasheet's curves in doc/plots, committed. The scripts import matplotlib, which
+# the project needs only for them (python3 -m pip install matplotlib). plot-runs makes
+# the waveform runs, and ACCESS_VALUES is the spec/values.csv of a whole sign-off run.
+PLOTS := build/plots
+ACCESS_VALUES ?= build/signoff/orolinestore/spec/values.csv
+ACCESS_RUN ?= $(ACCESS_VALUES)
+
+plot-runs: netlists tile
+	signoff sim $(CONFIG) wake_plot --corner ss_cold -j 1 --out $(PLOTS)/wake
+	signoff sim $(CONFIG) readport --corner tt -j 1 --out $(PLOTS)/readport
+
+datasheet-plots:
+	$(PYTHON) doc/plots/access.py $(ACCESS_VALUES) "$(ACCESS_RUN)"
+	$(PYTHON) doc/plots/wake.py $(PLOTS)/wake/spec/wake_plot/ss_cold
+	$(PYTHON) doc/plots/rbl.py $(PLOTS)/readport/spec/readport/tt
+
+# the datasheet's energy a cycle and line-buffer power, outside CI
+datasheet-figures: netlists tile
+	signoff sim $(CONFIG) power --corner tt -j 1 --out $(PLOTS)/power
+	signoff sim $(CONFIG) linebuffer --corner tt -j 1 --out $(PLOTS)/linebuffer
 
 clean:
 	rm -rf build
