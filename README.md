@@ -134,6 +134,43 @@ leak within 5% of each other at sf_hot and ff_hot, and the reconfigured port lea
 on the reconfigured port (readport bench, `signoff sim ... readport`, every corner). The
 figures, corner by corner, are in doc/read_ports.rst.
 
+## Datasheet figures and plots
+
+Two figures for the datasheet were measured once at tt, outside CI, each with
+`signoff sim signoff/orolinestore.toml BENCH --corner tt -j 1` on the drawn cells
+extracted and the periphery as schematic (`make datasheet-figures`).
+
+| Figure | Value | Bench |
+|---|---|---|
+| Energy per write cycle, row 127 | 11.1 pJ | power (write_energy_pj) |
+| Energy per read cycle, row 127 | 6.6 pJ | power (read_energy_pj) |
+| Power of a line buffer that writes and reads different words in every cycle, 50 MHz | 871 uW | linebuffer (power_uw) |
+
+The power bench writes 0x5555 and 0xAAAA to row 127 in turn and reads each back, and a
+cycle's energy runs from its rising CLK edge to the next, so it includes the precharge after
+it. A write spends 11.1 pJ, over the plan's budget of 9 pJ, and a read 6.6 pJ against 7 pJ.
+Only row 127 has 16 real cells, so the linebuffer bench reads row 127, holding 0xFFFF, and a
+column-14 row in turn while it writes column-14 rows. Its reads discharge half the RBLs on
+average, as random data would, but its DOUTs toggle in every bit in every cycle, twice as
+often, so the figure is a little high. The two energies of the power bench add up to 885 uW
+at 50 MHz. The linebuffer bench checks no data.
+
+The plots are drawn by the scripts in doc/plots from runs (`make plot-runs`, then
+`make datasheet-plots`, which needs matplotlib). The access times come from the values of
+the whole CI run of 2026-12-24 on a clean clone.
+
+![Read access time by corner](doc/plots/access.png)
+
+![Wake from sleep at ss_cold](doc/plots/wake.png)
+
+The wake plot is from the wake_plot bench, which is the wake bench with its waveforms
+written out, at ss_cold. DOUT14 is valid 19.1 ns after SLEEP falls.
+
+![RBL discharge of both read ports at tt](doc/plots/rbl.png)
+
+The RBL plot is from the readport bench at tt: a read of 1 against 127 zeros on each port,
+with no keeper and no sense column.
+
 ## Operating conditions
 
 - VDD and VDDA from 1.62 V to 1.98 V, -20 C to 85 C.
@@ -175,6 +212,12 @@ Outside CI, `make crossings` runs the function, access, wake, leakage and write_
 benches at the six crossings of the ranges that CI leaves out; doc/crossings.rst records
 them.
 
+Also outside CI, `make datasheet-figures` runs the power and linebuffer benches at tt, and
+`make plot-runs` the wake_plot bench at ss_cold and the readport bench at tt, into
+build/plots. `make datasheet-plots` then draws doc/plots/*.png from those runs and from
+the values.csv of a whole run (ACCESS_VALUES, with ACCESS_RUN naming it). The plot scripts
+need matplotlib (`python3 -m pip install matplotlib`).
+
 While working, one bench at one corner:
 
     make sim BENCH=access CORNER=tt     # signoff sim signoff/orolinestore.toml access --corner tt
@@ -201,6 +244,12 @@ design review L5).
 | write_margin | 200 (4 x 50 samples) | under 0.01 min | 1.2 min |
 | readmc | 60 (2 x 30 samples) | 0.03 min | 1.6 min |
 | tile (rbl, usual) | 6 | 1.8 min | 3.9 min |
+
+The setup_hold bench came after that run. Its five runs (every corner) took 47 to 58 CPU
+seconds each and 4.4 CPU minutes together, the slowest at fs_hot, from `/usr/bin/time`
+around `signoff sim signoff/orolinestore.toml setup_hold --corner CORNER -j 1`. The energy lines
+of the power deck are measures on the vector that its power figure already uses, so they
+add nothing to the transient; its run at tt for the datasheet took 3.6 CPU minutes.
 
 `/usr/bin/time .ci/run` on that clean clone, with an empty HOME, took 26 minutes of wall
 time and 93 CPU minutes (5,448 s user, 147 s system), so two jobs on a 2-core machine need
