@@ -320,11 +320,997 @@ XBSLEEP SLEEP_SRC VSS VSS VBUF VBUF SLEEP sky130_fd_sc_hd__buf_2
 .ic v(xdut.xarray.xr127c15.q)={1*vdda} v(xdut.xarray.xr127c15.qb)={0*vdda}
 
 .control
-save v(vdd) v(vdda) i(vsup) i(vsupa)
+save v(vdd) v(vdda) i(vsup) i(vsupa) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+save v(xdut.xarray.xr0c14.q) v(xdut.xarray.xr1c14.q) v(xdut.xarray.xr2c14.q) v(xdut.xarray.xr3c14.q) v(xdut.xarray.xr4c14.q) v(xdut.xarray.xr5c14.q) v(xdut.xarray.xr6c14.q) v(xdut.xarray.xr7c14.q) v(xdut.xarray.xr8c14.q) v(xdut.xarray.xr9c14.q) v(xdut.xarray.xr10c14.q) v(xdut.xarray.xr11c14.q) v(xdut.xarray.xr12c14.q) v(xdut.xarray.xr13c14.q) v(xdut.xarray.xr14c14.q) v(xdut.xarray.xr15c14.q)
+save v(xdut.xarray.xr16c14.q) v(xdut.xarray.xr17c14.q) v(xdut.xarray.xr18c14.q) v(xdut.xarray.xr19c14.q) v(xdut.xarray.xr20c14.q) v(xdut.xarray.xr21c14.q) v(xdut.xarray.xr22c14.q) v(xdut.xarray.xr23c14.q) v(xdut.xarray.xr24c14.q) v(xdut.xarray.xr25c14.q) v(xdut.xarray.xr26c14.q) v(xdut.xarray.xr27c14.q) v(xdut.xarray.xr28c14.q) v(xdut.xarray.xr29c14.q) v(xdut.xarray.xr30c14.q) v(xdut.xarray.xr31c14.q)
+save v(xdut.xarray.xr32c14.q) v(xdut.xarray.xr33c14.q) v(xdut.xarray.xr34c14.q) v(xdut.xarray.xr35c14.q) v(xdut.xarray.xr36c14.q) v(xdut.xarray.xr37c14.q) v(xdut.xarray.xr38c14.q) v(xdut.xarray.xr39c14.q) v(xdut.xarray.xr40c14.q) v(xdut.xarray.xr41c14.q) v(xdut.xarray.xr42c14.q) v(xdut.xarray.xr43c14.q) v(xdut.xarray.xr44c14.q) v(xdut.xarray.xr45c14.q) v(xdut.xarray.xr46c14.q) v(xdut.xarray.xr47c14.q)
+save v(xdut.xarray.xr48c14.q) v(xdut.xarray.xr49c14.q) v(xdut.xarray.xr50c14.q) v(xdut.xarray.xr51c14.q) v(xdut.xarray.xr52c14.q) v(xdut.xarray.xr53c14.q) v(xdut.xarray.xr54c14.q) v(xdut.xarray.xr55c14.q) v(xdut.xarray.xr56c14.q) v(xdut.xarray.xr57c14.q) v(xdut.xarray.xr58c14.q) v(xdut.xarray.xr59c14.q) v(xdut.xarray.xr60c14.q) v(xdut.xarray.xr61c14.q) v(xdut.xarray.xr62c14.q) v(xdut.xarray.xr63c14.q)
+save v(xdut.xarray.xr64c14.q) v(xdut.xarray.xr65c14.q) v(xdut.xarray.xr66c14.q) v(xdut.xarray.xr67c14.q) v(xdut.xarray.xr68c14.q) v(xdut.xarray.xr69c14.q) v(xdut.xarray.xr70c14.q) v(xdut.xarray.xr71c14.q) v(xdut.xarray.xr72c14.q) v(xdut.xarray.xr73c14.q) v(xdut.xarray.xr74c14.q) v(xdut.xarray.xr75c14.q) v(xdut.xarray.xr76c14.q) v(xdut.xarray.xr77c14.q) v(xdut.xarray.xr78c14.q) v(xdut.xarray.xr79c14.q)
+save v(xdut.xarray.xr80c14.q) v(xdut.xarray.xr81c14.q) v(xdut.xarray.xr82c14.q) v(xdut.xarray.xr83c14.q) v(xdut.xarray.xr84c14.q) v(xdut.xarray.xr85c14.q) v(xdut.xarray.xr86c14.q) v(xdut.xarray.xr87c14.q) v(xdut.xarray.xr88c14.q) v(xdut.xarray.xr89c14.q) v(xdut.xarray.xr90c14.q) v(xdut.xarray.xr91c14.q) v(xdut.xarray.xr92c14.q) v(xdut.xarray.xr93c14.q) v(xdut.xarray.xr94c14.q) v(xdut.xarray.xr95c14.q)
+save v(xdut.xarray.xr96c14.q) v(xdut.xarray.xr97c14.q) v(xdut.xarray.xr98c14.q) v(xdut.xarray.xr99c14.q) v(xdut.xarray.xr100c14.q) v(xdut.xarray.xr101c14.q) v(xdut.xarray.xr102c14.q) v(xdut.xarray.xr103c14.q) v(xdut.xarray.xr104c14.q) v(xdut.xarray.xr105c14.q) v(xdut.xarray.xr106c14.q) v(xdut.xarray.xr107c14.q) v(xdut.xarray.xr108c14.q) v(xdut.xarray.xr109c14.q) v(xdut.xarray.xr110c14.q) v(xdut.xarray.xr111c14.q)
+save v(xdut.xarray.xr112c14.q) v(xdut.xarray.xr113c14.q) v(xdut.xarray.xr114c14.q) v(xdut.xarray.xr115c14.q) v(xdut.xarray.xr116c14.q) v(xdut.xarray.xr117c14.q) v(xdut.xarray.xr118c14.q) v(xdut.xarray.xr119c14.q) v(xdut.xarray.xr120c14.q) v(xdut.xarray.xr121c14.q) v(xdut.xarray.xr122c14.q) v(xdut.xarray.xr123c14.q) v(xdut.xarray.xr124c14.q) v(xdut.xarray.xr125c14.q) v(xdut.xarray.xr126c14.q) v(xdut.xarray.xr127c0.q)
+save v(xdut.xarray.xr127c1.q) v(xdut.xarray.xr127c2.q) v(xdut.xarray.xr127c3.q) v(xdut.xarray.xr127c4.q) v(xdut.xarray.xr127c5.q) v(xdut.xarray.xr127c6.q) v(xdut.xarray.xr127c7.q) v(xdut.xarray.xr127c8.q) v(xdut.xarray.xr127c9.q) v(xdut.xarray.xr127c10.q) v(xdut.xarray.xr127c11.q) v(xdut.xarray.xr127c12.q) v(xdut.xarray.xr127c13.q) v(xdut.xarray.xr127c14.q) v(xdut.xarray.xr127c15.q)
 tran 0.2n 124.000n 0 0.2n
 let drawn = -(v(vdd)*i(vsup) + v(vdda)*i(vsupa))
 meas tran average avg drawn from=44.000n to=124.000n
 let power_uw = average*1e6
+
+* every read is checked, so the power is that of a working macro
+let vrail = v(vdd)[0]
+let vhalf = vrail/2
+let errors = 0
+let varray = v(vdda)[0]
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr0c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr1c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr2c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr3c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr4c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr5c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr6c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr7c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr8c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr9c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr10c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr11c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr12c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr13c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr14c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr15c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr16c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr17c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr18c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr19c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr20c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr21c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr22c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr23c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr24c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr25c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr26c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr27c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr28c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr29c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr30c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr31c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr32c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr33c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr34c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr35c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr36c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr37c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr38c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr39c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr40c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr41c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr42c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr43c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr44c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr45c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr46c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr47c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr48c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr49c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr50c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr51c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr52c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr53c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr54c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr55c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr56c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr57c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr58c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr59c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr60c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr61c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr62c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr63c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr64c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr65c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr66c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr67c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr68c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr69c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr70c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr71c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr72c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr73c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr74c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr75c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr76c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr77c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr78c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr79c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr80c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr81c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr82c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr83c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr84c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr85c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr86c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr87c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr88c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr89c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr90c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr91c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr92c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr93c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr94c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr95c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr96c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr97c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr98c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr99c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr100c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr101c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr102c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr103c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr104c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr105c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr106c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr107c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr108c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr109c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr110c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr111c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr112c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr113c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr114c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr115c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr116c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr117c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr118c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr119c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr120c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr121c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr122c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr123c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr124c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr125c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr126c14.q) at=0
+if stored > varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c0.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c1.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c2.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c3.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c4.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c5.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c6.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c7.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c8.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c9.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c10.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c11.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c12.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c13.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c14.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let stored = varray/2
+meas tran stored find v(xdut.xarray.xr127c15.q) at=0
+if stored < varray/2
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout0) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout1) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout2) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout3) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout4) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout5) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout6) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout7) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout8) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout9) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout10) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout11) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout12) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout13) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout14) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout15) at=23.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout14) at=43.700n
+if sample > 0.2*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout0) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout1) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout2) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout3) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout4) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout5) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout6) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout7) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout8) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout9) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout10) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout11) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout12) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout13) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout14) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout15) at=63.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout14) at=83.700n
+if sample > 0.2*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout0) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout1) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout2) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout3) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout4) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout5) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout6) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout7) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout8) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout9) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout10) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout11) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout12) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout13) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout14) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout15) at=103.700n
+if sample < 0.8*vrail
+  let errors = errors + 1
+end
+let sample = vhalf
+meas tran sample find v(dout14) at=123.700n
+if sample > 0.2*vrail
+  let errors = errors + 1
+end
 echo "power_uw = $&power_uw"
+echo "errors = $&errors"
 .endc
 .end

@@ -170,7 +170,7 @@ def deck():
                 high = level if index == 0 else 1 - level
                 run += [f"  meas tran level {'min' if high else 'max'} v({node}) from=$&act{edge} to=$&close{edge}",
                         f"  if level {'<' if high else '>'} {'0.9' if high else '0.1'}*vrail", "    let pass = 0", "  end"]
-        # every pin moves once each way; setup counts from the move to the edge, hold the other way
+        # Every pin moves once each way. Setup counts from the move to the edge, and hold the other way.
         sign = f"edge{edge} - moved" if edge == 1 else f"moved - edge{edge}"
         run += [f"  meas tran moved when v({group[0].lower()})=vhalf {direction}=1",
                 f"  let figure = ({sign})*1e9", f"  set {name}_pass = $&pass", f"  set {name}_figure = $&figure"]

@@ -727,18 +727,31 @@ def linebuffer():
     """
     pattern = Pattern(high=10.0, low=10.0)
     data = [CHECKERBOARD, CHECKERBOARD ^ 0xFFFF]
+    initial_memory = {ROW: 0xFFFF}
+    memory, samples = dict(initial_memory), []
     for cycle in range(POWER_WARM + POWER_CYCLES):
         read = ROW if cycle % 2 == 0 else COVER[(cycle + 4) % len(COVER)]
-        pattern.cycle(write=(COVER[cycle % len(COVER)], data[cycle % 2]), read=read)
+        write = (COVER[cycle % len(COVER)], data[cycle % 2])
+        edge = pattern.cycle(write=write, read=read)
+        samples += [(edge + pattern.period - 0.3, bit, (memory.get(read, 0) >> bit) & 1) for bit in checked(read)]
+        memory[write[0]] = write[1]
     start = pattern.edges[POWER_WARM]
     stop = start + POWER_CYCLES * pattern.period
     lines = harness("orolinestore line-buffer power testbench",
                     ["* Written by benches/stimulus.py; edit that script, not this file."])
-    lines += [""] + pattern.sources() + [""] + initial({ROW: 0xFFFF}, 0)
-    lines += ["", ".control", "save v(vdd) v(vdda) i(vsup) i(vsupa)", f"tran 0.2n {stop:.3f}n 0 0.2n",
+    lines += [""] + pattern.sources() + [""] + initial(initial_memory, 0)
+    cells = stored_cells(initial_memory, 0)
+    lines += ["", ".control", "save v(vdd) v(vdda) i(vsup) i(vsupa) " + " ".join(f"v(dout{bit})" for bit in range(COLUMNS)),
+              *("save " + " ".join(cell_node(*cell[:2], "q") for cell in cells[start:start + 16])
+                for start in range(0, len(cells), 16)),
+              f"tran 0.2n {stop:.3f}n 0 0.2n",
               "let drawn = -(v(vdd)*i(vsup) + v(vdda)*i(vsupa))",
               f"meas tran average avg drawn from={start:.3f}n to={stop:.3f}n",
-              "let power_uw = average*1e6", 'echo "power_uw = $&power_uw"', ".endc", ".end", ""]
+              "let power_uw = average*1e6", "",
+              "* every read is checked, so the power is that of a working macro",
+              "let vrail = v(vdd)[0]", "let vhalf = vrail/2", "let errors = 0", *held(cells, "errors"),
+              *check_lines(samples),
+              'echo "power_uw = $&power_uw"', 'echo "errors = $&errors"', ".endc", ".end", ""]
     return lines
 
 

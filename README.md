@@ -153,7 +153,7 @@ Only row 127 has 16 real cells, so the linebuffer bench reads row 127, holding 0
 column-14 row in turn while it writes column-14 rows. Its reads discharge half the RBLs on
 average, as random data would, but its DOUTs toggle in every bit in every cycle, twice as
 often, so the figure is a little high. The two energies of the power bench add up to 885 uW
-at 50 MHz. The linebuffer bench checks no data.
+at 50 MHz. The linebuffer bench checks every bit that it reads, and read none wrong.
 
 The plots are drawn by the scripts in doc/plots from runs (`make plot-runs`, then
 `make datasheet-plots`, which needs matplotlib). The access times come from the values of
