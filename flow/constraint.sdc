@@ -17,11 +17,11 @@ set chip_outputs [get_ports {done fail ready_lost fail_addr[*] fail_bit[*]}]
 set_input_delay 4.0 -clock clk $chip_inputs
 set_output_delay 4.0 -clock clk $chip_outputs
 
-# The macro samples its pins at the rising edge, so its setup and hold are output
-# delays here. Both are under 0.5 ns, and the macro's clock pin is taken as ideal.
+# The macro samples its pins at the rising edge, so its setup (tSU 0.25 ns) and hold
+# (tH 0.2 ns) are output delays here, with the macro's clock pin taken as ideal.
 set macro_inputs [get_ports {WEN WA[*] DIN[*] REN RA[*]}]
-set_output_delay -max 0.5 -clock clk $macro_inputs
-set_output_delay -min -0.5 -clock clk $macro_inputs
+set_output_delay -max 0.25 -clock clk $macro_inputs
+set_output_delay -min -0.2 -clock clk $macro_inputs
 
 # DOUT is valid tACC (at most 7 ns) after the edge. It holds the old read until tOH,
 # which is not given yet, so the hold check takes none.
