@@ -119,22 +119,22 @@ violations. The flow repairs and times the slow (ss, 1.60 V, 100 C) and fast (ff
 5% derate on every delay. Its work area goes to the run's folder (build/flow by hand), so
 nothing of it lands in git.
 
-The macro's pins are modelled by port delays. Until the datasheet gives the macro's setup
-and hold at its pins, we take 0.5 ns for each (the model checks 0.3 ns), as output
-delays of 0.5 and -0.5 ns, with the macro's clock pin taken as ideal. DOUT gets an input
-delay of 7 ns, the longest tACC, and none for hold, because tOH is not given yet.
+The macro's pins are modelled by port delays. Its setup (tSU 0.25 ns) and hold (tH
+0.2 ns) become output delays of 0.25 and -0.2 ns on WEN, WA, DIN, REN and RA, with the
+macro's clock pin taken as ideal. DOUT gets an input delay of 7 ns, the longest tACC, and
+none for hold, because tOH is not given yet.
 
 =========================  ========  ============================================
 Figure                     Value     Path
 =========================  ========  ============================================
-flow.setup_slack_ns        5.394 ns  DOUT[11] to fail_bit, slow corner
-flow.hold_slack_ns         0.073 ns  WA[4] register to its port, fast corner
+flow.setup_slack_ns        5.397 ns  DOUT[11] to fail_bit, slow corner
+flow.hold_slack_ns         0.105 ns  ready_meta to ready_synced, fast corner
 flow.route_violations      0
 =========================  ========  ============================================
 
 These figures come from ``signoff sim signoff/orolinestore.toml flow`` on 2026-12-24.
 Two runs of ``flow/run.sh`` by hand, with NUM_CORES=2 and NUM_CORES=1, gave the same
-figures. The routed block has 62 registers, 230 logic cells and 86 buffers from timing
+figures. The routed block has 62 registers, 230 logic cells and 85 buffers from timing
 repair on a die of 104 by 104 um.
 
 Run time
@@ -145,9 +145,9 @@ Measured with ``/usr/bin/time`` on the 8-core machine, shared with other jobs:
 =========  =========  ========================
 NUM_CORES  Wall time  CPU time (user + system)
 =========  =========  ========================
-1          2.6 min    2.6 min
-2          2.1 min    2.9 min
+1          2.9 min    2.9 min
+2          2.2 min    2.9 min
 =========  =========  ========================
 
-Global and detailed routing take most of it. The flow uses two cores unless NUM_CORES
+Global and detailed routing take most of it, and the flow peaks at 0.63 GB of memory. The flow uses two cores unless NUM_CORES
 says otherwise. The selftest bench takes a few seconds.
