@@ -149,5 +149,6 @@ NUM_CORES  Wall time  CPU time (user + system)
 2          2.2 min    2.9 min
 =========  =========  ========================
 
-Global and detailed routing take most of it, and the flow peaks at 0.63 GB of memory. The flow uses two cores unless NUM_CORES
-says otherwise. The selftest bench takes a few seconds.
+Global and detailed routing take most of it, and the flow peaks at 0.63 GB of memory.
+The flow uses two cores unless NUM_CORES says otherwise. The selftest bench takes a few
+seconds.
