@@ -3,8 +3,8 @@ Controller's pins too close to the power grid
 
 What was seen
   The first run of the self-test controller through the OpenROAD flow, with the stock
-  core margin of 1 um, came out of detailed routing with seven met3 spacing violations
-  that the router kept through its later iterations. Each was between VSS and a pin on
+  core margin of 1 um, still had seven met3 spacing violations in detailed routing after
+  ten iterations, from the third on, when the run was stopped. Each was between VSS and a pin on
   the east edge (RA[4], WA[6], DOUT[0], DOUT[3] and three of fail_addr).
 
 Cause

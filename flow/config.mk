@@ -1,4 +1,4 @@
-# March C- self-test controller on sky130hd; flow/run.sh sets PROJECT_ROOT
+# March C- self-test controller on sky130hd, with PROJECT_ROOT from flow/run.sh
 export DESIGN_NAME     = mbist
 export DESIGN_NICKNAME = orolinestore_mbist
 export PLATFORM        = sky130hd
@@ -10,7 +10,7 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.6
 
 # With the default 1 um margin the pins on the east edge sat within met3 spacing of the
-# grid's VSS and left seven violations that the router could not clear.
+# grid's VSS, and the router still had seven violations after ten iterations.
 export CORE_MARGIN = 4
 
 # slow and fast Liberty, as the sign-off's sky130hd corners
