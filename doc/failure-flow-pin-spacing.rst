@@ -3,8 +3,8 @@ Controller's pins too close to the power grid
 
 What was seen
   The first run of the self-test controller through the OpenROAD flow, with the stock
-  core margin of 1 um, still had seven met3 spacing violations in detailed routing after
-  ten iterations, from the third on, when the run was stopped. Each was between VSS and a pin on
+  core margin of 1 um, had seven met3 spacing violations from the third iteration of
+  detailed routing to the tenth, where we stopped it. Each was between VSS and a pin on
   the east edge (RA[4], WA[6], DOUT[0], DOUT[3] and three of fail_addr).
 
 Cause
