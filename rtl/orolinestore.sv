@@ -81,6 +81,7 @@ module orolinestore (
   logic [6:0]  edge_ra;
   logic [15:0] edge_din;
   int unsigned token = 0;
+  real         read_delay_ns;
   int unsigned hold_fire = 0;
   int unsigned access_fire = 0;
 
@@ -151,7 +152,6 @@ module orolinestore (
   // one access at a rising edge
   task automatic start_access(input logic edge_known);
     logic good;
-    real  tacc;
 
     edge_wen = WEN;
     edge_ren = REN;
@@ -194,9 +194,9 @@ module orolinestore (
 
     if (cycle_read) begin
       token++;
-      tacc = access_time(VDD);
+      read_delay_ns = access_time(VDD);
       hold_fire <= #(T_OH_NS) token;
-      access_fire <= #(tacc) token;
+      access_fire <= #(read_delay_ns) token;
     end
   endtask
 
