@@ -52,7 +52,7 @@ run of 2026-12-24, for comparison.
      - 0
      - 0
      - 0
-     - not finished
+     - 0
      - 0
      - 0
    * - read access time, ns
@@ -60,16 +60,16 @@ run of 2026-12-24, for comparison.
      - 3.45
      - 2.43
      - 3.25
-     - not finished
-     - not finished
+     - 1.79
+     - 2.28
      - 4.64
    * - CLK to RWL, ns
      - 1.19
      - 0.98
      - 0.90
      - 1.05
-     - not finished
-     - not finished
+     - 0.61
+     - 0.72
      - 1.20
    * - wake time, ns
      - 19.0
@@ -123,16 +123,20 @@ run of 2026-12-24, for comparison.
 What the crossings changed
 --------------------------
 
-Every row holds at every crossing that finished. Three runs did not finish: the function
-bench at ff_cold and the access bench at ff_cold and sf_cold. After the fix below their
-operating point went into gmin stepping, with 286 cell nodes held by .ic, and was still
-there after 24 CPU minutes; a run of the access deck at ff_cold cut down to its operating
-point was still in gmin stepping after 5 minutes, with and without skipping the plain Newton
-start and with a 1 Tohm shunt on every node. These three stay on the pending list. In the
-first pass, before the fix, these runs logged a failed operating point, so their figures
-from that pass do not stand either. Two figures came out worse than at every CI corner, so
-each now has a row of the project's own in signoff/orolinestore.toml, with the crossing as
-its ``at``:
+Every row holds at every crossing. At ff_cold and sf_cold the full-macro operating point
+with 286 cell nodes held by .ic stays in gmin stepping: the function bench at ff_cold and
+the access bench at ff_cold and sf_cold were still there after 24 CPU minutes, and copies of
+the access deck cut down to their operating point did not finish with source stepping
+either. These three runs take their operating point from a 5 ns transient
+instead (ngspice's optran, failure note "Operating point at fast NMOS and -20 C"). `make
+crossings` runs them with copies of the function and access decks under build/crossings,
+each with an optran line before every tran, and a configuration that points at the copies.
+Their figures above are from those runs on 2026-12-24 (function 0 wrong bits and every WWL
+at most 12 mV through sleep and wake; access 1.79 ns at ff_cold and 2.28 ns at sf_cold,
+with VDDA 0.2 V off VDD no slower). In the first pass, before the fix below, these runs
+logged a failed operating point, so their figures from that pass do not stand. Two figures
+came out worse than at every CI corner, so each now has a row of the project's own in
+signoff/orolinestore.toml, with the crossing as its ``at``:
 
 - keeper_hold_low_supply: the keeper over the 127 cells' current after a read of 1 is 11.3
   at ff_low, against 12.9 at sf_hot. A fast keeper at the low supply gives less current
