@@ -19,7 +19,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists check-generated function sim test tile tile-plot crossings crossing-runs \
-	plot-runs datasheet-plots datasheet-figures clean
+	plot-runs datasheet-plots datasheet-figures model model-runs clean
 
 all: netlists
 
@@ -119,6 +119,25 @@ datasheet-plots:
 datasheet-figures: netlists tile
 	signoff sim $(CONFIG) power --corner tt -j 1 --out $(PLOTS)/power
 	signoff sim $(CONFIG) linebuffer --corner tt -j 1 --out $(PLOTS)/linebuffer
+
+# The model's parameters at each corner in rtl/params, committed: the model bench's block
+# runs alone (MODEL_STEPS=blocks), one run folder and one core a corner.
+MODEL_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
+MODEL_PARAMS := $(foreach corner,$(MODEL_CORNERS),rtl/params/$(corner)/orolinestore_params.svh)
+
+model: netlists tile
+	$(MAKE) -j $(JOBS) model-runs
+
+model-runs: $(MODEL_PARAMS)
+
+rtl/params/%/orolinestore_params.svh: benches/model.py benches/stimulus.py spice/array.py \
+		spice/bitcell.spice spice/rowdec.spice spice/wdrv.spice spice/rsense.spice spice/header.spice \
+		spice/ctrl.spice
+	@mkdir -p build
+	MODEL_STEPS=blocks signoff sim $(CONFIG) model --corner $* -j 1 --out build/model/$* > build/model.$*.log 2>&1 \
+		|| { tail -5 build/model.$*.log; exit 1; }
+	@mkdir -p $(dir $@)
+	cp build/model/$*/spec/model/$*/orolinestore_params.svh $@
 
 clean:
 	rm -rf build

@@ -1,0 +1,635 @@
+#!/usr/bin/env python3
+"""The timed model's parameters from block runs at one corner, and the model against the access deck.
+
+Run by signoff as the model bench, in $SIGNOFF_DIR, with the corner's header and cells. MODEL_STEPS=blocks
+stops after the parameter file (make model).
+"""
+
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import stimulus  # noqa: E402
+
+ROWS, COLUMNS, BITS = stimulus.ROWS, stimulus.COLUMNS, stimulus.BITS
+COLUMN, ROW, ZERO_ROW = stimulus.COLUMN, stimulus.ROW, stimulus.ZERO_ROW
+HIGH_MIN, LOW_MIN = stimulus.HIGH_MIN, stimulus.LOW_MIN
+
+# spice/array.py shares its name with a standard module, so it is loaded by path
+_spec = importlib.util.spec_from_file_location("array_netlist", ROOT / "spice" / "array.py")
+array_netlist = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(array_netlist)
+
+DRIVE_OHMS = 10  # RBL driver for the current sweep and the charge ramp
+RAMP_NS = 4.0  # charge ramp, about the pace of a read
+RAMP_LOW = 0.2  # V, where the charge ramp ends
+SWEEP_STEP = 0.005  # V
+DOUT_LOAD = "20f"
+RETENTION_STEP = 0.005  # V
+RETENTION_HELD = 0.5  # of VDDA: a cell whose Q and QB sit closer than this has lost its state
+SLEEP_STOP, SLEEP_WINDOW = 150.0, 50.0  # ns
+WAKE_START = stimulus.WAKE_START
+WAKE_TIME = stimulus.WAKE_TIME
+HOLD_LEVEL = 0.9
+PRECHARGE_OFF, WORDLINE_UP = 2.0, 3.0  # ns, in the column read
+READ_WINDOW = 6.0  # ns after RWL, past the column read at every corner
+STEP = 0.05  # ns, the longest time step of the column's transients  # of the rail: DOUT has left an old 1 when it falls through this
+NGSPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                "set ngbehavior=hsa", "set wr_singlescale", "set wr_vecnames"]
+
+
+class Failed(Exception):
+    pass
+
+
+class Corner:
+    def __init__(self):
+        environ = os.environ
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.vdda = float(environ.get("SIGNOFF_VDDA", environ["SIGNOFF_VDD"]))
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.header = environ["SIGNOFF_HEADER"]
+            self.netlist = environ["SIGNOFF_NETLIST"]
+            self.folder = Path(environ.get("SIGNOFF_DIR", "."))
+        except KeyError as missing:
+            raise Failed(f"{missing} is not set; run through signoff sim") from None
+        self.kit_cells = os.path.expandvars(stimulus.KIT_CELLS)
+
+    def includes(self):
+        return [f".include {self.header}", f".include {self.netlist}", f".include {self.kit_cells}"]
+
+
+def run_deck(corner, name, lines, expected):
+    """Runs one deck in its own folder; returns the echoed figures and the folder."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(NGSPICE_INIT) + "\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if result.returncode != 0:
+        raise Failed(f"{name}: ngspice exit status {result.returncode}, see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "timestep too small" in lowered or "simulation(s) aborted" in lowered:
+            raise Failed(f"{name}: {line.strip()}, see {log}")
+    values = {}
+    for match in re.finditer(r"^(\w+) = (\S+)", text, re.MULTILINE):
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            pass
+    missing = [key for key in expected if key not in values or not math.isfinite(values[key])]
+    if missing:
+        raise Failed(f"{name}: no figure {', '.join(missing)}, see {log}")
+    return values, folder
+
+
+def read_table(path):
+    """wrdata with one scale column and vector names on the first line."""
+    rows = path.read_text().split("\n")
+    names = rows[0].split()
+    columns = {name: [] for name in names}
+    for row in rows[1:]:
+        fields = row.split()
+        if len(fields) != len(names):
+            continue
+        for name, field in zip(names, fields):
+            columns[name].append(float(field))
+    return columns
+
+
+def interpolate(xs, ys, x):
+    """Linear interpolation in a table whose xs rise or fall monotonically."""
+    if xs[0] > xs[-1]:
+        xs, ys = xs[::-1], ys[::-1]
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    low, high = 0, len(xs) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if xs[middle] <= x:
+            low = middle
+        else:
+            high = middle
+    share = (x - xs[low]) / (xs[high] - xs[low]) if xs[high] != xs[low] else 0.0
+    return ys[low] + share * (ys[high] - ys[low])
+
+
+def buffered(name, points, size=4):
+    """A control through a kit buffer on the bench supply, as the column benches drive theirs."""
+    pattern = stimulus.Pattern(HIGH_MIN, LOW_MIN)
+    return pattern.source(name, points) + [
+        f"XB{name} {name}_SRC VSS VSS VBUF VBUF {name} sky130_fd_sc_hd__buf_{size}"]
+
+
+def dout_load(net, index):
+    return [f"CL{index} {net} VSS {DOUT_LOAD}",
+            f"XFF{index} VSS {net} VSS VSS VBUF VBUF Q{index} sky130_fd_sc_hd__dfxtp_1"]
+
+
+# column: read current, keeper, trip point, charge, sense to DOUT
+
+def column_lines(corner, sense):
+    """128 drawn cells holding 1 on one RBL, row 127 read, its sense and DOUT load if sense.
+
+    RBL is driven through DRIVE_OHMS from DRV, a 0 V source carries what the cells draw, and
+    another what the sense supplies. With the parameter read at 1 the resistor opens to a
+    teraohm and the controls switch for a read: precharge off at 2 ns, RWL up at 3 ns.
+    """
+    lines = corner.includes()
+    lines += ["", ".param read=0", ".options method=gear klu noopiter", "",
+              "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0",
+              "VWBL WBL VSS {vdd}", "VWBLB WBLB VSS {vdd}", ""]
+    lines.append("* controls, high in the ramp")
+    for name, points, size in (("PCHB", [(0.0, 0), (PRECHARGE_OFF, 1)], 8), ("RWLACC", [(0.0, 0), (WORDLINE_UP, 1)], 4),
+                               ("OLE", [(0.0, 1)], 4)):
+        lines += [line.replace("{0*vdd}", "{(1-read)*vdd}") for line in buffered(name, points, size)]
+    lines += ["", "* RBL driver: through the resistor in the sweep and the ramp, open in the read",
+              f"VDRV DRV VSS dc {{vdd}} pwl(0 {{vdd}} 1n {{vdd}} {1 + RAMP_NS:g}n {RAMP_LOW})",
+              f"RDRV DRV RBL {{{DRIVE_OHMS}*(1-read) + 1e12*read}}", ""]
+    lines += ["* column: the unaccessed cells hold 1, the largest RBL load; row 127 holds 1 and is read",
+              "VCOL RBL COL 0"]
+    for row in range(ROWS):
+        wordline_net = "RWLACC" if row == ROW else "VSS"
+        lines.append(f"Xc{row} VSS {wordline_net} WBL WBLB COL VDDA VSS bitcell")
+        lines.append(f".ic v(xc{row}.q)={{vdda}} v(xc{row}.qb)=0")
+        lines.append(f".nodeset v(xc{row}.q)={{vdda}} v(xc{row}.qb)=0")
+    share = array_netlist.COUPLING * ROWS / 2
+    lines += ["* coupling to the write bitlines beside it, as in the array",
+              f"CCB COL WBLB {share:.2f}f", f"CCN COL WBL {share:.2f}f", ""]
+    if sense:
+        lines += sense_lines()
+    return lines
+
+
+def sense_lines():
+    return ["* sense, on its own ammeter", "VSNS RBL SNS 0",
+            "Xsense SNS PCHB OLE VSS DOUT VDD VDD VSS rsense", *dout_load("DOUT", 0), ""]
+
+
+def sweep_command(corner):
+    points = int(round((corner.vdd - RAMP_LOW) / SWEEP_STEP))
+    return f"dc vdrv {corner.vdd:.4f} {corner.vdd - points * SWEEP_STEP:.4f} {-SWEEP_STEP}"
+
+
+def column_sweep_deck(corner):
+    """The column's current against the RBL voltage, read on.
+
+    The 127 unaccessed cells are alike in DC, so one of them on its own ammeter stands for all
+    of them: a DC sweep of the whole column takes about a second a point.
+    """
+    lines = ["* orolinestore model: the column's read current against RBL", ""]
+    lines += corner.includes()
+    lines += ["", "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0",
+              "VWBL WBL VSS {vdd}", "VWBLB WBLB VSS {vdd}", "", "* RWL high through its buffer",
+              "VRWLACC RWLACC_SRC VSS {vdd}", "XBRWLACC RWLACC_SRC VSS VSS VBUF VBUF RWLACC sky130_fd_sc_hd__buf_4",
+              "", f"VDRV DRV VSS {{vdd}}", f"RDRV DRV RBL {DRIVE_OHMS}", "",
+              f"* row {ROW}, read, and one of the other rows, both holding 1",
+              "VREAD RBL READ 0", f"Xc{ROW} VSS RWLACC WBL WBLB READ VDDA VSS bitcell",
+              f".nodeset v(xc{ROW}.q)={{vdda}} v(xc{ROW}.qb)=0",
+              "VOTHER RBL OTHER 0", "Xc0 VSS VSS WBL WBLB OTHER VDDA VSS bitcell",
+              ".nodeset v(xc0.q)={vdda} v(xc0.qb)=0", ""]
+    return lines + [".control", f"save v(rbl) i(vread) i(vother) v(xc{ROW}.q) v(xc0.q)", sweep_command(corner),
+                    f"let column = i(vread) + {ROWS - 1}*i(vother)",
+                    f"wrdata column_sweep.txt v(rbl) column v(xc{ROW}.q) v(xc0.q)",
+                    "let swept = length(v(rbl))", 'echo "swept = $&swept"', ".endc", ".end"]
+
+
+def sense_sweep_deck(corner):
+    """The sense's current into RBL and its inverter's output against the RBL voltage."""
+    lines = ["* orolinestore model: keeper current and sense trip against RBL", ""]
+    lines += corner.includes()
+    lines += ["", ".param read=0", "", "VVDD VDD VSS {vdd}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", "",
+              "* controls: precharge off, latch open"]
+    for name, size in (("PCHB", 8), ("OLE", 4)):
+        lines += [f"V{name} {name}_SRC VSS {{vdd}}",
+                  f"XB{name} {name}_SRC VSS VSS VBUF VBUF {name} sky130_fd_sc_hd__buf_{size}"]
+    lines += ["", f"VDRV DRV VSS {{vdd}}", f"RDRV DRV RBL {DRIVE_OHMS}", ""] + sense_lines()
+    return lines + [".control", "save v(rbl) i(vsns) v(xsense.so) v(dout)", sweep_command(corner),
+                    "wrdata sense_sweep.txt v(rbl) i(vsns) v(xsense.so) v(dout)",
+                    "let swept = length(v(rbl))", 'echo "swept = $&swept"', ".endc", ".end"]
+
+
+def column_read_deck(corner):
+    """The charge ramp and the read, on the column with its sense."""
+    stop = WORDLINE_UP + READ_WINDOW
+    lines = ["* orolinestore model: RBL charge and a read on the column", ""] + column_lines(corner, sense=True)
+    return lines + [".control", "save v(rbl) v(drv) v(rwlacc) v(dout)",
+                    f"tran {STEP}n {1 + RAMP_NS + 0.5:g}n 0 {STEP}n",
+                    "wrdata ramp.txt v(rbl) v(drv)",
+                    "alterparam read=1", "reset",
+                    f"tran {STEP}n {stop:g}n 0 {STEP}n",
+                    f"let vhalf = {corner.vdd / 2}",
+                    "wrdata read.txt v(rbl) v(rwlacc) v(dout)",
+                    f"meas tran wordline when v(rwlacc)=vhalf rise=1 from={WORDLINE_UP - 0.5:g}n",
+                    f"meas tran arrival when v(dout)=vhalf rise=1 from={WORDLINE_UP:g}n",
+                    "let wordline_s = wordline", "let arrival_s = arrival",
+                    'echo "wordline_s = $&wordline_s"', 'echo "arrival_s = $&arrival_s"',
+                    ".endc", ".end"]
+
+
+def crossing(times, values, level, falling, after=None):
+    """First time values cross level in the given direction, at or after after."""
+    for index in range(1, len(times)):
+        if after is not None and times[index] < after:
+            continue
+        before, now = values[index - 1] - level, values[index] - level
+        if (falling and before > 0 >= now) or (not falling and before < 0 <= now):
+            share = before / (before - now)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    return None
+
+
+def column_figures(corner, folders, values):
+    """Trip point, charge and the currents over the swing, weighted by the time spent there.
+
+    A read spends dQ / I(V) at each step of charge, so over the swing from the precharge
+    level to the trip point the discharge takes T = integral of dQ / (I_READ - I_KEEP).
+    C_RBL is the charge over the swing divided by the swing, and I_READ and I_KEEP are their
+    averages over T, so C_RBL (VDD - V_M) / (I_READ - I_KEEP) is T exactly.
+    """
+    sweep = read_table(folders["column_sweep"] / "column_sweep.txt")
+    if min(sweep["v(xc127.q)"]) < 0.8 * corner.vdda or min(sweep["v(xc0.q)"]) < 0.8 * corner.vdda:
+        raise Failed("column: a stored 1 was lost in the current sweep")
+    column_rbl, column_current = sweep["v(rbl)"], sweep["column"]
+    sweep = read_table(folders["sense_sweep"] / "sense_sweep.txt")
+    sense_rbl, sense_current = sweep["v(rbl)"], [-value for value in sweep["i(vsns)"]]
+    trip_input = [out - into for out, into in zip(sweep["v(xsense.so)"], sense_rbl)]
+    trip = crossing(sense_rbl[::-1], trip_input[::-1], 0.0, falling=True)
+    if trip is None:
+        raise Failed("column: the sense inverter did not trip in the sweep")
+    folder = folders["column_read"]
+
+    def read_at(voltage):
+        return interpolate(column_rbl, column_current, voltage)
+
+    def keep_at(voltage):
+        return interpolate(sense_rbl, sense_current, voltage)
+
+    def net(voltage):
+        return read_at(voltage) - keep_at(voltage)
+
+    ramp = read_table(folder / "ramp.txt")
+    times, node, driver = ramp["time"], ramp["v(rbl)"], ramp["v(drv)"]
+    top = node[0]
+    charge = spent = read_weighted = keep_weighted = 0.0
+    for index in range(1, len(times)):
+        if node[index - 1] <= trip:
+            break
+        low = max(node[index], trip)
+        share = (node[index - 1] - low) / (node[index - 1] - node[index]) if node[index - 1] != node[index] else 0.0
+        step = (times[index] - times[index - 1]) * share
+        middle = (node[index - 1] + low) / 2
+        drawn = ((driver[index - 1] + driver[index]) / 2 - (node[index - 1] + node[index]) / 2) / DRIVE_OHMS
+        current = net(middle)
+        if current <= 0:
+            raise Failed(f"column: the keeper holds RBL at {middle:.3f} V against the read")
+        dq = -(drawn - current) * step
+        charge += dq
+        spent += dq / current
+        read_weighted += read_at(middle) * dq / current
+        keep_weighted += keep_at(middle) * dq / current
+    if spent <= 0 or node[-1] > trip:
+        raise Failed("column: the charge ramp did not reach the trip point")
+
+    read = values
+    wordline, arrival = read["wordline_s"], read["arrival_s"]
+    trace = read_table(folder / "read.txt")
+    reached = crossing(trace["time"], trace["v(rbl)"], trip, falling=True, after=wordline)
+    if reached is None or not wordline < reached < arrival:
+        raise Failed("column: the read did not pass the trip point before DOUT rose")
+    return {
+        "v_m_v": trip,
+        "c_rbl_ff": charge / (top - trip) * 1e15,
+        "i_read_ua": read_weighted / spent * 1e6,
+        "i_keep_ua": keep_weighted / spent * 1e6,
+        "t_so_dout_ns": (arrival - reached) * 1e9,
+        "swing_top_v": top,
+        "column_discharge_ns": (reached - wordline) * 1e9,
+        "formula_discharge_ns": spent * 1e9,
+    }
+
+
+# periphery: wake to READY, CLK to RWL, output hold
+
+def periphery_deck(corner):
+    """Header, ctrl, both decoders and the 16 column peripheries on their array loads.
+
+    Row 127 is drawn cells holding 1, as in the macro; every other cell is the array's load
+    devices and wiring, so each RBL discharges fast. The deck wakes from sleep, reads row 127
+    at tWK and row 126 after it: SLEEP to READY, CLK to RWL 127 in the first read, and DOUT
+    leaving its 1 in the second. The write port's pins and the data pins stay low.
+    """
+    pattern = stimulus.Pattern(high=HIGH_MIN, low=LOW_MIN, start=WAKE_START + WAKE_TIME)
+    pattern.changes["SLEEP"] = [(0.0, 1)]
+    pattern.set("SLEEP", 0, WAKE_START)
+    pattern.launch = WAKE_START
+    read_one = pattern.cycle(read=ROW)
+    read_again = pattern.cycle(read=ZERO_ROW)
+    stop = read_again + 1.5
+    switching = ["CLK", "REN", "SLEEP", *(f"RA{bit}" for bit in range(BITS))]
+
+    def nets(name, count):
+        return " ".join(f"{name}{index}" for index in range(count))
+
+    wire, access, read_port = array_netlist.WIRE, array_netlist.ACCESS, array_netlist.READ
+    coupling = array_netlist.COUPLING
+    lines = ["* orolinestore model: wake, CLK to RWL and output hold on the periphery", ""]
+    lines += corner.includes()
+    lines += ["", ".options klu noopiter", "",
+              "VSUP VSUP VSS {vdd}", "RSUP VSUP VDD 1", "VSUPA VSUPA VSS {vdda}", "RSUPA VSUPA VDDA 1",
+              "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", "", "* pins, through kit buffers on the bench supply"]
+    waves = dict(pattern.changes, CLK=pattern.clock())
+    for pin in switching:
+        lines += pattern.source(pin, waves[pin])
+        lines.append(f"XB{pin} {pin}_SRC VSS VSS VBUF VBUF {pin} sky130_fd_sc_hd__buf_2")
+    lines.append("* WEN, WA and DIN held low")
+    lines += ["", "* blocks", "Xheader SLEEP READY CLAMP VDD VDDP VSS header"]
+    ctrl_pins = ["CLK", "VSS", "REN", *(["VSS"] * BITS), *(f"RA{bit}" for bit in range(BITS)), *(["VSS"] * COLUMNS)]
+    lines += stimulus.wrap(["Xctrl", *ctrl_pins, "CLAMP", nets("WAL", BITS), nets("WALB", BITS), nets("RAL", BITS),
+                            nets("RALB", BITS), nets("DL", COLUMNS), nets("DLB", COLUMNS),
+                            "ENW ENR WE PCHB OLE VDDP VSS ctrl"])
+    lines += stimulus.wrap(f"Xwdec {nets('WAL', BITS)} {nets('WALB', BITS)} ENW CLAMP {nets('WWL', ROWS)} VDDP VSS rowdec".split())
+    lines += stimulus.wrap(f"Xrdec {nets('RAL', BITS)} {nets('RALB', BITS)} ENR CLAMP {nets('RWL', ROWS)} VDDP VSS rowdec".split())
+    for column in range(COLUMNS):
+        lines.append(f"Xwdrv{column} WBL{column} WBLB{column} DL{column} DLB{column} WE PCHB VDDP VSS wdrv")
+        lines.append(f"Xrsense{column} RBL{column} PCHB OLE CLAMP DOUT{column} VDDP VDD VSS rsense")
+    lines += ["", f"* row {ROW}: drawn cells holding 1"]
+    for column in range(COLUMNS):
+        lines.append(f"Xr{ROW}c{column} WWL{ROW} RWL{ROW} WBL{column} WBLB{column} RBL{column} VDDA VSS bitcell")
+        lines.append(f".ic v(xr{ROW}c{column}.q)={{vdda}} v(xr{ROW}c{column}.qb)=0")
+    lines += ["", "* the other rows as the array's load devices and wiring"]
+    for row in range(ROWS):
+        if row != ROW:
+            lines.append(f"XLW{row} VSS WWL{row} VSS VSS sky130_fd_pr__nfet_01v8 {access} m={2 * COLUMNS}")
+            lines.append(f"XLR{row} VSS RWL{row} VSS VSS sky130_fd_pr__nfet_01v8 {read_port} m={COLUMNS}")
+            lines.append(f"CWWL{row} WWL{row} VSS {wire['WWL'] * COLUMNS:.1f}f")
+            lines.append(f"CRWL{row} RWL{row} VSS {wire['RWL'] * COLUMNS:.1f}f")
+    for column in range(COLUMNS):
+        for line, device in (("WBL", access), ("WBLB", access), ("RBL", read_port)):
+            lines.append(f"XL{line}{column} {line}{column} VSS VSS VSS sky130_fd_pr__nfet_01v8 {device} m={ROWS - 1}")
+        lines.append(f"CWBL{column} WBL{column} VSS {wire['WBL'] * (ROWS - 1):.1f}f")
+        lines.append(f"CWBLB{column} WBLB{column} VSS {wire['WBLB'] * (ROWS - 1):.1f}f")
+        lines.append(f"CRBL{column} RBL{column} VSS {(wire['RBL'] - coupling) * (ROWS - 1):.1f}f")
+        share = coupling * ROWS / 2
+        lines.append(f"CCB{column} RBL{column} WBLB{column} {share:.2f}f")
+        lines.append(f"CCN{column} RBL{column} {'WBL' + str(column + 1) if column + 1 < COLUMNS else 'VSS'} {share:.2f}f")
+    lines += ["", "* each DOUT drives 20 fF and the D pin of a flip-flop"]
+    for column in range(COLUMNS):
+        lines += dout_load(f"DOUT{column}", column)
+
+    douts = " ".join(f"v(dout{column})" for column in range(COLUMNS))
+    control = [".control", f"save v(clk) v(sleep) v(ready) {douts} v(rwl{ROW}) v(vddp)",
+               f"tran 0.1n {stop:.3f}n 0 0.1n", f"let vhalf = {corner.vdd / 2}", f"let vhold = {corner.vdd * HOLD_LEVEL}",
+               "meas tran asleep when v(sleep)=vhalf fall=1",
+               "meas tran ready when v(ready)=vhalf rise=1",
+               f"meas tran clock when v(clk)=vhalf rise=1 from={read_one - 1:.3f}n",
+               f"meas tran wordline when v(rwl{ROW})=vhalf rise=1 from={read_one - 1:.3f}n",
+               f"meas tran again when v(clk)=vhalf rise=1 from={read_again - 1:.3f}n",
+               f"meas tran latest find v(dout{COLUMN}) at={read_again:.3f}n",
+               "let t_ready_ns = (ready - asleep)*1e9", "let t_ck_wl_ns = (wordline - clock)*1e9",
+               "let dout_before_v = latest", "let earliest = 1"]
+    for column in range(COLUMNS):
+        control += [f"meas tran left when v(dout{column})=vhold fall=1 from={read_again - 1:.3f}n",
+                    "if left < earliest", "  let earliest = left", "end"]
+    control += ["let t_oh_ns = (earliest - again)*1e9"]
+    control += [f'echo "{name} = $&{name}"' for name in ("t_ready_ns", "t_ck_wl_ns", "t_oh_ns", "dout_before_v")]
+    control += [".endc", ".end"]
+    return lines + [""] + control
+
+
+# sleep: the column's array current and the periphery's
+
+def sleep_deck(corner):
+    """Header, the 16 column peripheries and column 14's 128 drawn cells, asleep from the start.
+
+    The cells hold column 14's bits of the sleep bench's pattern (rows alternating 0x5555 and
+    0xAAAA). The ctrl and decoder outputs sit on VDDP, which is discharged in sleep, so they
+    are tied to VSS here, as are the wordlines that the decoders' clamps hold.
+    """
+    lines = ["* orolinestore model: sleep current of one column and of the periphery", ""]
+    lines += corner.includes()
+    lines += ["", ".options klu noopiter", "",
+              "VSUP VSUP VSS {vdd}", "RSUP VSUP VDD 1", "VSUPA VSUPA VSS {vdda}", "RSUPA VSUPA VDDA 1",
+              "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", "", "* SLEEP high from the start"]
+    lines += buffered("SLEEP", [(0.0, 1)], 2)
+    lines[-2] = lines[-2].replace("VSLEEP SLEEP_SRC VSS", "VSLEEP SLEEP_SRC VSS dc {vdd}", 1)
+    lines += ["", "* blocks", "Xheader SLEEP READY CLAMP VDD VDDP VSS header", "CREADY READY VSS 50f"]
+    for column in range(COLUMNS):
+        lines.append(f"Xwdrv{column} WBL{column} WBLB{column} VSS VSS VSS VSS VDDP VSS wdrv")
+        lines.append(f"Xrsense{column} RBL{column} VSS VSS CLAMP DOUT{column} VDDP VDD VSS rsense")
+        lines += dout_load(f"DOUT{column}", column)
+    lines += ["", f"* column {COLUMN}"]
+    for row in range(ROWS):
+        bit = (stimulus.CHECKERBOARD if row % 2 else stimulus.CHECKERBOARD ^ 0xFFFF) >> COLUMN & 1
+        lines.append(f"Xc{row} VSS VSS WBL{COLUMN} WBLB{COLUMN} RBL{COLUMN} VDDA VSS bitcell")
+        lines.append(f".ic v(xc{row}.q)={{{bit}*vdda}} v(xc{row}.qb)={{{1 - bit}*vdda}}")
+    window = f"from={SLEEP_STOP - SLEEP_WINDOW:.1f}n to={SLEEP_STOP:.1f}n"
+    control = [".control", "save i(vsup) i(vsupa) v(vddp)", f"tran 0.5n {SLEEP_STOP:.1f}n 0 5n",
+               f"meas tran periphery avg i(vsup) {window}", f"meas tran array avg i(vsupa) {window}",
+               f"meas tran vddp avg v(vddp) {window}",
+               "let i_column_ua = -array*1e6", "let i_periphery_ua = -periphery*1e6", "let vddp_sleep_v = vddp"]
+    control += [f'echo "{name} = $&{name}"' for name in ("i_column_ua", "i_periphery_ua", "vddp_sleep_v")]
+    return lines + ["", *control, ".endc", ".end"]
+
+
+# retention: the lowest VDDA at which a cell keeps either state
+
+def retention_deck(corner):
+    """Two drawn cells, one holding 1 and one 0, wordlines off and bitlines at VSS as in sleep.
+
+    VDDA is swept down in DC from the corner's rail. Each step starts from the last, so a cell
+    stays on its branch until that branch ends.
+    """
+    lines = ["* orolinestore model: retention voltage of the drawn cell", ""]
+    lines += corner.includes()
+    lines += ["", "VVDDA VDDA VSS {vdda}", "VGND VSS 0 0", "",
+              "Xone VSS VSS VSS VSS VSS VDDA VSS bitcell", ".nodeset v(xone.q)={vdda} v(xone.qb)=0",
+              "Xzero VSS VSS VSS VSS VSS VDDA VSS bitcell", ".nodeset v(xzero.q)=0 v(xzero.qb)={vdda}", ""]
+    points = int(round(corner.vdda / RETENTION_STEP)) - 1
+    low = corner.vdda - points * RETENTION_STEP
+    control = [".control", "save v(vdda) v(xone.q) v(xone.qb) v(xzero.q) v(xzero.qb)",
+               f"dc vvdda {corner.vdda:.4f} {low:.4f} {-RETENTION_STEP}",
+               "wrdata retention.txt v(xone.q) v(xone.qb) v(xzero.q) v(xzero.qb)",
+               "let swept = length(v(vdda))", 'echo "swept = $&swept"', ".endc", ".end"]
+    return lines + control
+
+
+def retention_figures(corner, folder):
+    table = read_table(folder / "retention.txt")
+    supply = table["v-sweep"] if "v-sweep" in table else table[next(iter(table))]
+    lowest = None
+    for index, rail in enumerate(supply):
+        one = table["v(xone.q)"][index] - table["v(xone.qb)"][index]
+        zero = table["v(xzero.qb)"][index] - table["v(xzero.q)"][index]
+        if min(one, zero) < RETENTION_HELD * rail:
+            break
+        lowest = rail
+    if lowest is None:
+        raise Failed("retention: a cell lost its state at the corner's own rail")
+    return lowest
+
+
+def parameters(corner):
+    """Every block run at this corner; returns the parameters and the CPU seconds they took."""
+    start = os.times()
+    figures = {}
+
+    folders = {}
+    for name, deck in (("column_sweep", column_sweep_deck), ("sense_sweep", sense_sweep_deck)):
+        _, folders[name] = run_deck(corner, name, deck(corner), ["swept"])
+    values, folders["column_read"] = run_deck(corner, "column_read", column_read_deck(corner), ["wordline_s", "arrival_s"])
+    figures.update(column_figures(corner, folders, values))
+
+    values, _ = run_deck(corner, "periphery", periphery_deck(corner), ["t_ready_ns", "t_ck_wl_ns", "t_oh_ns"])
+    figures.update(values)
+
+    values, _ = run_deck(corner, "sleep", sleep_deck(corner), ["i_column_ua", "i_periphery_ua", "vddp_sleep_v"])
+    figures.update(values)
+
+    values, folder = run_deck(corner, "retention", retention_deck(corner), ["swept"])
+    figures["v_ret_v"] = retention_figures(corner, folder)
+
+    end = os.times()
+    figures["blocks_cpu_s"] = (end.children_user + end.children_system) - (start.children_user + start.children_system)
+    return figures
+
+
+PARAMETERS = [
+    ("VDD_RUN_V", "vdd_run_v", "supply of the block runs"),
+    ("T_CK_WL_NS", "t_ck_wl_ns", "CLK pin at 50% to the accessed RWL at 50% (ctrl and read rowdec)"),
+    ("C_RBL_FF", "c_rbl_ff", "RBL charge over the swing VDD to V_M, divided by the swing"),
+    ("V_M_V", "v_m_v", "sense inverter trip point"),
+    ("I_READ_UA", "i_read_ua", "accessed cell's read current, effective over the swing"),
+    ("I_KEEP_UA", "i_keep_ua", "keeper current, effective over the swing"),
+    ("T_SO_DOUT_NS", "t_so_dout_ns", "RBL at V_M to DOUT at 50%, 20 fF and a flip-flop D pin"),
+    ("T_OH_NS", "t_oh_ns", "CLK at 50% to DOUT leaving its old value (output hold)"),
+    ("T_READY_NS", "t_ready_ns", "SLEEP falling to READY at 50%"),
+    ("I_COLUMN_UA", "i_column_ua", "one column's array current in sleep"),
+    ("I_PERIPHERY_UA", "i_periphery_ua", "periphery current in sleep (header off, always-on logic, clamps)"),
+    ("V_RET_V", "v_ret_v", "lowest VDDA at which a cell keeps both states"),
+]
+
+
+def write_parameters(corner, figures, path):
+    lines = [f"// Generated by benches/model.py from block runs at {corner.name} (make model); do not edit."]
+    for name, key, about in PARAMETERS:
+        value = figures[key]
+        text = f"{value:.4g}" if abs(value) >= 1e-3 else f"{value:.3e}"
+        if "." not in text and "e" not in text:
+            text += ".0"
+        lines.append(f"{f'localparam real {name} = {text};':<42} // {about}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def formula_tacc(figures, vdd):
+    return (figures["t_ck_wl_ns"]
+            + figures["c_rbl_ff"] * 1e-15 * (vdd - figures["v_m_v"]) / ((figures["i_read_ua"] - figures["i_keep_ua"]) * 1e-6) * 1e9
+            + figures["t_so_dout_ns"])
+
+
+def run_model(corner):
+    """The model in Icarus at the corner's supplies; returns its access time and rule failures."""
+    image = corner.folder / "model.vvp"
+    log = corner.folder / "model.log"
+    compile_log = corner.folder / "model_compile.log"
+    sources = [str(ROOT / "rtl" / "orolinestore.sv"), str(ROOT / "benches" / "model_tb.sv")]
+    for source in sources:
+        if not Path(source).exists():
+            raise Failed(f"model: {source} is missing")
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(corner.folder), "-o", str(image), *sources],
+                            stdout=compile_log.open("w"), stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise Failed(f"model: iverilog exit status {result.returncode}, see {compile_log}")
+    result = subprocess.run(["vvp", "-n", str(image), f"+vdd={corner.vdd}", f"+vdda={corner.vdda}"],
+                            stdout=log.open("w"), stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise Failed(f"model: vvp exit status {result.returncode}, see {log}")
+    found = {}
+    for key in ("tacc_ns", "rule_failures"):
+        match = re.search(rf"^model\.{key} = (\S+)", text, re.MULTILINE)
+        if not match:
+            raise Failed(f"model: no model.{key} in {log}")
+        found[key] = float(match.group(1))
+    return found["tacc_ns"], found["rule_failures"]
+
+
+def access_deck(corner):
+    """benches/access.sp at this corner: the corner's header, cells and rails in place of its own."""
+    lines = []
+    for line in (ROOT / "benches" / "access.sp").read_text().splitlines():
+        if line.startswith(".include ../spice/"):
+            block = line.split("/")[-1].removesuffix(".spice")
+            if block in ("array", "orolinestore"):
+                lines.append(f".include {ROOT / 'spice' / (block + '.spice')}")
+            elif block == "bitcell":
+                lines += [f".include {corner.header}", f".include {corner.netlist}"]
+            continue
+        if line.startswith(".include $PDK_ROOT"):
+            lines.append(f".include {corner.kit_cells}")
+            continue
+        if re.match(r"\.param vdd=", line):
+            continue
+        if line.startswith('echo "tacc_ns'):
+            lines.append('echo "rail_v = $&vrail"')
+        lines.append(line)
+    if sum(line.startswith(".include") for line in lines) != 5:
+        raise Failed("access: the deck's includes are not the ones expected")
+    return lines
+
+
+def main():
+    steps = os.environ.get("MODEL_STEPS", "all")
+    try:
+        corner = Corner()
+        figures = parameters(corner)
+        figures["vdd_run_v"] = corner.vdd
+        write_parameters(corner, figures, corner.folder / "orolinestore_params.svh")
+        names = [key for _, key, _ in PARAMETERS] + ["swing_top_v", "column_discharge_ns", "formula_discharge_ns",
+                                                    "vddp_sleep_v", "blocks_cpu_s"]
+        for key in names:
+            print(f"{key} = {figures[key]:.6g}")
+        print(f"formula_tacc_ns = {formula_tacc(figures, corner.vdd):.6g}")
+        if steps == "blocks":
+            return 0
+
+        tacc_model, rule_failures = run_model(corner)
+
+        run_deck(corner, "access", access_deck(corner), ["tacc_ns", "rail_v", "upset_cells"])
+        access_logs = (corner.folder / "access" / "access.log").read_text()
+        cases = [float(value) for value in re.findall(r"^tacc_ns = (\S+)", access_logs, re.MULTILINE)]
+        rails = [float(value) for value in re.findall(r"^rail_v = (\S+)", access_logs, re.MULTILINE)]
+        upsets = [float(value) for value in re.findall(r"^upset_cells = (\S+)", access_logs, re.MULTILINE)]
+        if len(cases) != 2 or len(rails) != 2 or any(upsets):
+            raise Failed("access: the deck did not give both backgrounds cleanly")
+        tacc_transistor = max(cases)
+        print(f"tacc_ns = {tacc_model:.6g}")
+        print(f"rule_failures = {rule_failures:g}")
+        print(f"access_tacc_ns = {tacc_transistor:.6g}")
+        print(f"access_vdd = {min(rails):.6g}")
+        print(f"access_error_pct = {100 * abs(tacc_model - tacc_transistor) / tacc_transistor:.4g}")
+    except Failed as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
