@@ -9,7 +9,6 @@ import importlib.util
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -38,10 +37,10 @@ RETENTION_HELD = 0.5  # of VDDA: a cell whose Q and QB sit closer than this has 
 SLEEP_STOP, SLEEP_WINDOW = 150.0, 50.0  # ns
 WAKE_START = stimulus.WAKE_START
 WAKE_TIME = stimulus.WAKE_TIME
-HOLD_LEVEL = 0.9
+HOLD_LEVEL = 0.9  # of the rail: DOUT has left an old 1 when it falls through this
 PRECHARGE_OFF, WORDLINE_UP = 2.0, 3.0  # ns, in the column read
 READ_WINDOW = 6.0  # ns after RWL, past the column read at every corner
-STEP = 0.05  # ns, the longest time step of the column's transients  # of the rail: DOUT has left an old 1 when it falls through this
+STEP = 0.05  # ns, the longest time step of the column's transients
 NGSPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
                 "set ngbehavior=hsa", "set wr_singlescale", "set wr_vecnames"]
 
@@ -57,7 +56,6 @@ class Corner:
             self.name = environ["SIGNOFF_CORNER"]
             self.vdd = float(environ["SIGNOFF_VDD"])
             self.vdda = float(environ.get("SIGNOFF_VDDA", environ["SIGNOFF_VDD"]))
-            self.temp = float(environ["SIGNOFF_TEMP"])
             self.header = environ["SIGNOFF_HEADER"]
             self.netlist = environ["SIGNOFF_NETLIST"]
             self.folder = Path(environ.get("SIGNOFF_DIR", "."))
@@ -146,11 +144,11 @@ def dout_load(net, index):
 # column: read current, keeper, trip point, charge, sense to DOUT
 
 def column_lines(corner, sense):
-    """128 drawn cells holding 1 on one RBL, row 127 read, its sense and DOUT load if sense.
+    """128 drawn cells holding 1 on one RBL, row 127 read, and its sense and DOUT load if sense.
 
-    RBL is driven through DRIVE_OHMS from DRV, a 0 V source carries what the cells draw, and
-    another what the sense supplies. With the parameter read at 1 the resistor opens to a
-    teraohm and the controls switch for a read: precharge off at 2 ns, RWL up at 3 ns.
+    For the charge ramp RBL is driven through DRIVE_OHMS from DRV with RWL high. With the
+    parameter read at 1 the resistor opens to a teraohm and the controls switch for a read:
+    precharge off at 2 ns, RWL up at 3 ns.
     """
     lines = corner.includes()
     lines += ["", ".param read=0", ".options method=gear klu noopiter", "",
@@ -215,7 +213,7 @@ def sense_sweep_deck(corner):
     """The sense's current into RBL and its inverter's output against the RBL voltage."""
     lines = ["* orolinestore model: keeper current and sense trip against RBL", ""]
     lines += corner.includes()
-    lines += ["", ".param read=0", "", "VVDD VDD VSS {vdd}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", "",
+    lines += ["", "VVDD VDD VSS {vdd}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", "",
               "* controls: precharge off, latch open"]
     for name, size in (("PCHB", 8), ("OLE", 4)):
         lines += [f"V{name} {name}_SRC VSS {{vdd}}",
@@ -497,7 +495,10 @@ def parameters(corner):
     values, folders["column_read"] = run_deck(corner, "column_read", column_read_deck(corner), ["wordline_s", "arrival_s"])
     figures.update(column_figures(corner, folders, values))
 
-    values, _ = run_deck(corner, "periphery", periphery_deck(corner), ["t_ready_ns", "t_ck_wl_ns", "t_oh_ns"])
+    values, _ = run_deck(corner, "periphery", periphery_deck(corner),
+                         ["t_ready_ns", "t_ck_wl_ns", "t_oh_ns", "dout_before_v"])
+    if values.pop("dout_before_v") < HOLD_LEVEL * corner.vdd:
+        raise Failed("periphery: the read of row 127 left DOUT low, so the output hold was not measured")
     figures.update(values)
 
     values, _ = run_deck(corner, "sleep", sleep_deck(corner), ["i_column_ua", "i_periphery_ua", "vddp_sleep_v"])
