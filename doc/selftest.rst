@@ -122,20 +122,22 @@ nothing of it lands in git.
 The macro's pins are modelled by port delays. Its setup (tSU 0.25 ns) and hold (tH
 0.2 ns) become output delays of 0.25 and -0.2 ns on WEN, WA, DIN, REN and RA, with the
 macro's clock pin taken as ideal. DOUT gets an input delay of 7 ns, the longest tACC, and
-none for hold, because tOH is not given yet.
+0.25 ns for hold, under the shortest tOH of the model's corners (0.27 ns at ff_hot).
 
 =========================  ========  ============================================
 Figure                     Value     Path
 =========================  ========  ============================================
-flow.setup_slack_ns        5.397 ns  DOUT[11] to fail_bit, slow corner
+flow.setup_slack_ns        9.495 ns  DOUT[2] to fail_bit, slow corner
 flow.hold_slack_ns         0.105 ns  ready_meta to ready_synced, fast corner
 flow.route_violations      0
 =========================  ========  ============================================
 
-These figures come from ``signoff sim signoff/orolinestore.toml flow`` on 2026-12-24.
-Two runs of ``flow/run.sh`` by hand, with NUM_CORES=2 and NUM_CORES=1, gave the same
-figures. The routed block has 62 registers, 230 logic cells and 85 buffers from timing
-repair on a die of 104 by 104 um.
+These figures come from ``signoff sim signoff/orolinestore.toml flow`` on 2026-12-24,
+after DOUT got its hold delay. The routed block has 62 registers, 230 logic cells and 70
+buffers from timing repair on a die of 104 by 104 um. That run took 140 CPU seconds. The
+runs before it, with no hold delay on DOUT, gave 5.397 ns of setup slack, the same hold
+slack and 85 repair buffers, and two of them by hand, with NUM_CORES=2 and NUM_CORES=1,
+gave the same figures.
 
 Run time
 --------

@@ -23,10 +23,10 @@ set macro_inputs [get_ports {WEN WA[*] DIN[*] REN RA[*]}]
 set_output_delay -max 0.25 -clock clk $macro_inputs
 set_output_delay -min -0.2 -clock clk $macro_inputs
 
-# DOUT is valid tACC (at most 7 ns) after the edge. It holds the old read until tOH,
-# which is not given yet, so the hold check takes none.
+# DOUT is valid tACC (at most 7 ns) after the edge and holds the old read until tOH,
+# 0.27 ns at ff_hot, the shortest of the model's corners.
 set_input_delay -max 7.0 -clock clk [get_ports DOUT[*]]
-set_input_delay -min 0.0 -clock clk [get_ports DOUT[*]]
+set_input_delay -min 0.25 -clock clk [get_ports DOUT[*]]
 
 # READY is asynchronous and goes to the two-flop synchroniser; keep it within a cycle
 set_input_delay 0.0 -clock clk [get_ports READY]
