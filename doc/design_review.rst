@@ -6,10 +6,9 @@ kept each fault that a failing case could show (DR1 to DR18). A second reading o
 and the specification added the cases R1 to R3, and a reading of the first whole circuit
 and its benches added the L cases. This table keeps the findings that bear on
 what is built, each with its failing case, its severity, the fix that is in the design and
-the run that covers it. "Not yet
-covered" means that the part that would carry the test is not built, and the item is on the
-pending list (signoff/pending). The DR and R rows name runs of the first whole circuit,
-on the schematic. The L rows give figures from the whole ``signoff run`` of 2026-12-24, in
+the run that covers it. The DR and R rows name runs of the first whole circuit, on the
+schematic, and the model and self-test benches of the landing that built them
+(doc/model.rst, doc/selftest.rst). The L rows give figures from the whole ``signoff run`` of 2026-12-24, in
 which the bitcells are the drawn ones, extracted, and the periphery is schematic.
 
 Findings
@@ -40,8 +39,8 @@ Findings
      - serious
      - An NMOS discharges VDDP in sleep, so every sleep ends with VDDP collapsed.
      - function bench (retention is counted only when VDDP fell below 0.1 V in sleep) and wake
-       bench (starts from a discharged VDDP). The planted fault with the header gate tied off
-       is not built yet.
+       bench (starts from a discharged VDDP). The planted fault fault_header ties the gates
+       of both header stages to VDD and must fail wake_time.
    * - DR3
      - In sleep VDDP floats to mid-rail and the always-on power-good detector conducts, over
        the sleep-current limit.
@@ -55,14 +54,18 @@ Findings
      - serious
      - READY output, tWK = 15 ns guaranteed at ss_cold, a model that returns X for an early
        access.
-     - wake bench: a READY still low at the first edge counts as a failure. The model and
-       the self-test case are not built yet.
+     - wake bench: a READY still low at the first edge counts as a failure. Model bench
+       (row model_rules, every corner): a read and a write 5 ns after SLEEP falls and a read
+       at 14.5 ns give X. Self-test bench: a start before READY waits for it.
    * - DR5
      - The model gives good data on bad supplies and ignores X inputs.
      - serious
      - X on DOUT outside 1.62 to 1.98 V, X into every word that an X address or enable can
        reach, DOUT 0 in sleep.
-     - not yet covered: the model is not built.
+     - model bench (row model_rules, every corner): VDD at 1.55 and 2.05 V, the rails 0.28 V apart
+       while awake, WEN at X, a write address with an X or a Z bit, DOUT 0 in
+       sleep and after the wake. Self-test bench: VDD low, VDDA high and an X address each
+       make the controller report a failure.
    * - DR6
      - The keeper is missing from the read budget and the model, and its bounds are set at
        the wrong corners.
@@ -70,8 +73,11 @@ Findings
      - Keeper at most a tenth of the read current at fs_hot and at least ten times the
        leakage at sf_hot; budget and model use the read current less the keeper's.
      - leakage bench prints the keeper current beside the read current (rows keeper_share at
-       fs_hot, keeper_hold at ss_cold, fs_hot and sf_hot, see L3). The model part is not
-       built yet.
+       fs_hot, keeper_hold at ss_cold, fs_hot and sf_hot, see L3). The model takes I_READ
+       and I_KEEP from block runs at each corner, and its access time is within 1.9 to 3.1%
+       of the transistors' (row model_access_agreement, doc/model.rst). The planted fault
+       fault_circuit_model (a keeper several times stronger) fails keeper_share and moves
+       both access times by about 0.12 ns at tt.
    * - DR7
      - The hardest write corner (slow NMOS, fast PMOS) was never simulated, because the
        kit's fs section is the opposite of its header comment.
@@ -101,7 +107,9 @@ Findings
      - The output latches are reset while the clamps are on; tOH in the datasheet; model X
        between tOH and tACC; benches start DOUT at the opposite value.
      - access bench (a read of 1 after a read of 0) and wake bench (a read of 1 after the
-       reset). tOH and the model's X are not built yet (datasheet, model).
+       reset). tOH is a model parameter from block runs at each corner (0.27 to 0.58 ns) and
+       is in the datasheet. Model bench: DOUT keeps its old data until tOH, is X from tOH to
+       tACC, and holds the new word after it.
    * - DR11
      - The input latches close 0.1 to 0.15 ns after the edge at ff_hot, and no setup or hold
        time at the pins is checked anywhere.
@@ -110,8 +118,8 @@ Findings
        memory X.
      - setup_hold bench at every corner, rows setup_time (tSU = 0.25 ns) and hold_time
        (tH = 0.2 ns): hold needs 0.077 ns at ff_hot and 0.120 ns at fs_hot against the
-       0.5 ns launch (doc/setup_hold.rst). The model's timing checks are not built (pending
-       list, setup_hold).
+       0.5 ns launch (doc/setup_hold.rst). Model bench: a write address that moves inside
+       tSU and a data bit and a read address that move inside tH give X.
    * - DR12
      - The access time of a read of 0 measured only the latch opening.
      - minor
@@ -135,7 +143,7 @@ Findings
      - The kit generators' defaults push the bitcell well past 20 um2.
      - minor
      - The tile script turns the guard ring and double gate contacts off.
-     - not yet covered: the tile layout is not drawn (pending list, tile_layout).
+     - the tile's area, 15.3 um2 a cell (doc/tile.rst).
    * - DR16
      - A wake with CLK high releases the clamps onto write-enable latches that powered up at
        random, and a random row is written.
@@ -157,15 +165,16 @@ Findings
      - serious
      - SLEEP or CLK at X or Z makes READY, DOUT and every reachable word X; REN at X makes
        DOUT X.
-     - not yet covered: the model and its self-test bench are not built.
+     - model bench (row model_rules, every corner): SLEEP at X and CLK at Z make READY,
+       DOUT and the word under an enabled write X, and REN at X makes DOUT X. Self-test
+       bench: SLEEP, CLK and REN at X each make the controller report a failure.
    * - DR19
      - A READY that passes a two-flop synchroniser at 50 MHz puts the first access at 60 ns,
        past the 30 ns wake.
      - minor
      - The datasheet says that the 30 ns wake needs a counted first edge between tWK and
        30 ns less tACC, and that READY is a status output.
-     - not yet covered: the datasheet is not written (pending list, datasheet). The wake
-       bench uses a counted first edge at tWK.
+     - datasheet, section Wake. The wake bench uses a counted first edge at tWK.
    * - DR20
      - The power-good detector trips near 55% of VDD at ss_cold and the main stage then
        turns on at full current.
@@ -197,15 +206,17 @@ Findings
        closing, and the full precharge.
      - function bench runs at both minimums at every corner; the access bench runs with the
        minimum high time and counts a bit that arrives after the latch closes as a failure.
-       The model's X below the minimums is not built yet.
+       Model bench: a CLK high of 7 ns and a CLK low of 5 ns make DOUT and the written word
+       X.
    * - R2
      - VDDA may sit 360 mV above VDD within their ranges, where a write at fs_hot fails, and
        the model stores the word.
      - serious
      - VDDA within 0.2 V of VDD while awake; wider access devices in the cell.
      - write_margin and access benches at both ends of the allowed difference (rows
-       write_margin_vdda_high, read_access_vdda_high, read_access_vdda_low). The model's X
-       beyond it is not built yet.
+       write_margin_vdda_high, read_access_vdda_high, read_access_vdda_low). Model bench:
+       rails more than 0.2 V apart while awake make DOUT and the written word X, and do not
+       in sleep.
    * - R3
      - Mismatch in the accessed cell, the keeper and the sense inverter can push a few of the
        2,048 cells past the 7 ns access time, and no run shows it.
