@@ -11,8 +11,9 @@ Every figure below names the run that made it and what it was simulated on. "Ext
 cells" means the drawn bitcells extracted from the tile's layout, with the periphery and
 the bench devices as schematic. "Schematic" means a block bench on schematic devices.
 "Model" means rtl/orolinestore.sv with the parameter file of the corner. The CI run is the
-whole ``signoff run signoff/orolinestore.toml`` in ``.ci/run`` on a clean clone,
-@CI_RUN@.
+whole ``signoff run signoff/orolinestore.toml`` in ``.ci/run`` on a clean clone of
+2026-12-24. The model bench and the setup_hold bench were run with ``signoff sim`` at each
+corner on the same day, and CI runs both.
 
 Pins
 ----
@@ -134,7 +135,62 @@ pins at 50% (setup_hold bench). The model's figures come from block runs at each
      - fs_hot
      - sf_hot
      - Source
-@TIMING_ROWS@
+   * - tACC, ns
+     - 2.69
+     - 4.65
+     - 1.78
+     - 3.27
+     - 2.32
+     - access bench, CI run, extracted cells (limit 7 ns)
+   * - tACC of the model, ns
+     - 2.62
+     - 4.51
+     - 1.75
+     - 3.17
+     - 2.25
+     - model bench, model, within 3.1% of the transistors
+   * - CLK to RWL, ns
+     - 0.83
+     - 1.21
+     - 0.65
+     - 1.02
+     - 0.75
+     - access bench, CI run, extracted cells
+   * - tOH, ns
+     - 0.37
+     - 0.58
+     - 0.27
+     - 0.48
+     - 0.31
+     - model bench, schematic sense and output block
+   * - tSU, worst pin, ns
+     - 0.112
+     - 0.163
+     - 0.078
+     - 0.090
+     - 0.131
+     - setup_hold bench, schematic (datasheet 0.25)
+   * - tH, worst pin, ns
+     - 0.087
+     - 0.094
+     - 0.077
+     - 0.120
+     - 0.069
+     - setup_hold bench, schematic (datasheet 0.2)
+   * - SLEEP falling to READY, ns
+     - 4.65
+     - 6.68
+     - 4.04
+     - 6.06
+     - 4.56
+     - model bench, schematic header with its load (tWK 15 ns)
+   * - SLEEP falling to the first DOUT, ns
+     - 17.6
+     - 19.5
+     - 16.7
+     - 18.2
+     - 17.3
+     - model, tWK + tACC
 
 The crossings of the ranges that CI does not run were run once with the access and wake
 benches (doc/crossings.rst). None is slower than ss_cold.
@@ -206,16 +262,16 @@ Power
      - 6.6 pJ
      - the same run
    * - Power, a write and a read in turn at 50 MHz, tt
-     - @POWER@
+     - 443 uW
      - power bench, CI run, extracted cells (limit 500 uW)
    * - Power, a line buffer that writes and reads different words in every cycle at 50 MHz, tt
      - 871 uW
      - linebuffer bench, ``signoff sim ... linebuffer --corner tt``, extracted cells
    * - Sleep current, tt, 85 C
-     - @SLEEP@
+     - 1.44 uA
      - sleep bench, CI run, extracted cells (limit 5 uA)
    * - Peak VDD current in a wake, ff_hot at -20 C
-     - @PEAK@
+     - 18.3 mA
      - wake bench, CI run, extracted cells (budget 20 mA)
 
 A cycle's energy runs from its rising edge to the next, so it includes the precharge after

@@ -55,11 +55,23 @@ net.
 | spice/orolinestore.spice | the macro's connections; typed out by spice/orolinestore.py |
 | layout/tile.tcl | the drawn bitcell and usual-port cell, the 16 x 16 tile and the usual-port column (Magic, from the kit's device generators) |
 | spice/tile.spice, spice/usual_column.spice | the tile's and the column's schematics for LVS; typed out by spice/tile.py |
+| rtl/orolinestore.sv | timed real-number model of the macro for a chip's simulations, with real VDD and VDDA and the X rules of the datasheet |
+| rtl/params/CORNER/orolinestore_params.svh | the model's figures at each corner, from block runs; written by `make model` (benches/model.py) |
+| rtl/mbist.sv | March C- self-test controller, synthesisable |
+| flow/run.sh, flow/config.mk, flow/constraint.sdc | the controller through the kit's stock OpenROAD flow on sky130hd at 50 MHz |
 
 The benches in benches/ are plain ngspice decks. The full-macro decks (function, access,
 wake, wake_high, sleep, power) and the column decks (leakage, droop, readport, readmc) are
-typed out by benches/stimulus.py, the tile's decks by benches/tile_rbl.py, and all are
-committed beside their scripts; write_margin.sp is written by hand.
+typed out by benches/stimulus.py, the tile's decks by benches/tile_rbl.py, the setup and
+hold deck by benches/setup_hold.py, and all are committed beside their scripts;
+write_margin.sp is written by hand. The model bench is benches/model.py, which runs the
+model's block decks, the model with its Icarus testbench (benches/model_tb.sv) and the
+access deck at one corner. The self-test bench is benches/selftest.sh around
+benches/selftest_tb.sv in Icarus, and the flow bench is flow/run.sh.
+
+doc/datasheet.rst is the macro's datasheet: pins, operating conditions, timing over the
+corners and crossings, power, the read ports, the tile, the model's X rules and the
+self-test, with its plots in doc/plots.
 
 ## The drawn tile
 
@@ -136,40 +148,16 @@ figures, corner by corner, are in doc/read_ports.rst.
 
 ## Datasheet figures and plots
 
-Two figures for the datasheet were measured once at tt, outside CI, each with
+Three figures of the datasheet were measured once at tt, outside CI, each with
 `signoff sim signoff/orolinestore.toml BENCH --corner tt -j 1` on the drawn cells
-extracted and the periphery as schematic (`make datasheet-figures`).
-
-| Figure | Value | Bench |
-|---|---|---|
-| Energy per write cycle, row 127 | 11.1 pJ | power (write_energy_pj) |
-| Energy per read cycle, row 127 | 6.6 pJ | power (read_energy_pj) |
-| Power of a line buffer that writes and reads different words in every cycle, 50 MHz | 871 uW | linebuffer (power_uw) |
-
-The power bench writes 0x5555 and 0xAAAA to row 127 in turn and reads each back, and a
-cycle's energy runs from its rising CLK edge to the next, so it includes the precharge after
-it. A write spends 11.1 pJ, over the plan's budget of 9 pJ, and a read 6.6 pJ against 7 pJ.
-Only row 127 has 16 real cells, so the linebuffer bench reads row 127, holding 0xFFFF, and a
-column-14 row in turn while it writes column-14 rows. Its reads discharge half the RBLs on
-average, as random data would, but its DOUTs toggle in every bit in every cycle, twice as
-often, so the figure is a little high. The two energies of the power bench add up to 885 uW
-at 50 MHz. The linebuffer bench checks every bit that it reads, and read none wrong.
-
-The plots are drawn by the scripts in doc/plots from runs (`make plot-runs`, then
-`make datasheet-plots`, which needs matplotlib). The access times come from the values of
-the whole CI run of 2026-12-24 on a clean clone.
+extracted and the periphery as schematic (`make datasheet-figures`): 11.1 pJ a write cycle
+and 6.6 pJ a read cycle (power bench), and 871 uW for a line buffer that writes and reads
+different words in every cycle at 50 MHz (linebuffer bench). The write is over the plan's
+budget of 9 pJ. doc/datasheet.rst explains the figures and shows the plots, which the
+scripts in doc/plots draw from runs (`make plot-runs`, then `make datasheet-plots`, which
+needs matplotlib).
 
 ![Read access time by corner](doc/plots/access.png)
-
-![Wake from sleep at ss_cold](doc/plots/wake.png)
-
-The wake plot is from the wake_plot bench, which is the wake bench with its waveforms
-written out, at ss_cold. DOUT14 is valid 19.1 ns after SLEEP falls.
-
-![RBL discharge of both read ports at tt](doc/plots/rbl.png)
-
-The RBL plot is from the readport bench at tt: a read of 1 against 127 zeros on each port,
-with no keeper and no sense column.
 
 ## Operating conditions
 
@@ -205,8 +193,15 @@ the corners and mismatch samples that the rows of signoff/orolinestore.toml name
 each figure to its limit. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing row is on the list in signoff/pending, which CI prints; nothing else is skipped.
 ngspice 45, Magic, Netgen and KLayout (which signoff's DRC, LVS and extraction use), GNU
-make and Python 3 (for the scripts that type out the netlists and decks) are the other
-tools; the process kit is sky130A under PDK_ROOT.
+make and Python 3 (for the scripts that type out the netlists and decks), Icarus Verilog 13
+(the model and the self-test bench) and the kit's stock OpenROAD flow in FLOW_HOME, with
+OpenROAD and Yosys (the controller's flow), are the other tools; the process kit is sky130A
+under PDK_ROOT.
+
+`make model` runs the model bench's block runs alone at the five corners and writes
+rtl/params/CORNER/orolinestore_params.svh, which are committed for the chip's users. A
+chip's simulation picks a corner by the include path, for example
+`iverilog -g2012 -I rtl/params/ss_cold rtl/orolinestore.sv chip_tb.sv`.
 
 Outside CI, `make crossings` runs the function, access, wake, leakage and write_margin
 benches at the six crossings of the ranges that CI leaves out; doc/crossings.rst records
@@ -259,6 +254,10 @@ self-test rows on the pending list. Both planted faults were caught.
 
 ## Documents
 
+- doc/datasheet.rst: the macro's datasheet.
+- doc/model.rst: the model's parameters, the block runs that give them and its agreement
+  with the transistors.
+- doc/selftest.rst: the March C- controller, its bench and its flow.
 - doc/design_review.rst: the findings of the design review of the plan, their fixes and the
   runs that cover them.
 - doc/tile.rst: the drawn cell and tile, the tile's rows and the wiring that the array's
