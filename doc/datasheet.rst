@@ -12,8 +12,7 @@ cells" means the drawn bitcells extracted from the tile's layout, with the perip
 the bench devices as schematic. "Schematic" means a block bench on schematic devices.
 "Model" means rtl/orolinestore.sv with the parameter file of the corner. The CI run is the
 whole ``signoff run signoff/orolinestore.toml`` in ``.ci/run`` on a clean clone of
-2026-12-24. The model bench and the setup_hold bench were run with ``signoff sim`` at each
-corner on the same day, and CI runs both.
+2026-12-24, which runs the model and setup_hold benches at every corner as well.
 
 Pins
 ----
@@ -193,7 +192,8 @@ pins at 50% (setup_hold bench). The model's figures come from block runs at each
      - model, tWK + tACC
 
 The crossings of the ranges that CI does not run were run once with the access and wake
-benches (doc/crossings.rst). None is slower than ss_cold.
+benches (doc/crossings.rst). None is slower than ss_cold. tOH, tSU and tH were not run at
+the crossings.
 
 .. list-table:: Timing at the crossings (extracted cells)
    :header-rows: 1

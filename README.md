@@ -87,13 +87,15 @@ the array's load devices now carry, and how each figure was measured.
 
 ## Results
 
-Every transistor figure below comes from the whole `signoff run signoff/orolinestore.toml`
-in `.ci/run` on a clean clone on 2026-12-24, with the drawn bitcells extracted and the periphery and bench devices as
-schematic ("extracted cells"), or from `signoff run signoff/tile.toml` on the extracted
-tile ("extracted tile"). signoff's own table words every macro row "met on the schematic",
-because the macro's other blocks have no layout; the run's cells.spice holds the extracted
-bitcells. Mismatch rows give mean less (or plus) 3 sigma over fixed-seed samples. The rows
-not met, and the parts not built, are in signoff/pending.
+Every figure below comes from the whole `signoff run signoff/orolinestore.toml` in
+`.ci/run` on a clean clone of the commit that landed the model, the self-test and the
+datasheet (2026-12-24), or from `signoff run signoff/tile.toml` in the same run. The
+transistor figures were simulated with the drawn bitcells extracted and the periphery and
+bench devices as schematic ("extracted cells"), or on the extracted tile ("extracted
+tile"). signoff's own table words every transistor row of the macro "met on the
+schematic", because the macro's other blocks have no layout; the run's cells.spice holds
+the extracted bitcells. Mismatch rows give mean less (or plus) 3 sigma over fixed-seed
+samples.
 
 | Row (specification or the project's own) | Limit | Figure | Where |
 |---|---|---|---|
@@ -122,9 +124,23 @@ not met, and the parts not built, are in signoff/pending.
 | rbl_droop_reconfigured / rbl_droop_usual, worse of a settled column and one that has just read a 1 | measured | 21.3 to 29.3 mV / 0.38 to 0.87 mV | extracted cells |
 | rbl_cap_per_cell | <= 1.0 fF | 0.95 fF ff_hot, 0.79 ss_cold, 0.78 tt | extracted tile |
 | rbl_coupling_pct | <= 5% | 4.3% ff_hot | extracted tile |
-| setup_time, any input pin to the CLK edge at the pins, the datasheet's tSU | <= 0.25 ns | 0.163 ns ss_cold (address), 0.131 sf_hot, 0.112 tt, 0.090 fs_hot, 0.078 ff_hot | schematic, `signoff sim` |
-| hold_time, any input pin after the CLK edge at the pins, the datasheet's tH | <= 0.2 ns | 0.120 ns fs_hot (enable), 0.094 ss_cold, 0.087 tt, 0.077 ff_hot, 0.069 sf_hot | schematic, `signoff sim` |
-| model_access_agreement | <= 10% | none: the model is not built | on the pending list |
+| setup_time, any input pin to the CLK edge at the pins, the datasheet's tSU | <= 0.25 ns | 0.163 ns ss_cold (address), 0.131 sf_hot, 0.112 tt, 0.090 fs_hot, 0.078 ff_hot | schematic |
+| hold_time, any input pin after the CLK edge at the pins, the datasheet's tH | <= 0.2 ns | 0.120 ns fs_hot (enable), 0.094 ss_cold, 0.087 tt, 0.077 ff_hot, 0.069 sf_hot | schematic |
+| model_access_agreement, model against transistor access time | <= 10% | 3.1% fs_hot, 3.1% ss_cold, 2.7% tt, 2.7% sf_hot, 1.9% ff_hot (model 2.62 ns tt, 4.51 ss_cold) | model |
+| model_rules, failed cases of the model's testbench (X rules, tOH window, retention) | 0 | 0 at every corner | model |
+| logic_bench, self-test bench cases with the wrong verdict | 0 | 0 | model, Icarus |
+| logic_reset, unknown outputs after reset | 0 | 0 | model, Icarus |
+| logic_setup_slack, slow Liberty, 5% derate | >= 0 ns | 9.495 ns | routed controller |
+| logic_hold_slack, fast Liberty, 5% derate | >= 0 ns | 0.105 ns | routed controller |
+| logic_route_violations | 0 | 0 | routed controller |
+
+setup_time and hold_time come from the setup_hold bench, a block run of ctrl with its
+loads. The model's figures come from block runs of the schematic periphery with the
+extracted cells at each corner, and model_access_agreement sets its access time against
+the access deck's on the whole macro at the same corner (doc/model.rst). The self-test
+rows run the controller around the model with the typical parameters, and the flow rows
+come from the controller routed by the stock OpenROAD flow (doc/selftest.rst). The run
+ended with SIGNOFF PASS for both configurations, and the pending list holds no row.
 
 ## The two read ports
 
@@ -221,36 +237,34 @@ While working, one bench at one corner:
 
 The runs of each bench in one whole `make test`, and the time of its slowest run, measured
 in the `.ci/run` of 2026-12-24 on a clean clone (8 cores, four jobs) from each run's deck
-and log timestamps. Each run is one single-threaded ngspice process on a core of its own, so
-its wall time is its CPU time to within the load of the other jobs. The full-macro decks
-use the KLU solver and go straight to gmin stepping (doc/failure-function-cpu-time.rst and
-design review L5).
+and log timestamps. Each run is one single-threaded process on a core of its own (the flow
+uses two), so its wall time is its CPU time to within the load of the other jobs. The
+full-macro decks use the KLU solver and go straight to gmin stepping
+(doc/failure-function-cpu-time.rst and design review L5).
 
 | Bench | Runs in a whole run | Slowest run | All runs |
 |---|---|---|---|
-| function | 5 (every corner) | 7.3 min, ss_cold | 35.2 min |
-| access | 9 (every corner, four with VDDA 0.2 V off VDD), two backgrounds each | 3.9 min, tt | 27.2 min |
-| wake | 2 (ss_cold; ff_hot at -20 C) | 2.1 min | 4.1 min |
-| wake_high | 1 (ss_cold), and 1 more in the planted fault's copy | 1.8 min | 3.7 min |
+| function | 5 (every corner) | 7.1 min, tt | 34.2 min |
+| access | 9 (every corner, four with VDDA 0.2 V off VDD), two backgrounds each | 3.5 min, ff_hot with VDDA at 1.78 V | 26.8 min |
+| model | 5 (every corner): the block runs (1.4 to 1.6 CPU min), Icarus and the access deck | 5.0 min, tt | 22.9 min |
+| wake | 2 (ss_cold; ff_hot at -20 C), and 1 more in the copy of fault_header | 2.9 min | 6.6 min |
+| wake_high | 1 (ss_cold), and 1 more in the copy of fault_circuit | 1.9 min | 3.8 min |
 | sleep | 1 (tt, 85 C) | 1.5 min | 1.5 min |
-| power | 1 (tt) | 3.3 min | 3.3 min |
-| leakage | 6 | 1.0 min | 5.3 min |
-| droop | 5 | 1.1 min | 5.1 min |
-| write_margin | 200 (4 x 50 samples) | under 0.01 min | 1.2 min |
-| readmc | 60 (2 x 30 samples) | 0.03 min | 1.6 min |
-| tile (rbl, usual) | 6 | 1.8 min | 3.9 min |
+| power | 1 (tt) | 3.2 min | 3.2 min |
+| leakage | 6, and 1 more in the copy of fault_circuit_model | 1.2 min | 6.8 min |
+| droop | 5 | 1.1 min | 5.2 min |
+| setup_hold | 5 | 0.9 min | 4.0 min |
+| write_margin | 200 (4 x 50 samples) | under 0.01 min | 1.4 min |
+| readmc | 60 (2 x 30 samples) | 0.05 min | 1.7 min |
+| flow | 1, on two cores | 2.0 min (140 CPU s when run alone) | 2.0 min |
+| selftest | 1, and 1 more in the copy of fault_logic | 3 s | 7 s |
+| tile (rbl, usual) | 6 | 1.9 min | 4.2 min |
 
-The setup_hold bench came after that run. Its five runs (every corner) took 47 to 58 CPU
-seconds each and 4.4 CPU minutes together, the slowest at fs_hot, from `/usr/bin/time`
-around `signoff sim signoff/orolinestore.toml setup_hold --corner CORNER -j 1`. The energy lines
-of the power deck are measures on the vector that its power figure already uses, so they
-add nothing to the transient; its run at tt for the datasheet took 3.6 CPU minutes.
-
-`/usr/bin/time .ci/run` on that clean clone, with an empty HOME, took 26 minutes of wall
-time and 93 CPU minutes (5,448 s user, 147 s system), so two jobs on a 2-core machine need
-about 50 minutes. It ended with SIGNOFF PASS for the tile and SIGNOFF OPEN for the macro:
-22 of 28 rows passed, function_typical among them, and the six that failed are the model and
-self-test rows on the pending list. Both planted faults were caught.
+`/usr/bin/time .ci/run` on that clean clone, with an empty HOME, took 33 minutes of wall
+time and 126 CPU minutes (7,369 s user, 221 s system), so two jobs on a 2-core machine
+need about 65 minutes. It ended with SIGNOFF PASS for the tile and SIGNOFF PASS for the
+macro: 31 of 31 row items passed, and the four planted faults of the macro (fault_circuit,
+fault_header, fault_circuit_model, fault_logic) and the tile's fault_layout were caught.
 
 ## Documents
 
