@@ -265,6 +265,10 @@ time and 126 CPU minutes (7,369 s user, 221 s system), so two jobs on a 2-core m
 need about 65 minutes. It ended with SIGNOFF PASS for the tile and SIGNOFF PASS for the
 macro: 31 of 31 row items passed, and the four planted faults of the macro (fault_circuit,
 fault_header, fault_circuit_model, fault_logic) and the tile's fault_layout were caught.
+A second `/usr/bin/time .ci/run` of the same commit on 2026-12-25, on a clean clone on
+another machine of the same kind (8 cores, empty HOME), took 35 minutes of wall time and
+131 CPU minutes (7,633 s user, 253 s system), with the same two SIGNOFF PASS verdicts; its
+largest process held 4.2 GB.
 
 ## Documents
 
