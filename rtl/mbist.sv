@@ -1,8 +1,9 @@
 // March C- self-test of the orolinestore macro. After start we wait for READY through a
 // two-flop synchroniser, then run the six March C- elements over the 128 words on a
-// background of 0x0000 and again on 0xFFFF. The write port trails the read port by one
-// word, as in a line buffer, and each read is checked at the edge after the macro's.
-// fail, fail_addr and fail_bit hold the first miscompare, and ready_lost a READY that fell.
+// background of 0x0000 and again on 0xFFFF. Each word is read in one cycle and written in
+// the next, so no read shares a cycle with a write, and each read is checked at the edge
+// after the macro's. fail, fail_addr and fail_bit hold the first miscompare, and
+// ready_lost a READY that fell.
 module mbist (
   input  logic        clk,
   input  logic        rst_n,
@@ -30,11 +31,7 @@ module mbist (
   logic       pass;           // 0: background 0x0000, 1: background 0xFFFF
   logic [2:0] element;        // M0 to M5
   logic [6:0] index;
-
-  // write trailing the read by one cycle
-  logic       pending_write;
-  logic [6:0] pending_addr;
-  logic       pending_data;
+  logic       phase;          // 0: the word's read, 1: its write
 
   // read in flight, checked at the second edge after launch
   logic       read_expect;
@@ -47,7 +44,7 @@ module mbist (
   logic       element_reads, element_writes, element_down;
   logic [6:0] address;
   logic       write_data, expect_data;
-  logic       hazard;
+  logic       write_now, word_done;
 
   assign element_reads  = element != 3'd0;
   assign element_writes = element != 3'd5;
@@ -56,8 +53,10 @@ module mbist (
   assign write_data     = pass ^ element[0];
   assign expect_data    = pass ^ ~element[0];
 
-  // M3 would read word 127 in the cycle that M2 writes it, so its first read waits a cycle.
-  assign hazard = element_reads && pending_write && pending_addr == address;
+  // A word's write waits for the cycle after its read. Issuing it beside the next word's
+  // read would hide a write that disturbs that neighbour after the read has sensed.
+  assign write_now = element_writes && (phase || !element_reads);
+  assign word_done = write_now || !element_writes;
 
   // Compare with case and not if, so that an X on DOUT takes the failing branch.
   logic [15:0] match;
@@ -107,9 +106,7 @@ module mbist (
       pass          <= 1'b0;
       element       <= 3'd0;
       index         <= 7'd0;
-      pending_write <= 1'b0;
-      pending_addr  <= 7'd0;
-      pending_data  <= 1'b0;
+      phase         <= 1'b0;
       WEN           <= 1'b0;
       WA            <= 7'd0;
       DIN           <= 16'h0000;
@@ -154,24 +151,19 @@ module mbist (
             pass          <= 1'b0;
             element       <= 3'd0;
             index         <= 7'd0;
-            pending_write <= 1'b0;
+            phase         <= 1'b0;
           end
 
         RUN: begin
-          WEN <= pending_write;
-          WA  <= pending_addr;
-          DIN <= {16{pending_data}};
+          WEN         <= write_now;
+          WA          <= address;
+          DIN         <= {16{write_data}};
+          REN         <= !write_now;
+          RA          <= address;
+          read_expect <= expect_data;
 
-          if (hazard)
-            pending_write <= 1'b0;
-          else begin
-            REN           <= element_reads;
-            RA            <= address;
-            read_expect   <= expect_data;
-            pending_write <= element_writes;
-            pending_addr  <= address;
-            pending_data  <= write_data;
-
+          phase <= !word_done;
+          if (word_done) begin
             index <= index + 7'd1;
             if (index == 7'd127) begin
               element <= element == 3'd5 ? 3'd0 : element + 3'd1;
@@ -202,7 +194,6 @@ module mbist (
         ready_lost    <= 1'b1;
         WEN           <= 1'b0;
         REN           <= 1'b0;
-        pending_write <= 1'b0;
         check_valid   <= 1'b0;
       end
     end
