@@ -239,10 +239,11 @@ power-good detector turns on the main stage, and READY rises once the precharge 
 The first rising CLK edge may come tWK (15 ns) after SLEEP falls, with CLK low until then.
 A chip that counts that time reads within tWK + tACC, 19.1 ns at ss_cold on extracted cells
 (wake bench, CI run), under the specification's 30 ns. READY is a status output for a chip
-that cannot count. Through a two-flop synchroniser at 50 MHz it puts the first access at
-about 60 ns, so the 30 ns wake needs a counted first edge between tWK and 30 ns less tACC
-(design review DR19). The enable latches load the pins only in a low phase of CLK after
-READY, so a wake with CLK held high starts no access.
+that cannot count. Through the self-test controller's two-flop synchroniser at 50 MHz the
+first access reaches the macro 99.5 ns after SLEEP falls (selftest bench, case
+early_start, model with the tt parameters), so the 30 ns wake needs a counted first edge
+between tWK and 30 ns less tACC (design review DR19). The enable latches load the pins
+only in a low phase of CLK after READY, so a wake with CLK held high starts no access.
 
 .. image:: plots/wake.png
 
@@ -350,5 +351,8 @@ Self-test
 
 rtl/mbist.sv runs March C- over the 128 words, with a solid background and its inverse,
 after READY has passed its two-flop synchroniser, and reports done, fail and the first
-failing address and bit. doc/selftest.rst describes it, its bench around the model and its
-OpenROAD flow on sky130hd.
+failing address and bit. Each word is read in one cycle and written in the next, so a
+write that disturbs a neighbouring word is seen by that word's later read. A run takes
+2,564 cycles from start to done, 51.3 us at 50 MHz (selftest bench, model with the tt
+parameters). doc/selftest.rst describes it, its bench around the model and its OpenROAD
+flow on sky130hd.
