@@ -2,7 +2,7 @@
 """The timed model's parameters from block runs at one corner, and the model against the access deck.
 
 Run by signoff as the model bench, in $SIGNOFF_DIR, with the corner's header and cells. MODEL_STEPS=blocks
-stops after the parameter file (make model).
+stops after the parameter file (make model), and MODEL_STEPS=hold runs the periphery alone for the output hold.
 """
 
 import importlib.util
@@ -26,6 +26,11 @@ HIGH_MIN, LOW_MIN = stimulus.HIGH_MIN, stimulus.LOW_MIN
 _spec = importlib.util.spec_from_file_location("array_netlist", ROOT / "spice" / "array.py")
 array_netlist = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(array_netlist)
+
+# The block runs behind the access time, the output hold and READY take the corner's process
+# and temperature at both ends of the datasheet's supply range, VDDA equal to VDD, and the
+# model interpolates between them. The sleep and retention runs stay at the corner's rails.
+SUPPLY_ENDS = (("low", 1.62), ("high", 1.98))  # V
 
 DRIVE_OHMS = 10  # RBL driver for the current sweep and the charge ramp
 RAMP_NS = 4.0  # charge ramp, about the pace of a read
@@ -67,16 +72,19 @@ class Corner:
         return [f".include {self.header}", f".include {self.netlist}", f".include {self.kit_cells}"]
 
 
-def run_deck(corner, name, lines, expected):
-    """Runs one deck in its own folder; returns the echoed figures and the folder."""
+def run_deck(corner, name, lines, expected, cpu):
+    """Runs one deck in its own folder, adding its CPU seconds to cpu; returns the echoed figures and the folder."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(NGSPICE_INIT) + "\n")
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     log = folder / f"{name}.log"
+    start = os.times()
     result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    end = os.times()
+    cpu[name] = (end.children_user + end.children_system) - (start.children_user + start.children_system)
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0:
         raise Failed(f"{name}: ngspice exit status {result.returncode}, see {log}")
@@ -143,6 +151,16 @@ def dout_load(net, index):
 
 # column: read current, keeper, trip point, charge, sense to DOUT
 
+def supply_lines(volts):
+    """The header sets the corner's own rails; a block run at one end of the range overrides them."""
+    return [f".param vdd={volts:g} vdda={volts:g}"]
+
+
+def next_end(volts):
+    """Control lines that rebuild the circuit at the other end of the range."""
+    return [f"alterparam vdd={volts:g}", f"alterparam vdda={volts:g}", "reset"]
+
+
 def column_lines(corner, sense):
     """128 drawn cells holding 1 on one RBL, row 127 read, and its sense and DOUT load if sense.
 
@@ -150,7 +168,7 @@ def column_lines(corner, sense):
     parameter read at 1 the resistor opens to a teraohm and the controls switch for a read:
     precharge off at 2 ns, RWL up at 3 ns.
     """
-    lines = corner.includes()
+    lines = corner.includes() + supply_lines(SUPPLY_ENDS[0][1])
     lines += ["", ".param read=0", ".options method=gear klu noopiter", "",
               "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0",
               "VWBL WBL VSS {vdd}", "VWBLB WBLB VSS {vdd}", ""]
@@ -181,9 +199,20 @@ def sense_lines():
             "Xsense SNS PCHB OLE VSS DOUT VDD VDD VSS rsense", *dout_load("DOUT", 0), ""]
 
 
-def sweep_command(corner):
-    points = int(round((corner.vdd - RAMP_LOW) / SWEEP_STEP))
-    return f"dc vdrv {corner.vdd:.4f} {corner.vdd - points * SWEEP_STEP:.4f} {-SWEEP_STEP}"
+def sweep_command(volts):
+    points = int(round((volts - RAMP_LOW) / SWEEP_STEP))
+    return f"dc vdrv {volts:.4f} {volts - points * SWEEP_STEP:.4f} {-SWEEP_STEP}"
+
+
+def sweeps(saved, lets, written, table):
+    """The same DC sweep of RBL at both ends of the range, one table each."""
+    control = [".control"]
+    for index, (end, volts) in enumerate(SUPPLY_ENDS):
+        if index:
+            control += next_end(volts)
+        control += [f"save {saved}", sweep_command(volts), *lets, f"wrdata {table}_{end}.txt {written}",
+                    f"let swept_{end} = length(v(rbl))", f'echo "swept_{end} = $&swept_{end}"']
+    return control + [".endc", ".end"]
 
 
 def column_sweep_deck(corner):
@@ -193,7 +222,7 @@ def column_sweep_deck(corner):
     of them: a DC sweep of the whole column takes about a second a point.
     """
     lines = ["* orolinestore model: the column's read current against RBL", ""]
-    lines += corner.includes()
+    lines += corner.includes() + supply_lines(SUPPLY_ENDS[0][1])
     lines += ["", "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0",
               "VWBL WBL VSS {vdd}", "VWBLB WBLB VSS {vdd}", "", "* RWL high through its buffer",
               "VRWLACC RWLACC_SRC VSS {vdd}", "XBRWLACC RWLACC_SRC VSS VSS VBUF VBUF RWLACC sky130_fd_sc_hd__buf_4",
@@ -203,43 +232,42 @@ def column_sweep_deck(corner):
               f".nodeset v(xc{ROW}.q)={{vdda}} v(xc{ROW}.qb)=0",
               "VOTHER RBL OTHER 0", "Xc0 VSS VSS WBL WBLB OTHER VDDA VSS bitcell",
               ".nodeset v(xc0.q)={vdda} v(xc0.qb)=0", ""]
-    return lines + [".control", f"save v(rbl) i(vread) i(vother) v(xc{ROW}.q) v(xc0.q)", sweep_command(corner),
-                    f"let column = i(vread) + {ROWS - 1}*i(vother)",
-                    f"wrdata column_sweep.txt v(rbl) column v(xc{ROW}.q) v(xc0.q)",
-                    "let swept = length(v(rbl))", 'echo "swept = $&swept"', ".endc", ".end"]
+    return lines + sweeps(f"v(rbl) i(vread) i(vother) v(xc{ROW}.q) v(xc0.q)",
+                          [f"let column = i(vread) + {ROWS - 1}*i(vother)"],
+                          f"v(rbl) column v(xc{ROW}.q) v(xc0.q)", "column_sweep")
 
 
 def sense_sweep_deck(corner):
     """The sense's current into RBL and its inverter's output against the RBL voltage."""
     lines = ["* orolinestore model: keeper current and sense trip against RBL", ""]
-    lines += corner.includes()
+    lines += corner.includes() + supply_lines(SUPPLY_ENDS[0][1])
     lines += ["", "VVDD VDD VSS {vdd}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", "",
               "* controls: precharge off, latch open"]
     for name, size in (("PCHB", 8), ("OLE", 4)):
         lines += [f"V{name} {name}_SRC VSS {{vdd}}",
                   f"XB{name} {name}_SRC VSS VSS VBUF VBUF {name} sky130_fd_sc_hd__buf_{size}"]
     lines += ["", f"VDRV DRV VSS {{vdd}}", f"RDRV DRV RBL {DRIVE_OHMS}", ""] + sense_lines()
-    return lines + [".control", "save v(rbl) i(vsns) v(xsense.so) v(dout)", sweep_command(corner),
-                    "wrdata sense_sweep.txt v(rbl) i(vsns) v(xsense.so) v(dout)",
-                    "let swept = length(v(rbl))", 'echo "swept = $&swept"', ".endc", ".end"]
+    saved = "v(rbl) i(vsns) v(xsense.so) v(dout)"
+    return lines + sweeps(saved, [], saved, "sense_sweep")
 
 
 def column_read_deck(corner):
-    """The charge ramp and the read, on the column with its sense."""
+    """The charge ramp and the read, on the column with its sense, at both ends of the range."""
     stop = WORDLINE_UP + READ_WINDOW
     lines = ["* orolinestore model: RBL charge and a read on the column", ""] + column_lines(corner, sense=True)
-    return lines + [".control", "save v(rbl) v(drv) v(rwlacc) v(dout)",
-                    f"tran {STEP}n {1 + RAMP_NS + 0.5:g}n 0 {STEP}n",
-                    "wrdata ramp.txt v(rbl) v(drv)",
-                    "alterparam read=1", "reset",
-                    f"tran {STEP}n {stop:g}n 0 {STEP}n",
-                    f"let vhalf = {corner.vdd / 2}",
-                    "wrdata read.txt v(rbl) v(rwlacc) v(dout)",
-                    f"meas tran wordline when v(rwlacc)=vhalf rise=1 from={WORDLINE_UP - 0.5:g}n",
-                    f"meas tran arrival when v(dout)=vhalf rise=1 from={WORDLINE_UP:g}n",
-                    "let wordline_s = wordline", "let arrival_s = arrival",
-                    'echo "wordline_s = $&wordline_s"', 'echo "arrival_s = $&arrival_s"',
-                    ".endc", ".end"]
+    control = [".control"]
+    for index, (end, volts) in enumerate(SUPPLY_ENDS):
+        if index:
+            control += ["alterparam read=0", *next_end(volts)]
+        control += ["save v(rbl) v(drv)", f"tran {STEP}n {1 + RAMP_NS + 0.5:g}n 0 {STEP}n", f"wrdata ramp_{end}.txt v(rbl) v(drv)",
+                    "alterparam read=1", "reset", "save v(rbl) v(rwlacc) v(dout)",
+                    f"tran {STEP}n {stop:g}n 0 {STEP}n", f"let vhalf = {volts / 2}",
+                    f"wrdata read_{end}.txt v(rbl) v(rwlacc) v(dout)",
+                    f"meas tran wordline_{end} when v(rwlacc)=vhalf rise=1 from={WORDLINE_UP - 0.5:g}n",
+                    f"meas tran arrival_{end} when v(dout)=vhalf rise=1 from={WORDLINE_UP:g}n",
+                    f"let wordline_s_{end} = wordline_{end}", f"let arrival_s_{end} = arrival_{end}",
+                    f'echo "wordline_s_{end} = $&wordline_s_{end}"', f'echo "arrival_s_{end} = $&arrival_s_{end}"']
+    return lines + control + [".endc", ".end"]
 
 
 def crossing(times, values, level, falling, after=None):
@@ -254,7 +282,7 @@ def crossing(times, values, level, falling, after=None):
     return None
 
 
-def column_figures(corner, folders, values):
+def column_figures(folders, values, end, volts):
     """Trip point, charge and the currents over the swing, weighted by the time spent there.
 
     A read spends dQ / I(V) at each step of charge, so over the swing from the precharge
@@ -262,16 +290,16 @@ def column_figures(corner, folders, values):
     C_RBL is the charge over the swing divided by the swing, and I_READ and I_KEEP are their
     averages over T, so C_RBL (VDD - V_M) / (I_READ - I_KEEP) is T exactly.
     """
-    sweep = read_table(folders["column_sweep"] / "column_sweep.txt")
-    if min(sweep["v(xc127.q)"]) < 0.8 * corner.vdda or min(sweep["v(xc0.q)"]) < 0.8 * corner.vdda:
-        raise Failed("column: a stored 1 was lost in the current sweep")
+    sweep = read_table(folders["column_sweep"] / f"column_sweep_{end}.txt")
+    if min(sweep["v(xc127.q)"]) < 0.8 * volts or min(sweep["v(xc0.q)"]) < 0.8 * volts:
+        raise Failed(f"column at {volts:g} V: a stored 1 was lost in the current sweep")
     column_rbl, column_current = sweep["v(rbl)"], sweep["column"]
-    sweep = read_table(folders["sense_sweep"] / "sense_sweep.txt")
+    sweep = read_table(folders["sense_sweep"] / f"sense_sweep_{end}.txt")
     sense_rbl, sense_current = sweep["v(rbl)"], [-value for value in sweep["i(vsns)"]]
     trip_input = [out - into for out, into in zip(sweep["v(xsense.so)"], sense_rbl)]
     trip = crossing(sense_rbl[::-1], trip_input[::-1], 0.0, falling=True)
     if trip is None:
-        raise Failed("column: the sense inverter did not trip in the sweep")
+        raise Failed(f"column at {volts:g} V: the sense inverter did not trip in the sweep")
     folder = folders["column_read"]
 
     def read_at(voltage):
@@ -283,7 +311,7 @@ def column_figures(corner, folders, values):
     def net(voltage):
         return read_at(voltage) - keep_at(voltage)
 
-    ramp = read_table(folder / "ramp.txt")
+    ramp = read_table(folder / f"ramp_{end}.txt")
     times, node, driver = ramp["time"], ramp["v(rbl)"], ramp["v(drv)"]
     top = node[0]
     charge = spent = read_weighted = keep_weighted = 0.0
@@ -297,21 +325,20 @@ def column_figures(corner, folders, values):
         drawn = ((driver[index - 1] + driver[index]) / 2 - (node[index - 1] + node[index]) / 2) / DRIVE_OHMS
         current = net(middle)
         if current <= 0:
-            raise Failed(f"column: the keeper holds RBL at {middle:.3f} V against the read")
+            raise Failed(f"column at {volts:g} V: the keeper holds RBL at {middle:.3f} V against the read")
         dq = -(drawn - current) * step
         charge += dq
         spent += dq / current
         read_weighted += read_at(middle) * dq / current
         keep_weighted += keep_at(middle) * dq / current
     if spent <= 0 or node[-1] > trip:
-        raise Failed("column: the charge ramp did not reach the trip point")
+        raise Failed(f"column at {volts:g} V: the charge ramp did not reach the trip point")
 
-    read = values
-    wordline, arrival = read["wordline_s"], read["arrival_s"]
-    trace = read_table(folder / "read.txt")
+    wordline, arrival = values[f"wordline_s_{end}"], values[f"arrival_s_{end}"]
+    trace = read_table(folder / f"read_{end}.txt")
     reached = crossing(trace["time"], trace["v(rbl)"], trip, falling=True, after=wordline)
     if reached is None or not wordline < reached < arrival:
-        raise Failed("column: the read did not pass the trip point before DOUT rose")
+        raise Failed(f"column at {volts:g} V: the read did not pass the trip point before DOUT rose")
     return {
         "v_m_v": trip,
         "c_rbl_ff": charge / (top - trip) * 1e15,
@@ -326,6 +353,16 @@ def column_figures(corner, folders, values):
 
 # periphery: wake to READY, CLK to RWL, output hold
 
+def pwl_vector(points, volts):
+    """The wave that stimulus.Pattern.source writes for points, as an alter vector at this rail."""
+    values, level = [0.0, points[0][1] * volts], points[0][1]
+    for time, value in sorted(points[1:], key=lambda point: point[0]):
+        if value != level:
+            values += [time * 1e-9, level * volts, (time + stimulus.EDGE) * 1e-9, value * volts]
+            level = value
+    return "[ " + " ".join(f"{value:.6g}" for value in values) + " ]"
+
+
 def periphery_deck(corner):
     """Header, ctrl, both decoders and the 16 column peripheries on their array loads.
 
@@ -333,6 +370,11 @@ def periphery_deck(corner):
     devices and wiring, so each RBL discharges fast. The deck wakes from sleep, reads row 127
     at tWK and row 126 after it: SLEEP to READY, CLK to RWL 127 in the first read, and DOUT
     leaving its 1 in the second. The write port's pins and the data pins stay low.
+
+    The run at the high end alters the supplies and the pin waves in place, because rebuilding
+    the circuit with alterparam would expand its 23,000 equations again (10 to 15 CPU seconds).
+    The cells' .ic stays at the low rail, and they charge to the high one long before the first
+    read: at tt the high end's figures matched a deck built at 1.98 V within 1 ps.
     """
     pattern = stimulus.Pattern(high=HIGH_MIN, low=LOW_MIN, start=WAKE_START + WAKE_TIME)
     pattern.changes["SLEEP"] = [(0.0, 1)]
@@ -342,6 +384,7 @@ def periphery_deck(corner):
     read_again = pattern.cycle(read=ZERO_ROW)
     stop = read_again + 1.5
     switching = ["CLK", "REN", "SLEEP", *(f"RA{bit}" for bit in range(BITS))]
+    waves = dict(pattern.changes, CLK=pattern.clock())
 
     def nets(name, count):
         return " ".join(f"{name}{index}" for index in range(count))
@@ -349,11 +392,10 @@ def periphery_deck(corner):
     wire, access, read_port = array_netlist.WIRE, array_netlist.ACCESS, array_netlist.READ
     coupling = array_netlist.COUPLING
     lines = ["* orolinestore model: wake, CLK to RWL and output hold on the periphery", ""]
-    lines += corner.includes()
+    lines += corner.includes() + supply_lines(SUPPLY_ENDS[0][1])
     lines += ["", ".options klu noopiter", "",
               "VSUP VSUP VSS {vdd}", "RSUP VSUP VDD 1", "VSUPA VSUPA VSS {vdda}", "RSUPA VSUPA VDDA 1",
               "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", "", "* pins, through kit buffers on the bench supply"]
-    waves = dict(pattern.changes, CLK=pattern.clock())
     for pin in switching:
         lines += pattern.source(pin, waves[pin])
         lines.append(f"XB{pin} {pin}_SRC VSS VSS VBUF VBUF {pin} sky130_fd_sc_hd__buf_2")
@@ -393,21 +435,32 @@ def periphery_deck(corner):
         lines += dout_load(f"DOUT{column}", column)
 
     douts = " ".join(f"v(dout{column})" for column in range(COLUMNS))
-    control = [".control", f"save v(clk) v(sleep) v(ready) {douts} v(rwl{ROW}) v(vddp)",
-               f"tran 0.1n {stop:.3f}n 0 0.1n", f"let vhalf = {corner.vdd / 2}", f"let vhold = {corner.vdd * HOLD_LEVEL}",
-               "meas tran asleep when v(sleep)=vhalf fall=1",
-               "meas tran ready when v(ready)=vhalf rise=1",
-               f"meas tran clock when v(clk)=vhalf rise=1 from={read_one - 1:.3f}n",
-               f"meas tran wordline when v(rwl{ROW})=vhalf rise=1 from={read_one - 1:.3f}n",
-               f"meas tran again when v(clk)=vhalf rise=1 from={read_again - 1:.3f}n",
-               f"meas tran latest find v(dout{COLUMN}) at={read_again:.3f}n",
-               "let t_ready_ns = (ready - asleep)*1e9", "let t_ck_wl_ns = (wordline - clock)*1e9",
-               "let dout_before_v = latest", "let earliest = 1"]
-    for column in range(COLUMNS):
-        control += [f"meas tran left when v(dout{column})=vhold fall=1 from={read_again - 1:.3f}n",
-                    "if left < earliest", "  let earliest = left", "end"]
-    control += ["let t_oh_ns = (earliest - again)*1e9"]
-    control += [f'echo "{name} = $&{name}"' for name in ("t_ready_ns", "t_ck_wl_ns", "t_oh_ns", "dout_before_v")]
+    control = [".control", f"save v(clk) v(sleep) v(ready) {douts} v(rwl{ROW}) v(vddp) v(vdd)"]
+    for index, (end, volts) in enumerate(SUPPLY_ENDS):
+        if index:
+            control += [f"alter {source} dc={volts:g}" for source in ("vsup", "vsupa", "vbuf")]
+            control += [f"alter @v{pin.lower()}[pwl] = {pwl_vector(waves[pin], volts)}" for pin in switching]
+        control += [f"tran 0.1n {stop:.3f}n 0 0.1n", f"let vhalf = {volts / 2:g}", f"let vhold = {volts * HOLD_LEVEL:g}",
+                    f"meas tran asleep_{end} when v(sleep)=vhalf fall=1",
+                    f"meas tran ready_{end} when v(ready)=vhalf rise=1",
+                    f"meas tran clock_{end} when v(clk)=vhalf rise=1 from={read_one - 1:.3f}n",
+                    f"meas tran wordline_{end} when v(rwl{ROW})=vhalf rise=1 from={read_one - 1:.3f}n",
+                    f"meas tran again_{end} when v(clk)=vhalf rise=1 from={read_again - 1:.3f}n",
+                    f"meas tran latest_{end} find v(dout{COLUMN}) at={read_again:.3f}n",
+                    f"meas tran rail_{end} find v(vdd) at={WAKE_START:.3f}n",
+                    f"meas tran clock_top_{end} find v(clk) at={read_one + HIGH_MIN / 2:.3f}n"]
+        for column in range(COLUMNS):
+            control.append(f"meas tran left{column}_{end} when v(dout{column})=vhold fall=1 from={read_again - 1:.3f}n")
+        control.append(f"let earliest = left0_{end}")
+        for column in range(1, COLUMNS):
+            control += [f"if left{column}_{end} < earliest", f"  let earliest = left{column}_{end}", "end"]
+        figures = {"t_ready": f"(ready_{end} - asleep_{end})*1e9", "t_ck_wl": f"(wordline_{end} - clock_{end})*1e9",
+                   "t_oh": f"(earliest - again_{end})*1e9"}
+        control += [f"let {name}_{end}_ns = {value}" for name, value in figures.items()]
+        control += [f"let dout_before_{end}_v = latest_{end}", f"let rail_{end}_v = rail_{end}",
+                    f"let clock_top_{end}_v = clock_top_{end}"]
+        control += [f'echo "{name} = $&{name}"' for name in
+                    (*(f"{name}_{end}_ns" for name in figures), f"dout_before_{end}_v", f"rail_{end}_v", f"clock_top_{end}_v")]
     control += [".endc", ".end"]
     return lines + [""] + control
 
@@ -484,81 +537,143 @@ def retention_figures(corner, folder):
     return lowest
 
 
-def parameters(corner):
-    """Every block run at this corner; returns the parameters and the CPU seconds they took."""
-    start = os.times()
-    figures = {}
+def periphery_figures(corner, figures, cpu):
+    """The periphery run's figures at both ends, into figures[end]."""
+    expected = [f"{name}_{end}_{unit}" for end, _ in SUPPLY_ENDS
+                for name, unit in (("t_ready", "ns"), ("t_ck_wl", "ns"), ("t_oh", "ns"), ("dout_before", "v"),
+                                   ("rail", "v"), ("clock_top", "v"))]
+    values, _ = run_deck(corner, "periphery", periphery_deck(corner), expected, cpu)
+    for end, volts in SUPPLY_ENDS:
+        # VDD at the macro and CLK high, each within 1% of the end's rail
+        for name in ("rail", "clock_top"):
+            if abs(values[f"{name}_{end}_v"] - volts) > 0.01 * volts:
+                raise Failed(f"periphery: the run meant for {volts:g} V gave {name} {values[f'{name}_{end}_v']:g} V")
+        if values[f"dout_before_{end}_v"] < HOLD_LEVEL * volts:
+            raise Failed(f"periphery at {volts:g} V: the read of row 127 left DOUT low, so the output hold was not measured")
+        for name in ("t_ready", "t_ck_wl", "t_oh"):
+            figures[end][f"{name}_ns"] = values[f"{name}_{end}_ns"]
+
+
+def parameters(corner, cpu):
+    """Every block run at this corner; returns the figures, those at the supply ends under their end."""
+    figures = {end: {} for end, _ in SUPPLY_ENDS}
 
     folders = {}
+    expected = [f"swept_{end}" for end, _ in SUPPLY_ENDS]
     for name, deck in (("column_sweep", column_sweep_deck), ("sense_sweep", sense_sweep_deck)):
-        _, folders[name] = run_deck(corner, name, deck(corner), ["swept"])
-    values, folders["column_read"] = run_deck(corner, "column_read", column_read_deck(corner), ["wordline_s", "arrival_s"])
-    figures.update(column_figures(corner, folders, values))
+        _, folders[name] = run_deck(corner, name, deck(corner), expected, cpu)
+    expected = [f"{name}_s_{end}" for end, _ in SUPPLY_ENDS for name in ("wordline", "arrival")]
+    values, folders["column_read"] = run_deck(corner, "column_read", column_read_deck(corner), expected, cpu)
+    for end, volts in SUPPLY_ENDS:
+        figures[end].update(column_figures(folders, values, end, volts))
 
-    values, _ = run_deck(corner, "periphery", periphery_deck(corner),
-                         ["t_ready_ns", "t_ck_wl_ns", "t_oh_ns", "dout_before_v"])
-    if values.pop("dout_before_v") < HOLD_LEVEL * corner.vdd:
-        raise Failed("periphery: the read of row 127 left DOUT low, so the output hold was not measured")
+    periphery_figures(corner, figures, cpu)
+
+    values, _ = run_deck(corner, "sleep", sleep_deck(corner), ["i_column_ua", "i_periphery_ua", "vddp_sleep_v"], cpu)
     figures.update(values)
 
-    values, _ = run_deck(corner, "sleep", sleep_deck(corner), ["i_column_ua", "i_periphery_ua", "vddp_sleep_v"])
-    figures.update(values)
-
-    values, folder = run_deck(corner, "retention", retention_deck(corner), ["swept"])
+    values, folder = run_deck(corner, "retention", retention_deck(corner), ["swept"], cpu)
     figures["v_ret_v"] = retention_figures(corner, folder)
-
-    end = os.times()
-    figures["blocks_cpu_s"] = (end.children_user + end.children_system) - (start.children_user + start.children_system)
+    figures["vdd_sleep_v"] = corner.vdd
     return figures
 
 
-PARAMETERS = [
-    ("VDD_RUN_V", "vdd_run_v", "supply of the block runs"),
-    ("T_CK_WL_NS", "t_ck_wl_ns", "CLK pin at 50% to the accessed RWL at 50% (ctrl and read rowdec)"),
-    ("C_RBL_FF", "c_rbl_ff", "RBL charge over the swing VDD to V_M, divided by the swing"),
-    ("V_M_V", "v_m_v", "sense inverter trip point"),
-    ("I_READ_UA", "i_read_ua", "accessed cell's read current, effective over the swing"),
-    ("I_KEEP_UA", "i_keep_ua", "keeper current, effective over the swing"),
-    ("T_SO_DOUT_NS", "t_so_dout_ns", "RBL at V_M to DOUT at 50%, 20 fF and a flip-flop D pin"),
-    ("T_OH_NS", "t_oh_ns", "CLK at 50% to DOUT leaving its old value (output hold)"),
-    ("T_READY_NS", "t_ready_ns", "SLEEP falling to READY at 50%"),
-    ("I_COLUMN_UA", "i_column_ua", "one column's array current in sleep"),
-    ("I_PERIPHERY_UA", "i_periphery_ua", "periphery current in sleep (header off, always-on logic, clamps)"),
-    ("V_RET_V", "v_ret_v", "lowest VDDA at which a cell keeps both states"),
+# (name, unit, about) of each figure taken at both ends, as NAME_LOW_UNIT and NAME_HIGH_UNIT
+SUPPLY_PARAMETERS = [
+    ("T_CK_WL", "NS", "CLK pin at 50% to the accessed RWL at 50% (ctrl and read rowdec)"),
+    ("C_RBL", "FF", "RBL charge over the swing VDD to V_M, divided by the swing"),
+    ("V_M", "V", "sense inverter trip point"),
+    ("I_READ", "UA", "accessed cell's read current, effective over the swing"),
+    ("I_KEEP", "UA", "keeper current, effective over the swing"),
+    ("T_SO_DOUT", "NS", "RBL at V_M to DOUT at 50%, 20 fF and a flip-flop D pin"),
+    ("T_OH", "NS", "CLK at 50% to DOUT leaving its old value (output hold)"),
+    ("T_READY", "NS", "SLEEP falling to READY at 50%"),
 ]
+SLEEP_PARAMETERS = [
+    ("VDD_SLEEP_V", "supply of the sleep and retention runs, the corner's"),
+    ("I_COLUMN_UA", "one column's array current in sleep"),
+    ("I_PERIPHERY_UA", "periphery current in sleep (header off, always-on logic, clamps)"),
+    ("V_RET_V", "lowest VDDA at which a cell keeps both states"),
+]
+DIAGNOSTICS = ["swing_top_v", "column_discharge_ns", "formula_discharge_ns"]
+
+
+def figure_name(name, unit, end):
+    """T_CK_WL, NS, low: the file's T_CK_WL_LOW_NS and the printed t_ck_wl_low_ns."""
+    return f"{name}_{end.upper()}_{unit}"
 
 
 def write_parameters(corner, figures, path):
+    """Writes the parameter file; returns its values as the model reads them, by name."""
+    rows = [(f"VDD_{end.upper()}_V", volts, f"{end} end of the supply range: VDD and VDDA of its block runs")
+            for end, volts in SUPPLY_ENDS]
+    for name, unit, about in SUPPLY_PARAMETERS:
+        rows += [(figure_name(name, unit, end), figures[end][f"{name}_{unit}".lower()], f"{about}, at VDD_{end.upper()}_V")
+                 for end, _ in SUPPLY_ENDS]
+    rows += [(name, figures[name.lower()], about) for name, about in SLEEP_PARAMETERS]
     lines = [f"// Generated by benches/model.py from block runs at {corner.name} (make model); do not edit."]
-    for name, key, about in PARAMETERS:
-        value = figures[key]
+    written = {}
+    for name, value, about in rows:
         text = f"{value:.4g}" if abs(value) >= 1e-3 else f"{value:.3e}"
         if "." not in text and "e" not in text:
             text += ".0"
-        lines.append(f"{f'localparam real {name} = {text};':<42} // {about}")
+        written[name] = float(text)
+        lines.append(f"{f'localparam real {name} = {text};':<44} // {about}")
     path.write_text("\n".join(lines) + "\n")
+    return written
 
 
-def formula_tacc(figures, vdd):
-    return (figures["t_ck_wl_ns"]
-            + figures["c_rbl_ff"] * 1e-15 * (vdd - figures["v_m_v"]) / ((figures["i_read_ua"] - figures["i_keep_ua"]) * 1e-6) * 1e9
-            + figures["t_so_dout_ns"])
+def between(values, name, unit, supply):
+    """The model's interpolation: a figure on the line through its values at the two ends."""
+    (low_end, low), (high_end, high) = SUPPLY_ENDS
+    at_low, at_high = values[figure_name(name, unit, low_end)], values[figure_name(name, unit, high_end)]
+    return at_low + (at_high - at_low) * (supply - low) / (high - low)
 
 
-def run_model(corner):
-    """The model in Icarus at the corner's supplies; returns its access time and rule failures."""
+def formula_tacc(values, vdd, vdda):
+    """tACC from the parameter file's values at these rails, as the model computes it."""
+    def term(name, unit, supply):
+        return between(values, name, unit, supply)
+    net_ua = term("I_READ", "UA", vdda) - term("I_KEEP", "UA", vdd)
+    return (term("T_CK_WL", "NS", vdd) + term("C_RBL", "FF", vdda) * (vdd - term("V_M", "V", vdd)) / net_ua
+            + term("T_SO_DOUT", "NS", vdd))
+
+
+def expectations(values):
+    """The figures that the model's testbench must reproduce at both ends and in the middle."""
+    (low_end, low), (high_end, high) = SUPPLY_ENDS
+    middle = (low + high) / 2
+    return {"tacc_low": formula_tacc(values, low, low), "tacc_middle": formula_tacc(values, middle, middle),
+            "tacc_high": formula_tacc(values, high, high), "middle": middle,
+            "toh_low": values[figure_name("T_OH", "NS", low_end)], "toh_high": values[figure_name("T_OH", "NS", high_end)]}
+
+
+def run_model(corner, values):
+    """The model in Icarus at the corner's rails; returns its access time and rule failures.
+
+    Icarus looks for an include in its working folder before the -I folders, so it runs in the
+    run folder, whose parameter file is the one just written, and its list of includes is checked.
+    """
     image = corner.folder / "model.vvp"
     log = corner.folder / "model.log"
     compile_log = corner.folder / "model_compile.log"
+    included = corner.folder / "model_includes.txt"
     sources = [str(ROOT / "rtl" / "orolinestore.sv"), str(ROOT / "benches" / "model_tb.sv")]
     for source in sources:
         if not Path(source).exists():
             raise Failed(f"model: {source} is missing")
-    result = subprocess.run(["iverilog", "-g2012", "-I", str(corner.folder), "-o", str(image), *sources],
-                            stdout=compile_log.open("w"), stderr=subprocess.STDOUT)
+    included.unlink(missing_ok=True)
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(corner.folder), f"-Minclude={included}", "-o", str(image),
+                             *sources], cwd=corner.folder, stdout=compile_log.open("w"), stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise Failed(f"model: iverilog exit status {result.returncode}, see {compile_log}")
-    result = subprocess.run(["vvp", "-n", str(image), f"+vdd={corner.vdd}", f"+vdda={corner.vdda}"],
+    wanted = (corner.folder / "orolinestore_params.svh").resolve()
+    found = {(corner.folder / line).resolve() for line in included.read_text().split()} if included.exists() else set()
+    if found != {wanted}:
+        raise Failed(f"model: Icarus included {', '.join(map(str, found)) or 'nothing'} in place of {wanted}")
+    plusargs = [f"+vdd={corner.vdd}", f"+vdda={corner.vdda}"]
+    plusargs += [f"+{name}={value:.6f}" for name, value in expectations(values).items()]
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=corner.folder,
                             stdout=log.open("w"), stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
@@ -596,24 +711,49 @@ def access_deck(corner):
     return lines
 
 
+def output_hold(figures):
+    return min(figures[end]["t_oh_ns"] for end, _ in SUPPLY_ENDS)
+
+
 def main():
+    """MODEL_STEPS: all, blocks (the parameter file alone) or hold (the periphery run's output hold alone)."""
     steps = os.environ.get("MODEL_STEPS", "all")
+    cpu = {}
     try:
         corner = Corner()
-        figures = parameters(corner)
-        figures["vdd_run_v"] = corner.vdd
-        write_parameters(corner, figures, corner.folder / "orolinestore_params.svh")
-        names = [key for _, key, _ in PARAMETERS] + ["swing_top_v", "column_discharge_ns", "formula_discharge_ns",
-                                                    "vddp_sleep_v", "blocks_cpu_s"]
-        for key in names:
-            print(f"{key} = {figures[key]:.6g}")
-        print(f"formula_tacc_ns = {formula_tacc(figures, corner.vdd):.6g}")
+        if steps == "hold":
+            figures = {end: {} for end, _ in SUPPLY_ENDS}
+            periphery_figures(corner, figures, cpu)
+            for end, _ in SUPPLY_ENDS:
+                print(f"t_oh_{end}_ns = {figures[end]['t_oh_ns']:.6g}")
+            print(f"t_oh_ns = {output_hold(figures):.6g}")
+            print(f"periphery_cpu_s = {cpu['periphery']:.1f}")
+            return 0
+        if steps not in ("all", "blocks"):
+            raise Failed(f"MODEL_STEPS={steps} is none of all, blocks and hold")
+        figures = parameters(corner, cpu)
+        values = write_parameters(corner, figures, corner.folder / "orolinestore_params.svh")
+        for name, value in values.items():
+            print(f"{name.lower()} = {value:.6g}")
+        for end, _ in SUPPLY_ENDS:
+            for key in DIAGNOSTICS:
+                name, unit = key.rsplit("_", 1)
+                print(f"{name}_{end}_{unit} = {figures[end][key]:.6g}")
+        print(f"vddp_sleep_v = {figures['vddp_sleep_v']:.6g}")
+        print(f"t_oh_ns = {output_hold(figures):.6g}")
+        for name, value in expectations(values).items():
+            if name.startswith("tacc"):
+                print(f"formula_{name}_ns = {value:.6g}")
+        print(f"formula_tacc_ns = {formula_tacc(values, corner.vdd, corner.vdda):.6g}")
+        for name, seconds in cpu.items():
+            print(f"{name}_cpu_s = {seconds:.1f}")
+        print(f"blocks_cpu_s = {sum(cpu.values()):.1f}")
         if steps == "blocks":
             return 0
 
-        tacc_model, rule_failures = run_model(corner)
+        tacc_model, rule_failures = run_model(corner, values)
 
-        run_deck(corner, "access", access_deck(corner), ["tacc_ns", "rail_v", "upset_cells"])
+        run_deck(corner, "access", access_deck(corner), ["tacc_ns", "rail_v", "upset_cells"], cpu)
         access_logs = (corner.folder / "access" / "access.log").read_text()
         cases = [float(value) for value in re.findall(r"^tacc_ns = (\S+)", access_logs, re.MULTILINE)]
         rails = [float(value) for value in re.findall(r"^rail_v = (\S+)", access_logs, re.MULTILINE)]
@@ -625,6 +765,7 @@ def main():
         print(f"rule_failures = {rule_failures:g}")
         print(f"access_tacc_ns = {tacc_transistor:.6g}")
         print(f"access_vdd = {min(rails):.6g}")
+        print(f"access_cpu_s = {cpu['access']:.1f}")
         print(f"access_error_pct = {100 * abs(tacc_model - tacc_transistor) / tacc_transistor:.4g}")
     except Failed as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)

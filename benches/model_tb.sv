@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
-// Testbench of the model: its access time as the access deck measures it, and one case for
-// each rule that makes it return X. Run with +vdd=V +vdda=V at the corner's rails.
+// Testbench of the model: its access time as the access deck measures it, at the corner's
+// rails and against the block runs' figures at both ends of the supply range and in the
+// middle, and one case for each rule that makes it return X.
 module model_tb;
 
   logic        CLK = 1'b0;
@@ -21,6 +22,7 @@ module model_tb;
   orolinestore dut (.*);
 
   localparam logic [15:0] UNKNOWN = 16'hxxxx;
+  localparam real TOLERANCE_NS = 0.002;  // the model's delays land on the 1 ps grid
 
   int failures = 0;
   realtime t_edge;
@@ -68,6 +70,7 @@ module model_tb;
   // sleep after a quiet cycle, and a wake whose first edge comes 16 ns after SLEEP falls
   task automatic sleep();
     idle();
+    #1;
     SLEEP = 1'b1;
     #20;
   endtask
@@ -84,33 +87,96 @@ module model_tb;
   endtask
 
   // access time: read 1 after a read of 0, CLK edge to DOUT settled
-  real tacc_measured = -1.0;
+  real tacc_seen = -1.0;
   logic measuring = 1'b0;
 
   always @(DOUT)
     if (measuring && DOUT === 16'hFFFF) begin
-      tacc_measured = $realtime - t_edge;
+      tacc_seen = $realtime - t_edge;
       measuring = 1'b0;
     end
+
+  // words 126 and 127 must hold 0 and all ones
+  task automatic access_at(input real vdd, input real vdda, output real tacc);
+    rails(vdd, vdda);
+    read(7'd126);
+    tacc_seen = -1.0;
+    measuring = 1'b1;
+    read(7'd127);
+    measuring = 1'b0;
+    tacc = tacc_seen;
+  endtask
+
+  // After a read of all ones, a read of 0 keeps the old DOUT until tOH.
+  task automatic hold_at(input real expected, output logic held, output logic released);
+    WEN = 1'b0;
+    REN = 1'b1;
+    RA = 7'd126;
+    #3;
+    CLK = 1'b1;
+    #(expected - TOLERANCE_NS);
+    held = DOUT === 16'hFFFF;
+    #(2 * TOLERANCE_NS);
+    released = DOUT === UNKNOWN;
+    #(8.0 - expected - TOLERANCE_NS);
+    CLK = 1'b0;
+    #3;
+  endtask
+
+  function automatic logic near(input real measured, input real expected);
+    return measured - expected <= TOLERANCE_NS && expected - measured <= TOLERANCE_NS;
+  endfunction
+
+  // the block runs' figures, passed in by benches/model.py
+  real tacc_measured = -1.0;
+  real tacc_low, tacc_middle, tacc_high;
+  real expected_tacc_low, expected_tacc_middle, expected_tacc_high, middle;
+  real expected_toh_low, expected_toh_high;
+  logic expected_given;
+  logic held, released;
 
   initial begin
     if (!$value$plusargs("vdd=%f", vdd_corner))
       vdd_corner = 1.8;
     if (!$value$plusargs("vdda=%f", vdda_corner))
       vdda_corner = vdd_corner;
+    expected_given = $value$plusargs("tacc_low=%f", expected_tacc_low)
+        && $value$plusargs("tacc_middle=%f", expected_tacc_middle)
+        && $value$plusargs("tacc_high=%f", expected_tacc_high)
+        && $value$plusargs("middle=%f", middle)
+        && $value$plusargs("toh_low=%f", expected_toh_low)
+        && $value$plusargs("toh_high=%f", expected_toh_high);
+    check("expected_figures_given", expected_given);
+    if (!expected_given)
+      middle = (dut.VDD_LOW_V + dut.VDD_HIGH_V) / 2;
     VDD = vdd_corner;
     VDDA = vdda_corner;
     #20;
     wake();
 
-    // access time
+    // access time at the corner's rails
     write(7'd126, 16'h0000);
     write(7'd127, 16'hFFFF);
-    read(7'd126);
-    measuring = 1'b1;
-    read(7'd127);
+    access_at(vdd_corner, vdda_corner, tacc_measured);
     check("read_back", DOUT === 16'hFFFF);
     check("access_time_measured", tacc_measured > 0.0);
+
+    // access time and output hold at both ends of the supply range and in the middle
+    access_at(dut.VDD_LOW_V, dut.VDD_LOW_V, tacc_low);
+    check("tacc_low_end", expected_given && near(tacc_low, expected_tacc_low));
+    hold_at(expected_toh_low, held, released);
+    check("toh_low_end", expected_given && held && released);
+    access_at(dut.VDD_HIGH_V, dut.VDD_HIGH_V, tacc_high);
+    check("tacc_high_end", expected_given && near(tacc_high, expected_tacc_high));
+    hold_at(expected_toh_high, held, released);
+    check("toh_high_end", expected_given && held && released);
+    access_at(middle, middle, tacc_middle);
+    check("tacc_middle", expected_given && near(tacc_middle, expected_tacc_middle));
+    check("tacc_falls_with_vdd", tacc_low > tacc_middle && tacc_middle > tacc_high);
+    $display("model.tacc_low_ns = %0.4f", tacc_low);
+    $display("model.tacc_middle_ns = %0.4f", tacc_middle);
+    $display("model.tacc_high_ns = %0.4f", tacc_high);
+    rails(vdd_corner, vdda_corner);
 
     // write and read of different words in one cycle
     write(7'd1, 16'h5555);
@@ -124,11 +190,11 @@ module model_tb;
     RA = 7'd1;
     #3;
     CLK = 1'b1;
-    #(dut.T_OH_NS - 0.05);
+    #(dut.t_oh_ns - 0.05);
     check("old_data_until_toh", DOUT === 16'hAAAA);
     #0.1;
     check("x_after_toh", DOUT === UNKNOWN);
-    #(tacc_measured - dut.T_OH_NS - 0.1);
+    #(tacc_measured - dut.t_oh_ns - 0.1);
     check("x_until_tacc", DOUT === UNKNOWN);
     #0.1;
     check("data_at_tacc", DOUT === 16'h5555);
@@ -288,6 +354,29 @@ module model_tb;
     wake();
     read(7'd127);
     check("retention_below_vret", DOUT === UNKNOWN && word(6) === UNKNOWN);
+
+    // sleep entry: a quiet cycle keeps every word, and a write just before SLEEP rises,
+    // with WEN still high or just dropped, spoils them all
+    write(7'd20, 16'h2020);
+    write(7'd21, 16'h2121);
+    sleep();
+    wake();
+    read(7'd20);
+    check("sleep_after_quiet_cycle", DOUT === 16'h2020 && word(21) === 16'h2121);
+    write(7'd22, 16'h2222);
+    #1;
+    SLEEP = 1'b1;
+    #20;
+    check("sleep_with_write_enable_high", word(20) === UNKNOWN && word(21) === UNKNOWN && word(22) === UNKNOWN);
+    wake();
+    write(7'd20, 16'h2020);
+    write(7'd21, 16'h2121);
+    WEN = 1'b0;
+    #1;
+    SLEEP = 1'b1;
+    #20;
+    check("sleep_one_ns_after_write", word(20) === UNKNOWN && word(21) === UNKNOWN);
+    wake();
 
     $display("model.tacc_ns = %0.4f", tacc_measured);
     $display("model.twake_ns = %0.4f", dut.twake_ns);

@@ -2,10 +2,12 @@
 
 // Timed real-number model of the orolinestore macro, for a chip's simulations.
 // Both ports sample on the rising CLK edge, a write lands at that edge, and a read keeps
-// the old DOUT until tOH, then drives X until tACC, computed from the block figures of
-// the corner in orolinestore_params.svh and the VDD pin. Anything the macro does not
+// the old DOUT until tOH, then drives X until tACC. Each timing figure comes from block runs
+// of the corner at both ends of the supply range (orolinestore_params.svh) and is taken on
+// the straight line between them at the VDD and VDDA pins. Anything the macro does not
 // guarantee (bad rails, short clock phases, early or colliding accesses, setup and hold
-// misses, X or Z on a control pin) drives X onto DOUT and onto every word it could reach.
+// misses, sleep without a quiet cycle, X or Z on a control pin) drives X onto DOUT and onto
+// every word it could reach.
 module orolinestore (
   input  logic        CLK,
   input  logic        WEN,
@@ -31,6 +33,7 @@ module orolinestore (
   localparam real T_WK_NS = 15.0;
   localparam real T_SU_NS = 0.25;
   localparam real T_H_NS = 0.2;
+  localparam real T_QUIET_NS = T_CKH_MIN_NS + T_CKL_MIN_NS;
 
   localparam int WORDS = 128;
   localparam int BITS = 16;
@@ -40,19 +43,60 @@ module orolinestore (
   logic [WORDS*BITS-1:0] array = {WORDS*BITS{1'bx}};
 
   // the model's equations
-  function automatic real access_time(input real vdd);
-    if (I_READ_UA <= I_KEEP_UA)
-      return 1.0e6;
-    return T_CK_WL_NS + C_RBL_FF * (vdd - V_M_V) / (I_READ_UA - I_KEEP_UA) + T_SO_DOUT_NS;
+  function automatic real between(input real low, input real high, input real supply);
+    return low + (high - low) * (supply - VDD_LOW_V) / (VDD_HIGH_V - VDD_LOW_V);
   endfunction
 
-  real tacc_ns = access_time(VDD_RUN_V);
-  real twake_ns = T_WK_NS + access_time(VDD_RUN_V);
+  // the array's own figures follow VDDA, the periphery's VDD
+  function automatic real t_ck_wl(input real vdd);
+    return between(T_CK_WL_LOW_NS, T_CK_WL_HIGH_NS, vdd);
+  endfunction
+
+  function automatic real c_rbl(input real vdda);
+    return between(C_RBL_LOW_FF, C_RBL_HIGH_FF, vdda);
+  endfunction
+
+  function automatic real v_m(input real vdd);
+    return between(V_M_LOW_V, V_M_HIGH_V, vdd);
+  endfunction
+
+  function automatic real i_read(input real vdda);
+    return between(I_READ_LOW_UA, I_READ_HIGH_UA, vdda);
+  endfunction
+
+  function automatic real i_keep(input real vdd);
+    return between(I_KEEP_LOW_UA, I_KEEP_HIGH_UA, vdd);
+  endfunction
+
+  function automatic real t_so(input real vdd);
+    return between(T_SO_DOUT_LOW_NS, T_SO_DOUT_HIGH_NS, vdd);
+  endfunction
+
+  // fF times V over uA is ns
+  function automatic real access_time(input real vdd, input real vdda);
+    if (i_read(vdda) <= i_keep(vdd))
+      return 1.0e6;
+    return t_ck_wl(vdd) + c_rbl(vdda) * (vdd - v_m(vdd)) / (i_read(vdda) - i_keep(vdd)) + t_so(vdd);
+  endfunction
+
+  function automatic real output_hold(input real vdd);
+    return between(T_OH_LOW_NS, T_OH_HIGH_NS, vdd);
+  endfunction
+
+  function automatic real ready_time(input real vdd);
+    return between(T_READY_LOW_NS, T_READY_HIGH_NS, vdd);
+  endfunction
+
+  // figures at the present rails, for a testbench to read
+  real tacc_ns;
+  real twake_ns;
+  real t_oh_ns;
   real isleep_ua = 16 * I_COLUMN_UA + I_PERIPHERY_UA;
 
   initial
-    if (T_READY_NS > T_WK_NS)
-      $display("orolinestore: READY rises %0.2f ns after SLEEP falls, later than tWK", T_READY_NS);
+    if (T_READY_LOW_NS > T_WK_NS || T_READY_HIGH_NS > T_WK_NS)
+      $display("orolinestore: READY rises %0.2f ns after SLEEP falls, later than tWK",
+               T_READY_LOW_NS > T_READY_HIGH_NS ? T_READY_LOW_NS : T_READY_HIGH_NS);
 
   // state
   logic    asleep = 1'bx;
@@ -194,8 +238,8 @@ module orolinestore (
 
     if (cycle_read) begin
       token++;
-      read_delay_ns = access_time(VDD);
-      hold_fire <= #(T_OH_NS) token;
+      read_delay_ns = access_time(VDD, VDDA);
+      hold_fire <= #(output_hold(VDD)) token;
       access_fire <= #(read_delay_ns) token;
     end
   endtask
@@ -311,12 +355,19 @@ module orolinestore (
     @(CLK);
   end
 
+  // Sleep entry needs a quiet cycle: CLK low, and WEN and REN low for the shortest cycle
+  // before SLEEP rises. Without one, the clamps and the VDDP discharge can meet an access or
+  // a wordline on its way up, so no word is kept.
+  function automatic logic quiet();
+    return CLK === 1'b0 && WEN === 1'b0 && REN === 1'b0
+        && $realtime - t_wen >= T_QUIET_NS && $realtime - t_ren >= T_QUIET_NS;
+  endfunction
+
   // sleep and wake
   task automatic sleep_event();
     if (SLEEP === 1'b1) begin
-      // a write still in its high phase is cut off by the clamps
-      if (asleep === 1'b0 && CLK !== 1'b0)
-        spoil_write();
+      if (asleep === 1'b0 && !quiet())
+        array = {WORDS*BITS{1'bx}};
       asleep = 1'b1;
       ready_state = 1'b0;
       ready_token++;
@@ -331,7 +382,7 @@ module orolinestore (
         ready_state = 1'b0;
         t_wake = $realtime;
         ready_token++;
-        ready_fire <= #(T_READY_NS) ready_token;
+        ready_fire <= #(ready_time(VDD)) ready_token;
         if (!rails_good())
           spoil_read();
       end
@@ -356,6 +407,9 @@ module orolinestore (
 
   // rails: DOUT is X while they are out of bounds, and the array is lost below V_RET
   task automatic rail_event();
+    tacc_ns = access_time(VDD, VDDA);
+    twake_ns = T_WK_NS + tacc_ns;
+    t_oh_ns = output_hold(VDD);
     if (VDDA < V_RET_V)
       array = {WORDS*BITS{1'bx}};
     if (!rails_good()) begin
