@@ -123,17 +123,19 @@ datasheet-figures: netlists tile
 # The model's parameters at each corner in rtl/params, committed: the model bench's block
 # runs alone (MODEL_STEPS=blocks), one run folder and one core a corner. signoff sim exits
 # non-zero there because the model's rows get no figure, so the parameter file is the test.
+# The rebuilt check holds the committed files to those that CI's model bench writes.
 MODEL_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
 MODEL_PARAMS := $(foreach corner,$(MODEL_CORNERS),rtl/params/$(corner)/orolinestore_params.svh)
+MODEL_INPUTS := benches/model.py benches/stimulus.py spice/array.py spice/rowdec.py layout/tile.tcl \
+	spice/bitcell.spice spice/rowdec.spice spice/wdrv.spice spice/rsense.spice spice/header.spice \
+	spice/ctrl.spice signoff/orolinestore.toml signoff/orolinestore.limits.toml
 
 model: netlists tile
 	$(MAKE) -j $(JOBS) model-runs
 
 model-runs: $(MODEL_PARAMS)
 
-rtl/params/%/orolinestore_params.svh: benches/model.py benches/stimulus.py spice/array.py \
-		spice/bitcell.spice spice/rowdec.spice spice/wdrv.spice spice/rsense.spice spice/header.spice \
-		spice/ctrl.spice
+rtl/params/%/orolinestore_params.svh: $(MODEL_INPUTS)
 	@mkdir -p build
 	-MODEL_STEPS=blocks signoff sim $(CONFIG) model --corner $* -j 1 --out build/model/$* > build/model.$*.log 2>&1
 	@test -s build/model/$*/spec/model/$*/orolinestore_params.svh || { tail -5 build/model.$*.log; exit 1; }
