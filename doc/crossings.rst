@@ -156,3 +156,39 @@ The first pass of the crossings found two faults in the benches, and both are me
 operating point that left stored cells flipped at ff_cold and fs_cold, and a leakage bench
 whose DC figures came from a plain op at sf_low (failure note "Operating point that leaves
 stored cells flipped"). The figures above are from the runs after the fix.
+
+The output hold
+---------------
+
+tOH was left out of the crossing runs above. It was taken afterwards from the model
+bench's periphery run, which simulates the periphery blocks as schematic with the drawn
+cells of row 127, at 1.62 V and at 1.98 V for the corner's process and temperature. The
+runs of 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Run as
+     - tOH, ns
+   * - ff_cold: fast, 1.98 V, -20 C
+     - ``MODEL_STEPS=blocks signoff sim signoff/orolinestore.toml model --corner ff_hot --at temp=-20 -j 1``
+     - 0.253
+   * - sf_cold: fast NMOS, slow PMOS, 1.98 V, -20 C
+     - ``signoff sim signoff/orolinestore.toml model_hold --corner sf_hot --at temp=-20 -j 1``
+     - 0.296
+   * - ff_low: fast, 1.62 V, 85 C
+     - the model bench at ff_hot, its run at 1.62 V
+     - 0.388
+   * - sf_low: fast NMOS, slow PMOS, 1.62 V, 85 C
+     - the model bench at sf_hot, its run at 1.62 V
+     - 0.438
+
+The shortest of the CI corners is 0.274 ns at ff_hot. ff_cold is shorter, 3 ps over the
+0.25 ns DOUT minimum delay that the controller's flow takes, so it has a row of its own,
+output_hold_time_cold, at ff_hot with the temperature at -20 C. Its bench, model_hold,
+runs the periphery deck alone (94 CPU seconds), because the whole model bench would also
+run the access deck on the full macro, whose operating point at fast NMOS and -20 C takes
+more than 20 CPU minutes. ss_hot and fs_cold were not run for tOH. Both have slow NMOS,
+and the two CI corners with slow NMOS give the longest tOH (0.362 ns at ss_cold and
+0.336 ns at fs_hot, each the shorter of its two supply ends).

@@ -192,8 +192,10 @@ pins at 50% (setup_hold bench). The model's figures come from block runs at each
      - model, tWK + tACC
 
 The crossings of the ranges that CI does not run were run once with the access and wake
-benches (doc/crossings.rst). None is slower than ss_cold. tOH, tSU and tH were not run at
-the crossings.
+benches (doc/crossings.rst). None is slower than ss_cold. tSU and tH were not run at the
+crossings. tOH was run at the fast, cold crossing (ff, 1.98 V, -20 C), where it is shortest:
+0.253 ns from the model bench's periphery run (model_hold bench, row output_hold_time_cold),
+against 0.274 ns at ff_hot.
 
 .. list-table:: Timing at the crossings (extracted cells)
    :header-rows: 1
@@ -307,10 +309,13 @@ The model
 rtl/orolinestore.sv is a timed model with real-valued VDD and VDDA for a chip's
 simulations. Its access time is
 
-    tACC = tCK_WL + C_RBL (VDD - V_M) / (I_READ - I_KEEP) + tSO_DOUT
+    tACC = tCK_WL(VDD) + C_RBL(VDDA) (VDD - V_M(VDD)) / (I_READ(VDDA) - I_KEEP(VDD)) + tSO_DOUT(VDD)
 
-with every term from a block run at the corner, in rtl/params/CORNER/orolinestore_params.svh
-(``make model``). Compile it with that folder on the include path, for example
+where every term comes from block runs at the corner's process and temperature at 1.62 V
+and 1.98 V, in rtl/params/CORNER/orolinestore_params.svh (``make model``), and is taken on
+the straight line between the two at the model's rails. tOH and the delay of READY follow
+VDD the same way, so the model's access time falls as VDD rises at every corner. Compile it
+with that folder on the include path, for example
 ``iverilog -g2012 -I rtl/params/ss_cold rtl/orolinestore.sv``. doc/model.rst lists the
 parameters and how each is measured.
 
@@ -341,6 +346,9 @@ The model drives X wherever the macro gives no guarantee:
      - DOUT
    * - X or Z on SLEEP or CLK
      - READY, DOUT, and every word that an enabled write port could reach
+   * - SLEEP rising while CLK is high, or less than 14 ns (tCKH + tCKL) after WEN or REN
+       last changed, or with either of them high
+     - every word
 
 DOUT is 0 in sleep, as on the transistors. The model's bench runs one case for each line of
 this table (model bench, row model_rules).
