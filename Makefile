@@ -13,12 +13,12 @@ GENERATED := spice/array.spice spice/orolinestore.spice spice/rowdec.spice \
 	spice/tile.spice spice/usual_column.spice benches/tile_rbl.sp benches/tile_usual.sp \
 	benches/function.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp \
 	benches/leakage.sp benches/droop.sp benches/readmc.sp benches/wake_high.sp benches/readport.sp \
-	benches/setup_hold.sp benches/wake_plot.sp benches/linebuffer.sp
+	benches/setup_hold.sp benches/wake_plot.sp benches/linebuffer.sp spice/wiring.txt
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists check-generated function sim test tile tile-plot crossings crossing-runs \
+.PHONY: all netlists check-generated function sim test tile tile-plot wiring crossings crossing-runs \
 	plot-runs datasheet-plots datasheet-figures model model-runs clean
 
 all: netlists
@@ -32,8 +32,8 @@ netlists:
 	$(PYTHON) benches/setup_hold.py
 	$(PYTHON) benches/tile_rbl.py
 
-# the committed netlists and decks are the ones that the scripts write
-check-generated: netlists
+# the committed netlists, decks and wiring table are the ones that the scripts write
+check-generated: netlists wiring
 	git diff --exit-code -- $(GENERATED)
 
 # the bitcells, the 16 x 16 tile and the usual-port column, in build/layout
@@ -41,6 +41,16 @@ tile:
 	mkdir -p build
 	$(MAGIC) layout/tile.tcl </dev/null >build/tile.log 2>&1 || { tail -20 build/tile.log; exit 1; }
 	@test -s build/layout/tile.gds -a -s build/layout/usual_column.gds || { tail -20 build/tile.log; exit 1; }
+
+# spice/wiring.txt, committed: the drawn tile's wiring a cell at the kit's nominal, high and
+# low extraction styles, from which every wire load takes its corner's factor
+WIRING_STYLES := nominal hrhc lrlc
+
+wiring: tile
+	for style in $(WIRING_STYLES); do \
+		WIRING_STYLE=$$style $(MAGIC) layout/wiring.tcl </dev/null >build/wiring.$$style.log 2>&1 \
+			|| { tail -20 build/wiring.$$style.log; exit 1; }; done
+	$(PYTHON) layout/wiring.py
 
 # doc/tile.png, committed
 tile-plot: tile
