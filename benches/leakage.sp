@@ -1,6 +1,7 @@
 * orolinestore read current against the leakage of a column
 * Written by benches/stimulus.py; edit that script, not this file.
 
+.include ../spice/wiring.spice
 .include ../spice/bitcell.spice
 .include ../spice/rsense.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -567,6 +568,9 @@ Xc126 VSS VSS WBLc WBLBc CELLSC VDDA VSS bitcell
 .ic v(xc126.q)={1*vdda} v(xc126.qb)={0*vdda}
 Xc127 VSS RWLACC WBLc WBLBc RBLC VDDA VSS bitcell
 .ic v(xc127.q)={0*vdda} v(xc127.qb)={1*vdda}
+* RBL wiring of the drawn cells at the corner (spice/wiring.txt)
+Cdc RBLC VSS {(wire_rbl-1)*0.468f}
+Cdccells CELLSC VSS {(wire_rbl-1)*59.436f}
 
 .control
 * VCELLS carries what the 127 unaccessed cells draw, their own wiring included

@@ -168,9 +168,9 @@ def column_lines(corner, sense):
         lines.append(f"Xc{row} VSS {wordline_net} WBL WBLB COL VDDA VSS bitcell")
         lines.append(f".ic v(xc{row}.q)={{vdda}} v(xc{row}.qb)=0")
         lines.append(f".nodeset v(xc{row}.q)={{vdda}} v(xc{row}.qb)=0")
-    share = array_netlist.COUPLING * ROWS / 2
-    lines += ["* coupling to the write bitlines beside it, as in the array",
-              f"CCB COL WBLB {share:.2f}f", f"CCN COL WBL {share:.2f}f", ""]
+    lines += ["* the drawn cells carry their own wiring and coupling at the nominal style, and take the",
+              "* corner's change here (spice/wiring.txt)",
+              f"CWIRE COL VSS {array_netlist.wiring('RBL', drawn=ROWS)}", ""]
     if sense:
         lines += sense_lines()
     return lines
@@ -346,8 +346,8 @@ def periphery_deck(corner):
     def nets(name, count):
         return " ".join(f"{name}{index}" for index in range(count))
 
-    wire, access, read_port = array_netlist.WIRE, array_netlist.ACCESS, array_netlist.READ
-    coupling = array_netlist.COUPLING
+    access, read_port = array_netlist.ACCESS, array_netlist.READ
+    wiring, coupling = array_netlist.wiring, array_netlist.coupling
     lines = ["* orolinestore model: wake, CLK to RWL and output hold on the periphery", ""]
     lines += corner.includes()
     lines += ["", ".options klu noopiter", "",
@@ -372,22 +372,26 @@ def periphery_deck(corner):
     for column in range(COLUMNS):
         lines.append(f"Xr{ROW}c{column} WWL{ROW} RWL{ROW} WBL{column} WBLB{column} RBL{column} VDDA VSS bitcell")
         lines.append(f".ic v(xr{ROW}c{column}.q)={{vdda}} v(xr{ROW}c{column}.qb)=0")
-    lines += ["", "* the other rows as the array's load devices and wiring"]
+    lines += ["", "* the other rows as the array's load devices, and the wiring at the corner as in the array"]
     for row in range(ROWS):
         if row != ROW:
             lines.append(f"XLW{row} VSS WWL{row} VSS VSS sky130_fd_pr__nfet_01v8 {access} m={2 * COLUMNS}")
             lines.append(f"XLR{row} VSS RWL{row} VSS VSS sky130_fd_pr__nfet_01v8 {read_port} m={COLUMNS}")
-            lines.append(f"CWWL{row} WWL{row} VSS {wire['WWL'] * COLUMNS:.1f}f")
-            lines.append(f"CRWL{row} RWL{row} VSS {wire['RWL'] * COLUMNS:.1f}f")
+    for row in range(ROWS):
+        loads, drawn = (0, COLUMNS) if row == ROW else (COLUMNS, 0)
+        for line in ("WWL", "RWL"):
+            lines.append(f"C{line}{row} {line}{row} VSS {wiring(line, loads, drawn, coupled=(line,))}")
     for column in range(COLUMNS):
         for line, device in (("WBL", access), ("WBLB", access), ("RBL", read_port)):
             lines.append(f"XL{line}{column} {line}{column} VSS VSS VSS sky130_fd_pr__nfet_01v8 {device} m={ROWS - 1}")
-        lines.append(f"CWBL{column} WBL{column} VSS {wire['WBL'] * (ROWS - 1):.1f}f")
-        lines.append(f"CWBLB{column} WBLB{column} VSS {wire['WBLB'] * (ROWS - 1):.1f}f")
-        lines.append(f"CRBL{column} RBL{column} VSS {(wire['RBL'] - coupling) * (ROWS - 1):.1f}f")
-        share = coupling * ROWS / 2
-        lines.append(f"CCB{column} RBL{column} WBLB{column} {share:.2f}f")
-        lines.append(f"CCN{column} RBL{column} {'WBL' + str(column + 1) if column + 1 < COLUMNS else 'VSS'} {share:.2f}f")
+        lines.append(f"CWBL{column} WBL{column} VSS {wiring('WBL', ROWS - 1, 1)}")
+        lines.append(f"CWBLB{column} WBLB{column} VSS {wiring('WBLB', ROWS - 1, 1, coupled=('WBLB',))}")
+        lines.append(f"CRBL{column} RBL{column} VSS {wiring('RBL', ROWS - 1, 1, coupled=('RWL', 'WWL', 'WBLB'))}")
+        lines.append(f"CCB{column} RBL{column} WBLB{column} {coupling('WBLB', ROWS - 1)}")
+        for row in range(ROWS):
+            if row != ROW:
+                lines.append(f"CCR{row}c{column} RBL{column} RWL{row} {coupling('RWL')}")
+                lines.append(f"CCW{row}c{column} RBL{column} WWL{row} {coupling('WWL')}")
     lines += ["", "* each DOUT drives 20 fF and the D pin of a flip-flop"]
     for column in range(COLUMNS):
         lines += dout_load(f"DOUT{column}", column)

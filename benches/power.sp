@@ -1,6 +1,7 @@
 * orolinestore supply-power testbench
 * Written by benches/stimulus.py; edit that script, not this file.
 
+.include ../spice/wiring.spice
 .include ../spice/bitcell.spice
 .include ../spice/rowdec.spice
 .include ../spice/wdrv.spice
@@ -16,7 +17,9 @@
 * KLU: on the macro's matrix it takes a time step several times faster than SPARSE.
 * noopiter: the plain Newton start never converges against the stored data, so go
 * straight to gmin stepping (the same operating point in half the iterations).
-.options klu noopiter
+* gminsteps=20: the fixed ladder of 20 steps finds the same point as the dynamic
+* stepping (every node within 50 mV at ss_cold) in about half its CPU time.
+.options klu noopiter gminsteps=20
 
 * supplies: the macro's through 1 ohm, the bench buffers' on their own
 VSUP VSUP VSS {vdd}
@@ -314,5 +317,16 @@ meas tran read1 integ drawn from=64.000n to=84.000n
 meas tran read3 integ drawn from=104.000n to=124.000n
 let read_energy_pj = (read1 + read3)/2*1e12
 echo "read_energy_pj = $&read_energy_pj"
+let write_peak = 0
+meas tran drawn_peak min i(vsup) from=44.000n to=64.000n
+if drawn_peak < 0 - write_peak
+  let write_peak = 0 - drawn_peak
+end
+meas tran drawn_peak min i(vsup) from=84.000n to=104.000n
+if drawn_peak < 0 - write_peak
+  let write_peak = 0 - drawn_peak
+end
+let write_peak_ma = write_peak*1e3
+echo "write_peak_ma = $&write_peak_ma"
 .endc
 .end

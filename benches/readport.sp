@@ -1,6 +1,7 @@
 * orolinestore read-port comparison: a read of 1 against 127 zeros
 * Written by benches/stimulus.py; edit that script, not this file.
 
+.include ../spice/wiring.spice
 .include ../spice/bitcell.spice
 .include ../spice/bitcell_usual.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -280,6 +281,8 @@ Xr126 VSS VSS WBLr WBLBr RBLr VDDA VSS bitcell
 .ic v(xr126.q)={0*vdda} v(xr126.qb)={1*vdda}
 Xr127 VSS RWLACC WBLr WBLBr RBLr VDDA VSS bitcell
 .ic v(xr127.q)={1*vdda} v(xr127.qb)={0*vdda}
+* RBL wiring of the drawn cells at the corner (spice/wiring.txt)
+Cdr RBLr VSS {(wire_rbl-1)*59.904f}
 
 * usual port: row 127 holds 1, the other 127 hold 0
 Xupre RBLu PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -541,6 +544,8 @@ Xu126 VSS VSS WBLu WBLBu RBLu VDDA VSS bitcell_usual
 .ic v(xu126.q)={0*vdda} v(xu126.qb)={1*vdda}
 Xu127 VSS RWLACC WBLu WBLBu RBLu VDDA VSS bitcell_usual
 .ic v(xu127.q)={1*vdda} v(xu127.qb)={0*vdda}
+* RBL wiring of the drawn cells at the corner (spice/wiring.txt)
+Cdu RBLu VSS {(wire_rbl-1)*59.904f}
 
 .control
 save v(vdd) v(rwlacc) v(rblr) v(rblu)

@@ -102,7 +102,7 @@ def deck():
     lines = ["* orolinestore setup and hold testbench",
              "* Written by benches/setup_hold.py; edit that script, not this file.",
              "* The input latches and the phase generator with the loads that they drive in the macro.", ""]
-    lines += [f".include ../spice/{block}.spice" for block in ("ctrl", "rowdec", "wdrv", "header")]
+    lines += [f".include ../spice/{block}.spice" for block in ("wiring", "ctrl", "rowdec", "wdrv", "header")]
     lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8"]
     lines += [f".param {name}=0" for name, *_ in cases()]
 

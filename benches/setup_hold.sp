@@ -2,6 +2,7 @@
 * Written by benches/setup_hold.py; edit that script, not this file.
 * The input latches and the phase generator with the loads that they drive in the macro.
 
+.include ../spice/wiring.spice
 .include ../spice/ctrl.spice
 .include ../spice/rowdec.spice
 .include ../spice/wdrv.spice

@@ -6,6 +6,7 @@ launch every input 0.5 ns after the rising edge of CLK, and check DOUT in ngspic
 language, so every deck runs as it is, with or without this script.
 """
 
+import importlib.util
 from pathlib import Path
 
 ROWS, COLUMNS, BITS = 128, 16, 7
@@ -19,6 +20,10 @@ CHECKERBOARD = 0x5555
 COVER = [(group << 4) | (((group + 1) % 4) << 2) | (group % 4) for group in range(8)]
 
 HERE = Path(__file__).parent
+# spice/array.py shares its name with a standard module, so it is loaded by path
+_spec = importlib.util.spec_from_file_location("array_netlist", HERE.parent / "spice" / "array.py")
+array_netlist = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(array_netlist)
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BLOCKS = ["bitcell", "rowdec", "wdrv", "rsense", "header", "ctrl", "array", "orolinestore"]
 
@@ -112,12 +117,14 @@ class Pattern:
 def harness(title, notes=()):
     """Title, includes, supplies, the macro and its output loads."""
     lines = [f"* {title}", *notes, ""]
-    lines += [f".include ../spice/{block}.spice" for block in BLOCKS]
+    lines += [f".include ../spice/{block}.spice" for block in ["wiring", *BLOCKS]]
     lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", ""]
     lines += ["* KLU: on the macro's matrix it takes a time step several times faster than SPARSE.",
               "* noopiter: the plain Newton start never converges against the stored data, so go",
               "* straight to gmin stepping (the same operating point in half the iterations).",
-              ".options klu noopiter", ""]
+              "* gminsteps=20: the fixed ladder of 20 steps finds the same point as the dynamic",
+              "* stepping (every node within 50 mV at ss_cold) in about half its CPU time.",
+              ".options klu noopiter gminsteps=20", ""]
     lines += ["* supplies: the macro's through 1 ohm, the bench buffers' on their own",
               "VSUP VSUP VSS {vdd}", "RSUP VSUP VDD 1", "VSUPA VSUPA VSS {vdda}", "RSUPA VSUPA VDDA 1",
               "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", ""]
@@ -162,7 +169,7 @@ def held(cells, counter):
 
 def none_background(cells):
     """stored_cells with None for the background, whose value the deck's parameter sets."""
-    return [(row, column, None if row not in (ROW, ZERO_ROW) else bit) for row, column, bit in cells]
+    return [(row, column, None if row not in (ROW, ONE_ROW, ZERO_ROW) else bit) for row, column, bit in cells]
 
 
 def stored_cells(memory, background):
@@ -190,10 +197,12 @@ def check_lines(samples):
 
 def function():
     # Run at the datasheet's shortest clock high and low times.
-    pattern, memory, samples = Pattern(high=HIGH_MIN, low=LOW_MIN), {}, []
-    initial_memory = {row: 0x0F0F for row in [ROW, *COVER]}
+    pattern, memory, samples = Pattern(high=HIGH_MIN, low=LOW_MIN, start=PREROLL), {}, []
+    # Row 127 takes the last cover row's place: its A[6:4] of 7 drives that row's PC line, and
+    # its A[3:2] and A[1:0] of 3 are values that the other cover rows also give.
+    rows = [ROW, *COVER[:-1]]
+    initial_memory = {row: 0x0F0F for row in rows}
     memory.update(initial_memory)
-    rows = [ROW, *COVER]
 
     def read_back(edge, row):
         sample = edge + pattern.period - 0.3
@@ -253,6 +262,8 @@ def function():
     lines += check_lines(samples[:before_wake])
     lines += ["* the retention check counts only from a collapsed VDDP",
               "let vddp_sleep = 1", f"meas tran vddp_sleep min v(xdut.vddp) from={sleep_at:.3f}n to={wake_at:.3f}n",
+              "let collapsed = 1", f"meas tran collapsed when v(xdut.vddp)=0.1 fall=1 from={sleep_at:.3f}n",
+              f"let vddp_collapse_ns = (collapsed - {sleep_at}e-9)*1e9",
               "if vddp_sleep > 0.1", f"  let errors = errors + {len(samples) - before_wake}", "else"]
     lines += ["  " + line for line in check_lines(samples[before_wake:])]
     lines += ["end", "* a write wordline that rises in the sleep or the wake counts as an error",
@@ -261,7 +272,7 @@ def function():
         lines += ["let peak = vrail", f"meas tran peak max {wordline} from={sleep_at:.3f}n to={first_read:.3f}n",
                   "if peak > wwl_peak", "  let wwl_peak = peak", "end",
                   "if peak > 0.1*vrail", "  let errors = errors + 1", "end"]
-    lines += ['echo "vddp_sleep_v = $&vddp_sleep"', 'echo "wwl_peak_v = $&wwl_peak"',
+    lines += ['echo "vddp_sleep_v = $&vddp_sleep"', 'echo "vddp_collapse_ns = $&vddp_collapse_ns"', 'echo "wwl_peak_v = $&wwl_peak"',
               'echo "errors = $&errors"', ".endc", ".end", ""]
     return lines
 
@@ -277,7 +288,7 @@ def leakage():
     """Read current, keeper and the leakage of 127 cells: in DC, and just after a read of 1."""
     lines = [f"* orolinestore read current against the leakage of a column",
              "* Written by benches/stimulus.py; edit that script, not this file.", ""]
-    lines += [f".include ../spice/{block}.spice" for block in ("bitcell", "rsense")]
+    lines += [f".include ../spice/{block}.spice" for block in ("wiring", "bitcell", "rsense")]
     lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", "", *GEAR, "",
               "* supplies; every RBL held at the precharge level, write bitlines precharged",
               "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0",
@@ -359,6 +370,17 @@ def column_cells(prefix, cell, rbl, cells, data, wordlines, lines):
         net = rbl if wordlines[row] == "RWLACC" else cells
         lines.append(f"X{prefix}{row} VSS {wordlines[row]} WBL{prefix} WBLB{prefix} {net} VDDA VSS {cell}")
         lines.append(f".ic v(x{prefix}{row}.q)={{{data[row]}*vdda}} v(x{prefix}{row}.qb)={{{1 - data[row]}*vdda}}")
+    accessed = wordlines.count("RWLACC")
+    lines += [f"* RBL wiring of the drawn cells at the corner (spice/wiring.txt)",
+              *drawn_wiring(prefix, rbl, accessed if cells != rbl else ROWS)]
+    if cells != rbl:
+        lines += drawn_wiring(f"{prefix}cells", cells, ROWS - accessed)
+
+
+def drawn_wiring(name, net, count):
+    """The corner's change of RBL wiring on count drawn cells, which signoff extracts at the
+    nominal style. The usual-port cell shares the reconfigured cell's tracks, so it takes the same."""
+    return [f"Cd{name} {net} VSS {array_netlist.wiring('RBL', drawn=count)}"] if count else []
 
 
 def column_controls(controls, lines):
@@ -374,7 +396,7 @@ def droop():
     """Both read ports on 128-cell columns: RBL at the accessed RWL edge and over 10 ns after it."""
     lines = ["* orolinestore read-port comparison: RBL with the precharge off",
              "* Written by benches/stimulus.py; edit that script, not this file.", ""]
-    lines += [f".include ../spice/{block}.spice" for block in ("bitcell", "bitcell_usual")]
+    lines += [f".include ../spice/{block}.spice" for block in ("wiring", "bitcell", "bitcell_usual")]
     lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8 read_first=0", "", *GEAR, "",
               "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", ""]
 
@@ -466,7 +488,7 @@ def readport():
     """Both read ports reading a 1 against 127 zeros: RWL to RBL at half the rail."""
     lines = ["* orolinestore read-port comparison: a read of 1 against 127 zeros",
              "* Written by benches/stimulus.py; edit that script, not this file.", ""]
-    lines += [f".include ../spice/{block}.spice" for block in ("bitcell", "bitcell_usual")]
+    lines += [f".include ../spice/{block}.spice" for block in ("wiring", "bitcell", "bitcell_usual")]
     lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", "", ".options method=gear", "",
               "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", ""]
     edge = 2.0
@@ -491,10 +513,12 @@ def readport():
 
 
 def access():
-    """Read 0 on row 126, then read 1 on row 127, with column 14's other cells all 0, then all 1."""
+    """Reads 1 on row 125, 0 on row 126 and 1 on row 127, with column 14's other cells all 0, then all 1."""
     pattern = Pattern(high=HIGH_MIN, low=LOW_MIN, start=PREROLL)
+    pattern.cycle(read=ONE_ROW)
     read_zero = pattern.cycle(read=ZERO_ROW)
     read_one = pattern.cycle(read=ROW)
+    closes_zero = read_zero + HIGH_MIN + LATCH_CLOSE
     closes = read_one + HIGH_MIN + LATCH_CLOSE
     stop = closes + 0.5
 
@@ -502,21 +526,24 @@ def access():
                     ["* Written by benches/stimulus.py; edit that script, not this file.",
                      f"* CLK high {HIGH_MIN} ns and low {LOW_MIN} ns, the datasheet's shortest, so a late bit is lost as in a chip."])
     lines += ["", ".param background=0", ""] + pattern.sources() + [""]
-    # Every other column's RBL has no cell on it in row 126, so the read of row 126
-    # leaves all 16 DOUTs at 0 before the read of 1.
-    lines += [f"* row {ROW} holds 1 and row {ZERO_ROW} holds 0; column 14's other cells hold the background"]
+    # Only column 14 has cells in rows 125 and 126, so the first read sets DOUT14 alone and
+    # the read of row 126 leaves all 16 DOUTs at 0 before the read of row 127.
+    lines += [f"* row {ROW} holds 1, and column {COLUMN} holds 1 in row {ONE_ROW}, 0 in row {ZERO_ROW}"
+              " and the background in the others"]
+    fixed = {ROW: "1", ONE_ROW: "1", ZERO_ROW: "0"}
     for row in range(ROWS):
         for column in (range(COLUMNS) if row == ROW else [COLUMN]):
-            bit = "1" if row == ROW else "0" if row == ZERO_ROW else "background"
+            bit = fixed.get(row, "background")
             lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}} {cell_node(row, column, 'qb')}={{(1-{bit})*vdda}}")
     douts = " ".join(f"v(dout{bit})" for bit in range(COLUMNS))
-    cells = stored_cells({ROW: 0xFFFF, ZERO_ROW: 0}, 0)
+    cells = stored_cells({ROW: 0xFFFF, ONE_ROW: 1 << COLUMN, ZERO_ROW: 0}, 0)
     # A 0.1 ns step cap moves tacc by 3 ps against 0.05 ns, at three quarters of the CPU time.
     run = ["save " + douts + f" v(clk) v(vdd) v(vdda) v(xdut.rwl{ROW})",
            *("save " + " ".join(cell_node(*cell[:2], "q") for cell in cells[start:start + 16])
              for start in range(0, len(cells), 16)),
            f"tran 0.1n {stop:.3f}n 0 0.1n",
            "let vrail = v(vdd)[0]", "let vhalf = vrail/2",
+           f"meas tran clock_zero when v(clk)=vhalf rise=1 from={read_zero - 1:.3f}n",
            f"meas tran clock when v(clk)=vhalf rise=1 from={read_one - 1:.3f}n",
            f"meas tran wordline when v(xdut.rwl{ROW})=vhalf rise=1 from={read_one - 1:.3f}n",
            "let slowest = 0"]
@@ -525,18 +552,24 @@ def access():
         run += ["let arrival = 1e-6",
                 f"meas tran arrival when v(dout{bit})=vhalf rise=1 from={read_one:.3f}n to={closes:.3f}n",
                 "if arrival > slowest", "  let slowest = arrival", "end"]
-    # the read of 0 against 127 ones must hold DOUT at 0 from the access time, when DOUT
-    # is due, until the latch closes
+    # The read of 0 right after a read of 1 meets the unaccessed ones' inner nodes still
+    # recharging from RBL. DOUT14 must fall from that 1, and every DOUT must stay at 0 from
+    # the access time, when DOUT is due, until the latch closes.
+    run += ["let falling = 1e-6",
+            f"meas tran falling when v(dout{COLUMN})=vhalf fall=1 from={read_zero:.3f}n to={closes_zero:.3f}n"]
     for bit in range(COLUMNS):
-        run += ["let level = vrail", f"meas tran level max v(dout{bit}) from={read_zero + TACC:.3f}n to={read_zero + HIGH_MIN + LATCH_CLOSE:.3f}n",
-                "if level > 0.2*vrail", "  let slowest = 1e-6", "end"]
-    run += ["let tacc_ns = (slowest - clock)*1e9", "let wordline_ns = (wordline - clock)*1e9"]
+        run += ["let level = vrail", f"meas tran level max v(dout{bit}) from={read_zero + TACC:.3f}n to={closes_zero:.3f}n",
+                "if level > 0.2*vrail", "  let falling = 1e-6", "end"]
+    run += ["let tacc_rise_ns = (slowest - clock)*1e9", "let tacc_fall_ns = (falling - clock_zero)*1e9",
+            "let tacc_ns = tacc_rise_ns", "if tacc_fall_ns > tacc_ns", "  let tacc_ns = tacc_fall_ns", "end",
+            "let wordline_ns = (wordline - clock)*1e9"]
 
     def case(background):
         # a cell that the operating point left flipped fails the run
         check = ["let upset = 0"] + held([(row, column, background if bit is None else bit)
                                           for row, column, bit in none_background(cells)], "upset")
         return run + check + ["if upset > 0", "  let tacc_ns = 1000", "end", 'echo "upset_cells = $&upset"',
+                              'echo "tacc_rise_ns = $&tacc_rise_ns"', 'echo "tacc_fall_ns = $&tacc_fall_ns"',
                               'echo "tacc_ns = $&tacc_ns"', 'echo "wordline_ns = $&wordline_ns"']
 
     lines += ["", ".control"] + case(0) + ["alterparam background=1", "reset"] + case(1) + [".endc", ".end", ""]
@@ -713,7 +746,13 @@ def power():
             lines.append(f"meas tran {kind}{index} integ drawn from={edges[index]:.3f}n to={edges[index + 1]:.3f}n")
         total = " + ".join(f"{kind}{index}" for index in cycles)
         lines += [f"let {kind}_energy_pj = ({total})/{len(cycles)}*1e12", f'echo "{kind}_energy_pj = $&{kind}_energy_pj"']
-    lines += [".endc", ".end", ""]
+
+    # the highest VDD current of a write cycle, which the write margin bench draws from VDDP
+    lines.append("let write_peak = 0")
+    for index in range(0, POWER_CYCLES, 2):
+        lines += [f"meas tran drawn_peak min i(vsup) from={edges[index]:.3f}n to={edges[index + 1]:.3f}n",
+                  "if drawn_peak < 0 - write_peak", "  let write_peak = 0 - drawn_peak", "end"]
+    lines += ["let write_peak_ma = write_peak*1e3", 'echo "write_peak_ma = $&write_peak_ma"', ".endc", ".end", ""]
     return lines
 
 
@@ -764,24 +803,26 @@ def read_port(name):
 
 
 def readmc():
-    """Column read with mismatch: RWL to DOUT, the worse of both backgrounds, and a read of 0."""
+    """Column read with mismatch: RWL to DOUT, the worse of both backgrounds, and a read of 0 after a 1."""
     lines = ["* orolinestore column read time with mismatch",
              "* Written by benches/stimulus.py; edit that script, not this file.",
-             "* Column a holds 0 in rows 0-126 and 1 in row 127. Column b holds 1 in rows 0-126 and",
-             "* 0 in row 127: it reads that 0 first, against 127 ones, then reads a 1 from row 0.",
+             "* Column a holds 0 in rows 0-126 and 1 in row 127, and reads row 127 in both cycles.",
+             "* Column b holds 1 in rows 0-126 and 0 in row 127: it reads the 1 of row 0, then the 0",
+             "* of row 127 against 127 ones while their inner nodes recharge from that first read.",
              "* The accessed cells are bitcells. The unaccessed ones are their read ports as one kit",
              "* device pair with m, so they share one mismatch draw, which widens the spread of",
              "* their summed leakage and loading against separate cells.", ""]
-    lines += [f".include ../spice/{block}.spice" for block in ("bitcell", "rsense")]
+    lines += [f".include ../spice/{block}.spice" for block in ("wiring", "bitcell", "rsense")]
     lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", "",
               "VVDD VDD VSS {vdd}", "VVDDA VDDA VSS {vdda}", "VBUF VBUF VSS {vdd}", "VGND VSS 0 0"]
-    # two cycles: precharge until 2 ns and 12 ns, evaluate for the shortest high time
+    # two cycles: precharge until 2 ns and 16 ns, evaluate for the shortest high time
     first, second = 2.0, 2.0 + HIGH_MIN + LOW_MIN
     controls = {
         "PCHB": [(0.0, 0), (first, 1), (first + HIGH_MIN + 1.0, 0), (second, 1), (second + HIGH_MIN + 1.0, 0)],
         "OLE": [(0.0, 0), (first + 0.2, 1), (first + HIGH_MIN, 0), (second + 0.2, 1), (second + HIGH_MIN, 0)],
         "RWLLAST": [(0.0, 0), (first + 0.4, 1), (first + HIGH_MIN + 0.5, 0), (second + 0.4, 1), (second + HIGH_MIN + 0.5, 0)],
-        "RWLFIRST": [(0.0, 0), (second + 0.4, 1), (second + HIGH_MIN + 0.5, 0)],
+        "RWLFIRST": [(0.0, 0), (first + 0.4, 1), (first + HIGH_MIN + 0.5, 0)],
+        "RWLSECOND": [(0.0, 0), (second + 0.4, 1), (second + HIGH_MIN + 0.5, 0)],
     }
     pattern = Pattern(HIGH_MIN, LOW_MIN)
     lines += ["", "* controls through kit buffers, sized as the macro's drivers"]
@@ -791,14 +832,15 @@ def readmc():
         lines.append(f"XB{name} {name}_SRC VSS VSS VBUF VBUF {name} sky130_fd_sc_hd__buf_{size}")
     storage, select = read_port("XRS"), read_port("XRW")
     for prefix, background, accessed in (("a", 0, {ROWS - 1: ("RWLLAST", 1)}),
-                                         ("b", 1, {0: ("RWLFIRST", 1), ROWS - 1: ("RWLLAST", 0)})):
+                                         ("b", 1, {0: ("RWLFIRST", 1), ROWS - 1: ("RWLSECOND", 0)})):
         rbl = f"RBL{prefix.upper()}"
         rest = ROWS - len(accessed)
+        # the unaccessed rows' wordlines and the write bitlines sit at fixed levels here, so
+        # RBL's coupling to them is capacitance to ground
         lines += ["", f"* column {prefix}",
                   f"VWBL{prefix} WBL{prefix} VSS {{vdd}}", f"VWBLB{prefix} WBLB{prefix} VSS {{vdd}}",
-                  f"C{prefix}wire {rbl} VSS {(RBL_WIRE - RBL_COUPLING) * rest:.1f}f",
-                  f"C{prefix}near {rbl} WBLB{prefix} {RBL_COUPLING * ROWS / 2:.2f}f",
-                  f"C{prefix}next {rbl} WBL{prefix} {RBL_COUPLING * ROWS / 2:.2f}f"]
+                  "* RBL wiring at the corner, from the tile's extraction (spice/wiring.txt)",
+                  f"C{prefix}wire {rbl} VSS {array_netlist.wiring('RBL', rest, len(accessed))}"]
         for row, (rwl, data) in accessed.items():
             lines.append(f"X{prefix}{row} VSS {rwl} WBL{prefix} WBLB{prefix} {rbl} VDDA VSS bitcell")
             lines.append(f".ic v(x{prefix}{row}.q)={{{data}*vdda}} v(x{prefix}{row}.qb)={{{1 - data}*vdda}}")
@@ -807,35 +849,39 @@ def readmc():
                   f"X{prefix}RS {rbl} {gate} RX{prefix} VSS sky130_fd_pr__nfet_01v8 {storage} m={rest}",
                   f"X{prefix}RW RX{prefix} VSS VSS VSS sky130_fd_pr__nfet_01v8 {select} m={rest}"]
         lines += [f"X{prefix}sense {rbl} PCHB OLE VSS DOUT{prefix} VDD VDD VSS rsense",
+                  f".ic v(x{prefix}sense.ln)=0",
                   f"C{prefix}out DOUT{prefix} VSS 20f",
                   f"XFF{prefix} VSS DOUT{prefix} VSS VSS VBUF VBUF Q{prefix} sky130_fd_sc_hd__dfxtp_1"]
-    stop = second + HIGH_MIN + 2.0
+    stop = second + HIGH_MIN + 0.5
     lines += ["", ".control", "save v(douta) v(doutb) v(rwllast) v(rwlfirst) v(vdd)",
               f"tran 0.02n {stop:.3f}n 0 0.05n", "let vrail = v(vdd)[0]", "let vhalf = vrail/2",
-              # DOUT starts from whatever the output latch held and is due one column budget
-              # after RWL; a droop that trips the sense inverter before then leaves it high,
-              # because the half keeper lets go, so the window still catches it
+              # The output latches start at 0. Column b's 1 has to be out by the first latch
+              # closing, and its 0 must then hold DOUT low from one column budget after RWL
+              # until the second closing. A droop that trips the sense inverter before then
+              # leaves DOUT high, because the half keeper lets go, so the window still catches it.
               "let read0_fail = 0", "let level = vrail",
-              f"meas tran level max v(doutb) from={first + 0.4 + COLUMN_BUDGET:.3f}n to={first + HIGH_MIN:.3f}n",
+              f"meas tran level max v(doutb) from={second + 0.4 + COLUMN_BUDGET:.3f}n to={second + HIGH_MIN:.3f}n",
               "if level > 0.2*vrail", "  let read0_fail = 1", "end",
               f"meas tran start_a when v(rwllast)=vhalf rise=1 from={second:.3f}n",
-              f"meas tran start_b when v(rwlfirst)=vhalf rise=1 from={second:.3f}n",
+              f"meas tran start_b when v(rwlfirst)=vhalf rise=1 from={first:.3f}n",
               "let arrival_a = 1e-6", "let arrival_b = 1e-6",
               f"meas tran arrival_a when v(douta)=vhalf rise=1 from={second:.3f}n to={second + HIGH_MIN:.3f}n",
-              f"meas tran arrival_b when v(doutb)=vhalf rise=1 from={second:.3f}n to={second + HIGH_MIN:.3f}n",
+              f"meas tran arrival_b when v(doutb)=vhalf rise=1 from={first:.3f}n to={first + HIGH_MIN:.3f}n",
               "let column_a = arrival_a - start_a", "let column_b = arrival_b - start_b",
               "let tcol_ns = column_a*1e9", "if column_b > column_a", "  let tcol_ns = column_b*1e9", "end",
-              'echo "tcol_ns = $&tcol_ns"', 'echo "read0_fail = $&read0_fail"', ".endc", ".end", ""]
+              "let read0_level_v = level",
+              'echo "tcol_ns = $&tcol_ns"', 'echo "read0_fail = $&read0_fail"', 'echo "read0_level_v = $&read0_level_v"',
+              ".endc", ".end", ""]
     return lines
 
 
-# RBL wiring a cell and its share that couples to switching lines, fF, from the extracted
-# tile at tt (doc/tile.rst); the drawn cells carry their own
-RBL_WIRE, RBL_COUPLING = 0.464, 0.025
 ACCESS_LOW = 8.0  # ns
 FUNCTION_STEP = 0.5  # ns, the longest time step of the function bench
-PREROLL = 3.0  # ns of CLK low before the first edge, time for the first inputs to pass the latches
+# ns of CLK low before the first edge: the first inputs, launched at 0.5 ns, are set up
+# about 0.8 ns before it at the pins, three times the datasheet's tSU
+PREROLL = 1.5
 ZERO_ROW = ROW - 1  # the read of 0 against 127 ones
+ONE_ROW = ROW - 2  # the access bench's read of 1 just before that read of 0
 LATCH_CLOSE = 0.3  # ns after CLK falls, by which the output latch has closed
 WAKE_START = 3.0  # ns, SLEEP falls
 SLEEP_START, SLEEP_STOP, SLEEP_WINDOW = 5.0, 400.0, 100.0  # ns
@@ -854,7 +900,7 @@ AIM_CURRENT = "5u"  # A into each aimed latch while VDDP passes 0.5 to 1.2 V
 HIGH_MIN, LOW_MIN = 8.0, 6.0  # ns, shortest clock high and low times
 TACC = 7.0  # ns, the specification's read access time
 COLUMN_BUDGET = 5.4  # ns from RWL to DOUT: 7 ns of access less 1.6 ns of CLK to RWL
-SLEEP_LENGTH = 60.0  # ns of SLEEP high, long enough for VDDP to collapse at every corner
+SLEEP_LENGTH = 30.0  # ns of SLEEP high, about three times what VDDP takes to collapse at ss_cold
 WAKE_TIME = 15.0  # ns, tWK
 
 

@@ -87,12 +87,12 @@ XMP8 pch_mid CLK VDDP VDDP sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=0.84 as=2.32 pd
 XMP9 PCH TAIL pch_mid VDDP sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=0.84 pd=16.58 ps=0.21 $ series pair
 XMN8 PCH CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ closes the latches, about 110 fF
 XMN9 PCH TAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds PCH low through the tail
-Cw_pch PCH VSS 60f $ 300 um to the three latch groups
+Cw_pch PCH VSS {wire_periphery*60f} $ 300 um to the three latch groups, periphery factor of spice/wiring.txt
 XMP10 HOLD CLKB VDDP VDDP sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ closes the latches, about 125 fF
 XMP11 HOLD TAILB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds HOLD high through the tail
 XMN10 HOLD TAILB hold_mid VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.315 pd=6.58 ps=0.21 $ series pair, opens the latches
 XMN11 hold_mid CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.315 as=0.87 pd=0.21 ps=6.58 $ series pair
-Cw_hold HOLD VSS 60f $ as PCH
+Cw_hold HOLD VSS {wire_periphery*60f} $ as PCH
 
 * precharge
 XMP12 PCHB CLKB VDDP VDDP sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 0.12 pF of precharge gates and wire

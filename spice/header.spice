@@ -103,9 +103,9 @@ XMN_CLAMP_PRE clamp_n ready_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 XMP_CLAMP CLAMP clamp_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMN_CLAMP CLAMP clamp_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* wires
+* wires, at the corner's periphery factor (spice/wiring.txt)
 * both gates run along the header row, about 200 um
-Cw_gate_main gate_main VSS 40f
-Cw_gate_first gate_first VSS 40f
+Cw_gate_main gate_main VSS {wire_periphery*40f}
+Cw_gate_first gate_first VSS {wire_periphery*40f}
 
 .ends header

@@ -110,10 +110,10 @@ def main():
     for line in range(8):
         out.append(f"XPC{line} EN {bit(4, line & 1)} {bit(5, line & 2)} {bit(6, line & 4)} PC{line} VDDP VSS rowdec_pre3")
 
-    out += ["", f"* predecode lines along {ROWS} rows"]
+    out += ["", f"* predecode lines along {ROWS} rows, at the corner's periphery factor (spice/wiring.txt)"]
     for name, count in (("PA", 4), ("PB", 4), ("PC", 8)):
         for line in range(count):
-            out.append(f"Cw_{name}{line} {name}{line} VSS {LINE:.0f}f")
+            out.append(f"Cw_{name}{line} {name}{line} VSS {{wire_periphery*{LINE:.0f}f}}")
 
     out += ["", "* rows"]
     for row in range(ROWS):

@@ -79,23 +79,23 @@ XPC5 EN A4 AB5 A6 PC5 VDDP VSS rowdec_pre3
 XPC6 EN AB4 A5 A6 PC6 VDDP VSS rowdec_pre3
 XPC7 EN A4 A5 A6 PC7 VDDP VSS rowdec_pre3
 
-* predecode lines along 128 rows
-Cw_PA0 PA0 VSS 92f
-Cw_PA1 PA1 VSS 92f
-Cw_PA2 PA2 VSS 92f
-Cw_PA3 PA3 VSS 92f
-Cw_PB0 PB0 VSS 92f
-Cw_PB1 PB1 VSS 92f
-Cw_PB2 PB2 VSS 92f
-Cw_PB3 PB3 VSS 92f
-Cw_PC0 PC0 VSS 92f
-Cw_PC1 PC1 VSS 92f
-Cw_PC2 PC2 VSS 92f
-Cw_PC3 PC3 VSS 92f
-Cw_PC4 PC4 VSS 92f
-Cw_PC5 PC5 VSS 92f
-Cw_PC6 PC6 VSS 92f
-Cw_PC7 PC7 VSS 92f
+* predecode lines along 128 rows, at the corner's periphery factor (spice/wiring.txt)
+Cw_PA0 PA0 VSS {wire_periphery*92f}
+Cw_PA1 PA1 VSS {wire_periphery*92f}
+Cw_PA2 PA2 VSS {wire_periphery*92f}
+Cw_PA3 PA3 VSS {wire_periphery*92f}
+Cw_PB0 PB0 VSS {wire_periphery*92f}
+Cw_PB1 PB1 VSS {wire_periphery*92f}
+Cw_PB2 PB2 VSS {wire_periphery*92f}
+Cw_PB3 PB3 VSS {wire_periphery*92f}
+Cw_PC0 PC0 VSS {wire_periphery*92f}
+Cw_PC1 PC1 VSS {wire_periphery*92f}
+Cw_PC2 PC2 VSS {wire_periphery*92f}
+Cw_PC3 PC3 VSS {wire_periphery*92f}
+Cw_PC4 PC4 VSS {wire_periphery*92f}
+Cw_PC5 PC5 VSS {wire_periphery*92f}
+Cw_PC6 PC6 VSS {wire_periphery*92f}
+Cw_PC7 PC7 VSS {wire_periphery*92f}
 
 * rows
 XR0 PA0 PB0 PC0 CLAMP WL0 VDDP VSS rowdec_row

@@ -40,6 +40,6 @@ XIP1 IP CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.126 pd=
 XIP2 DOUT LQB IP VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.126 as=0.348 pd=0.21 ps=2.98
 XIN1 DOUT LQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIN2 DOUT CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* output wire to the macro's edge
-CW DOUT VSS 5f
+* output wire to the macro's edge, at the corner's periphery factor (spice/wiring.txt)
+CW DOUT VSS {wire_periphery*5f}
 .ends rsense
