@@ -6,9 +6,12 @@ from pathlib import Path
 ROWS, COLUMNS = 16, 16
 ROW = 7  # the measured wordlines, away from the tile's edges
 ZERO, ONE = 7, 8  # the measured bitline columns: cells holding 0 and cells holding 1
-SWING = 0.7  # V, RBL from precharge to the sense trip
+# RBL falls from its precharge to the corner's sense trip, the rail less V_M_V of
+# rtl/params/CORNER/orolinestore_params.svh (the model bench's sense run): 0.805 V at tt,
+# 0.841 V at ss_cold and 0.728 V at ff_hot, given as each corner's swing in signoff/tile.toml.
+SWING = 0.805  # V, at tt
 FREQUENCY = "1meg"
-RAMP = f"pwl(0 {{vdd}} 1n {{vdd}} 11n {{vdd-{SWING}}})"
+RAMP = "pwl(0 {vdd} 1n {vdd} 11n {vdd-swing})"
 
 
 def wrap(words, width=100):
@@ -32,8 +35,11 @@ def header(title):
 
 
 def measure(sources):
-    """Charge into each source over the ramp, less its steady current before the ramp (leakage)."""
-    out = []
+    """Charge into each source over the ramp, less its steady current before the ramp (leakage),
+    and the swing of the first source's ramp."""
+    out = [f"meas tran ramp_start find v({sources[0][1:]}) at=0.9n",
+           f"meas tran ramp_end find v({sources[0][1:]}) at=11.5n",
+           "let swing_v = ramp_start - ramp_end"]
     for name in sources:
         out += [f"meas tran total_{name} integ i({name}) from=0.5n to=11.5n",
                 f"meas tran steady_{name} find i({name}) at=0.9n",
@@ -52,7 +58,7 @@ def tile_deck():
     out = header("read bitline capacitance per cell and its coupling to switching lines")
     out += [".include ../spice/tile.spice",
             "",
-            ".param vdd=1.8 vdda=1.8",
+            f".param vdd=1.8 vdda=1.8 swing={SWING}",
             "VVDDA VDDA 0 {vdda}",
             "",
             "* known answer: 10 fF to ground and 1 fF to a switching line",
@@ -81,7 +87,7 @@ def tile_deck():
     measured = [f"vrbl{ZERO}", f"vrbl{ONE}", "vcal"]
     switching = ["vhi", "vlo", f"vwbl{ZERO}", f"vwblb{ZERO}", f"vwwl{ROW}", f"vrwl{ROW}", "vcals"]
     out += ["", ".control",
-            "save " + " ".join(f"{name}#branch" for name in measured + switching[2:6]),
+            "save " + " ".join(f"{name}#branch" for name in measured + switching[2:6]) + f" v(rbl{ZERO})",
             "* ac1: each RBL alone",
             f"ac lin 1 {FREQUENCY} {FREQUENCY}",
             "* ac2: every switching line together, RBL held"]
@@ -97,8 +103,8 @@ def tile_deck():
     out += measure(measured)
 
     omega = "(2*pi*1e6)"
-    out += [f"let rbl_cap0_ff_per_cell = charge_vrbl{ZERO}/{SWING}*1e15/{ROWS}",
-            f"let rbl_cap1_ff_per_cell = charge_vrbl{ONE}/{SWING}*1e15/{ROWS}",
+    out += [f"let rbl_cap0_ff_per_cell = charge_vrbl{ZERO}/swing_v*1e15/{ROWS}",
+            f"let rbl_cap1_ff_per_cell = charge_vrbl{ONE}/swing_v*1e15/{ROWS}",
             "let rbl_cap_ff_per_cell = (rbl_cap0_ff_per_cell + rbl_cap1_ff_per_cell"
             " + abs(rbl_cap0_ff_per_cell - rbl_cap1_ff_per_cell))/2",
             f"let rbl_coupling0_pct = 100*imag(ac2.vrbl{ZERO}#branch)/(-imag(ac1.vrbl{ZERO}#branch))",
@@ -111,7 +117,7 @@ def tile_deck():
             f"let wblb_cap_ff_per_cell = -imag(ac4.vwblb{ZERO}#branch)/{omega}*1e15/{ROWS}",
             f"let wwl_cap_ff_per_cell = -imag(ac5.vwwl{ROW}#branch)/{omega}*1e15/{COLUMNS}",
             f"let rwl_cap_ff_per_cell = -imag(ac6.vrwl{ROW}#branch)/{omega}*1e15/{COLUMNS}",
-            f"let calibration_ff = charge_vcal/{SWING}*1e15",
+            f"let calibration_ff = charge_vcal/swing_v*1e15",
             "let calibration_ac_ff = -imag(ac1.vcal#branch)/(2*pi*1e6)*1e15",
             "let calibration_pct = 100*imag(ac2.vcal#branch)/(-imag(ac1.vcal#branch))",
             f"let rbl_leak0_na = -steady_vrbl{ZERO}*1e9",
@@ -119,7 +125,7 @@ def tile_deck():
     for name in ("rbl_cap_ff_per_cell", "rbl_cap0_ff_per_cell", "rbl_cap1_ff_per_cell", "rbl_coupling_pct",
                  "rbl_coupling0_pct", "rbl_coupling1_pct", "rbl_ac_cap0_ff_per_cell", "rbl_ac_cap1_ff_per_cell",
                  "wbl_cap_ff_per_cell", "wblb_cap_ff_per_cell", "wwl_cap_ff_per_cell", "rwl_cap_ff_per_cell",
-                 "calibration_ff", "calibration_ac_ff", "calibration_pct",
+                 "calibration_ff", "calibration_ac_ff", "calibration_pct", "swing_v",
                  "rbl_leak0_na", "rbl_leak1_na"):
         out.append(f'echo "{name} = $&{name}"')
     return out + [".endc", ".end", ""]
@@ -129,7 +135,7 @@ def usual_deck():
     out = header("read bitline capacitance per cell of the usual-port column")
     out += [".include ../spice/usual_column.spice",
             "",
-            ".param vdd=1.8 vdda=1.8",
+            f".param vdd=1.8 vdda=1.8 swing={SWING}",
             "VVDDA VDDA 0 {vdda}",
             "VLO LO 0 0",
             "VHI HI 0 {vdd}",
@@ -142,11 +148,11 @@ def usual_deck():
         out += [f".nodeset v(x{value}.xr{row}c0.q)={q} v(x{value}.xr{row}c0.qb)={qb}" for row in range(ROWS)]
         out.append("")
     out += [".control",
-            "save vrbl0#branch vrbl1#branch",
+            "save vrbl0#branch vrbl1#branch v(rbl0)",
             "tran 50p 12n",
             *measure(["vrbl0", "vrbl1"]),
-            f"let usual_rbl_cap0_ff_per_cell = charge_vrbl0/{SWING}*1e15/{ROWS}",
-            f"let usual_rbl_cap1_ff_per_cell = charge_vrbl1/{SWING}*1e15/{ROWS}",
+            f"let usual_rbl_cap0_ff_per_cell = charge_vrbl0/swing_v*1e15/{ROWS}",
+            f"let usual_rbl_cap1_ff_per_cell = charge_vrbl1/swing_v*1e15/{ROWS}",
             "let usual_rbl_cap_ff_per_cell = (usual_rbl_cap0_ff_per_cell + usual_rbl_cap1_ff_per_cell"
             " + abs(usual_rbl_cap0_ff_per_cell - usual_rbl_cap1_ff_per_cell))/2"]
     for name in ("usual_rbl_cap_ff_per_cell", "usual_rbl_cap0_ff_per_cell", "usual_rbl_cap1_ff_per_cell"):

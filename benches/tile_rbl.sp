@@ -3,19 +3,19 @@
 
 .include ../spice/tile.spice
 
-.param vdd=1.8 vdda=1.8
+.param vdd=1.8 vdda=1.8 swing=0.805
 VVDDA VDDA 0 {vdda}
 
 * known answer: 10 fF to ground and 1 fF to a switching line
-VCAL CAL 0 dc {vdd} ac 1 pwl(0 {vdd} 1n {vdd} 11n {vdd-0.7})
+VCAL CAL 0 dc {vdd} ac 1 pwl(0 {vdd} 1n {vdd} 11n {vdd-swing})
 VCALS CALS 0 dc 0 ac 0
 CCAL CAL 0 10f
 CCALS CAL CALS 1f
 
 * column 7 holds 0 and column 8 holds 1, the others 0. The lines measured have
 * sources of their own; the other wordlines are low and the other bitlines precharged.
-VRBL7 RBL7 0 dc {vdd} ac 1 pwl(0 {vdd} 1n {vdd} 11n {vdd-0.7})
-VRBL8 RBL8 0 dc {vdd} ac 1 pwl(0 {vdd} 1n {vdd} 11n {vdd-0.7})
+VRBL7 RBL7 0 dc {vdd} ac 1 pwl(0 {vdd} 1n {vdd} 11n {vdd-swing})
+VRBL8 RBL8 0 dc {vdd} ac 1 pwl(0 {vdd} 1n {vdd} 11n {vdd-swing})
 VWBL7 WBL7 0 dc {vdd} ac 0
 VWBLB7 WBLB7 0 dc {vdd} ac 0
 VWWL7 WWL7 0 dc 0 ac 0
@@ -284,7 +284,7 @@ X1 LO LO LO LO LO LO LO WWL7 LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO RWL7 L
 .nodeset v(x1.xr15c15.q)=0 v(x1.xr15c15.qb)={vdda}
 
 .control
-save vrbl7#branch vrbl8#branch vcal#branch vwbl7#branch vwblb7#branch vwwl7#branch vrwl7#branch
+save vrbl7#branch vrbl8#branch vcal#branch vwbl7#branch vwblb7#branch vwwl7#branch vrwl7#branch v(rbl7)
 * ac1: each RBL alone
 ac lin 1 1meg 1meg
 * ac2: every switching line together, RBL held
@@ -321,6 +321,9 @@ ac lin 1 1meg 1meg
 alter @vrwl7[acmag] = 0
 * tran1: both RBLs discharged over the sense swing
 tran 50p 12n
+meas tran ramp_start find v(rbl7) at=0.9n
+meas tran ramp_end find v(rbl7) at=11.5n
+let swing_v = ramp_start - ramp_end
 meas tran total_vrbl7 integ i(vrbl7) from=0.5n to=11.5n
 meas tran steady_vrbl7 find i(vrbl7) at=0.9n
 let charge_vrbl7 = total_vrbl7 - steady_vrbl7*11e-9
@@ -330,8 +333,8 @@ let charge_vrbl8 = total_vrbl8 - steady_vrbl8*11e-9
 meas tran total_vcal integ i(vcal) from=0.5n to=11.5n
 meas tran steady_vcal find i(vcal) at=0.9n
 let charge_vcal = total_vcal - steady_vcal*11e-9
-let rbl_cap0_ff_per_cell = charge_vrbl7/0.7*1e15/16
-let rbl_cap1_ff_per_cell = charge_vrbl8/0.7*1e15/16
+let rbl_cap0_ff_per_cell = charge_vrbl7/swing_v*1e15/16
+let rbl_cap1_ff_per_cell = charge_vrbl8/swing_v*1e15/16
 let rbl_cap_ff_per_cell = (rbl_cap0_ff_per_cell + rbl_cap1_ff_per_cell + abs(rbl_cap0_ff_per_cell - rbl_cap1_ff_per_cell))/2
 let rbl_coupling0_pct = 100*imag(ac2.vrbl7#branch)/(-imag(ac1.vrbl7#branch))
 let rbl_coupling1_pct = 100*imag(ac2.vrbl8#branch)/(-imag(ac1.vrbl8#branch))
@@ -342,7 +345,7 @@ let wbl_cap_ff_per_cell = -imag(ac3.vwbl7#branch)/(2*pi*1e6)*1e15/16
 let wblb_cap_ff_per_cell = -imag(ac4.vwblb7#branch)/(2*pi*1e6)*1e15/16
 let wwl_cap_ff_per_cell = -imag(ac5.vwwl7#branch)/(2*pi*1e6)*1e15/16
 let rwl_cap_ff_per_cell = -imag(ac6.vrwl7#branch)/(2*pi*1e6)*1e15/16
-let calibration_ff = charge_vcal/0.7*1e15
+let calibration_ff = charge_vcal/swing_v*1e15
 let calibration_ac_ff = -imag(ac1.vcal#branch)/(2*pi*1e6)*1e15
 let calibration_pct = 100*imag(ac2.vcal#branch)/(-imag(ac1.vcal#branch))
 let rbl_leak0_na = -steady_vrbl7*1e9
@@ -362,6 +365,7 @@ echo "rwl_cap_ff_per_cell = $&rwl_cap_ff_per_cell"
 echo "calibration_ff = $&calibration_ff"
 echo "calibration_ac_ff = $&calibration_ac_ff"
 echo "calibration_pct = $&calibration_pct"
+echo "swing_v = $&swing_v"
 echo "rbl_leak0_na = $&rbl_leak0_na"
 echo "rbl_leak1_na = $&rbl_leak1_na"
 .endc
