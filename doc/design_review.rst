@@ -39,8 +39,8 @@ Findings
      - serious
      - An NMOS discharges VDDP in sleep, so every sleep ends with VDDP collapsed.
      - function bench (retention is counted only when VDDP fell below 0.1 V in sleep) and wake
-       bench (starts from a discharged VDDP). The planted fault fault_header ties the gates
-       of both header stages to VDD and must fail wake_time.
+       bench (starts from a discharged VDDP). The planted fault fault_header ties the gate
+       of the first header stage to VDD, so VDDP is never charged, and must fail wake_time.
    * - DR3
      - In sleep VDDP floats to mid-rail and the always-on power-good detector conducts, over
        the sleep-current limit.
