@@ -17,9 +17,7 @@
 * KLU: on the macro's matrix it takes a time step several times faster than SPARSE.
 * noopiter: the plain Newton start never converges against the stored data, so go
 * straight to gmin stepping (the same operating point in half the iterations).
-* gminsteps=20: the fixed ladder of 20 steps finds the same point as the dynamic
-* stepping (every node within 50 mV at ss_cold) in about half its CPU time.
-.options klu noopiter gminsteps=20
+.options klu noopiter
 
 * supplies: the macro's through 1 ohm, the bench buffers' on their own
 VSUP VSUP VSS {vdd}
