@@ -65,10 +65,13 @@ Figures
 -------
 
 Every figure below comes from the extracted tile or column, in the tile's own sign-off
-configuration (signoff/tile.toml), with ``signoff run signoff/tile.toml``. The bench
-tile_rbl drives RBL from its precharge down over the 0.7 V sense swing in 10 ns and takes
-the charge that flows, less the steady current before the ramp (leakage, under 0.3 nA for
-16 cells). Column 7 holds 0 and column 8 holds 1, and the row takes the worse. The
+configuration (signoff/tile.toml), with ``signoff sim signoff/tile.toml rbl --corner CORNER``
+and ``... usual --corner CORNER``. The bench tile_rbl drives RBL in 10 ns from its
+precharge down to the corner's sense trip and takes the charge that flows, less the steady
+current before the ramp (leakage, under 0.3 nA for 16 cells). The swing is the rail less
+the trip point V_M_V that the model bench's sense run gives in
+rtl/params/CORNER/orolinestore_params.svh: 0.805 V at tt, 0.841 V at ss_cold and 0.728 V
+at ff_hot. Column 7 holds 0 and column 8 holds 1, and the row takes the worse. The
 coupling share comes from two AC runs at 1 MHz with RBL at its precharge: the current
 into RBL with every WBL, WBLB, WWL, RWL and other RBL driven, over the current with RBL
 driven alone. Both runs carry a known 10 fF plus 1 fF pair, which reads 11 fF and
@@ -84,9 +87,9 @@ driven alone. Both runs carry a known 10 fF plus 1 fF pair, which reads 11 fF an
      - ff_hot
    * - rbl_cap_per_cell, fF (cells at 0 / at 1)
      - <= 1.0
-     - 0.757 / 0.780
-     - 0.787 / 0.789
-     - 0.726 / 0.953
+     - 0.759 / 0.974
+     - 0.791 / 0.839
+     - 0.726 / 1.017 (missed)
    * - rbl_coupling_pct, % (cells at 0 / at 1)
      - <= 5
      - 3.18 / 3.33
@@ -94,63 +97,117 @@ driven alone. Both runs carry a known 10 fF plus 1 fF pair, which reads 11 fF an
      - 3.40 / 4.30
    * - usual_rbl_cap_per_cell, fF, usual-port column (measured)
      - none
-     - 0.759
-     - 0.789
+     - 0.761
+     - 0.792
      - 0.728
 
-At ff_hot a cell holding 1 keeps RX only a threshold below Q, so its storage device turns
-on within the swing and adds RX and its own channel to RBL. That is the worst case of the
-row. At tt and ss_cold the difference between the data is under 0.03 fF.
+A cell holding 1 keeps RX only a threshold below Q, so once RBL has fallen far enough its
+storage device turns on and adds RX and its own channel to RBL. Over the 0.7 V swing that
+the row used before, this showed only at ff_hot (0.953 fF). Over the swing to the real
+trip it shows at tt too, and at ff_hot the row misses by 1.7 %. The failure note "RBL
+capacitance over the swing to the sense trip" has the cause and what would mend it.
 
-Line capacitance per cell
--------------------------
+Wiring at each corner
+---------------------
 
-The table gives each line's capacitance per cell at tt from AC runs of the tile_rbl
-bench: on the extracted tile, on the schematic tile (devices only, with the same junction
-areas), and the difference, which is the wiring. Bitlines are column 7 (16 cells), and
-wordlines are row 7 (16 cells, one of them holding 1). RBL is from the swing, as in the
-row.
+signoff extracts the drawn cells with Magic's default (nominal) style at every corner,
+whatever the corner's cap says. So the macro's benches would see nominal wiring on the
+drawn cells at ss_cold and fs_hot, whose limits give high capacitance, and at ff_hot and
+sf_hot, whose limits give low. The project's own per-corner wiring stands in for it.
+
+``make wiring`` runs layout/wiring.tcl, which flattens the tile as signoff does, labels
+its ports again and extracts it at the kit's nominal, ngspice(hrhc) and ngspice(lrlc)
+styles, capacitance only with coupling kept. layout/wiring.py then writes
+spice/wiring.txt. A line's wiring a cell is its capacitance to every other net in that
+extraction over the cells it spans. The devices' own capacitance stays in the models, so
+this is the same figure as the difference between the extracted and the schematic tile
+that this page gave before (0.464, 0.707, 0.758, 2.621 and 1.903 fF for RBL, WBL, WBLB,
+WWL and RWL at tt). Bitlines are column 7, wordlines row 7, and Q and QB are the cell at
+row 7, column 7.
 
 .. list-table::
    :header-rows: 1
 
    * - Line
-     - Extracted, fF
-     - Schematic, fF
-     - Wiring, fF a cell
-     - Wiring, fF/um
-   * - RBL (cells at 1)
-     - 0.780
-     - 0.317
-     - 0.464
-     - 0.18
+     - Nominal, fF a cell
+     - hrhc, fF a cell
+     - lrlc, fF a cell
+     - hrhc / nominal
+     - lrlc / nominal
+   * - RBL
+     - 0.468
+     - 0.623
+     - 0.382
+     - 1.331
+     - 0.816
    * - WBL
-     - 1.064
-     - 0.358
-     - 0.707
-     - 0.27
+     - 0.706
+     - 0.860
+     - 0.596
+     - 1.219
+     - 0.844
    * - WBLB
-     - 1.116
-     - 0.358
-     - 0.758
-     - 0.29
+     - 0.757
+     - 0.951
+     - 0.710
+     - 1.256
+     - 0.937
    * - WWL
-     - 3.583
-     - 0.962
-     - 2.621
-     - 0.44
+     - 2.622
+     - 3.023
+     - 2.137
+     - 1.153
+     - 0.815
    * - RWL
-     - 2.253
-     - 0.350
      - 1.903
-     - 0.32
+     - 2.056
+     - 1.549
+     - 1.080
+     - 0.814
+   * - Q
+     - 2.152
+     - 2.726
+     - 1.793
+     - 1.267
+     - 0.833
+   * - QB
+     - 0.863
+     - 1.123
+     - 0.683
+     - 1.301
+     - 0.791
 
-spice/array.py gives these wiring figures to the cells that stay as kit-device loads (15 a
-row on every wordline but row 127's, 127 a column on every bitline but column 14's), since
-the drawn cells carry their own. At tt, 3.3 % of the 0.74 fF that the AC run sees is about
-0.025 fF a cell from RBL to all switching lines together, most of it to RWL and WWL. A cell
-extracted alone has none of it towards the next column, so array.py puts 0.025 fF a cell on
-every RBL, half to its own WBLB and half to the next column's WBL.
+Of RBL's 0.468 fF, 0.0094 fF couples to RWL, 0.0063 fF to WWL and 0.0022 fF to its own
+WBLB; the next column's WBL gets none.
+
+The corners whose limits say cap = "high" (ss_cold, fs_hot) take the hrhc ratios, those
+that say "low" (ff_hot, sf_hot) the lrlc ratios, and tt takes 1. They are .param values
+of each corner in signoff/orolinestore.toml (wire_rbl, wire_wbl, wire_wblb, wire_wwl,
+wire_rwl and wire_periphery), and spice/wiring.spice gives the typical corner's 1 to a
+deck run on its own. The factors act in three ways:
+
+- spice/array.py gives the cells that stay as kit-device loads each line's nominal
+  wiring times its factor. Each line of the drawn cells, which carry their own nominal
+  wiring, gets (factor - 1) times that wiring to VSS: the 128 cells of column 14 and the
+  16 of row 127, and one cell on every other line. The column decks (leakage, droop,
+  readport, readmc) and the model's block runs do the same on their RBLs. Their
+  wordlines are bench controls driven by kit buffers, so they take no change.
+- The load cells' RBL coupling goes to the lines that the extraction gives it, one
+  capacitor a cell to its row's RWL and WWL and one a column to its WBLB. The drawn cells
+  carry theirs, so they get none.
+- The schematic periphery's typed-in wires (the predecode lines of spice/rowdec.py, PCH
+  and HOLD in ctrl, the header's two gate lines and each DOUT wire in rsense) take
+  wire_periphery. The periphery is not drawn yet, so its wires take the widest ratio of
+  the tile's unshielded lines at each style: WBLB's 1.256 at hrhc and RWL's 0.814 at lrlc.
+
+At the low style the change on the drawn lines is negative, for example -11.0 fF on RBL14
+at ff_hot, where the drawn cells bring +59.9 fF of their own. ngspice converged with it in
+the runs made at that style (the wake bench at ff_hot and -20 C, the leakage bench at
+ff_hot and sf_hot), so it is used.
+
+Q and QB are inner nodes of the extracted cell, which a capacitor outside the cell cannot
+reach. They keep their nominal wiring at every corner, 27 to 30 % under the high style
+and 17 to 21 % over the low one.
 
 In the macro's configuration
 ----------------------------

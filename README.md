@@ -80,10 +80,20 @@ self-test, with its plots in doc/plots.
 The cell is 5.9 by 2.6 um (15.3 um2) under the ordinary logic rules, with no guard ring and
 at most one gate contact a device. Every read port faces the same way, and each RBL runs in
 m1 under a VSS strip in m2 with a VSS line beside it. The tile is 94.4 by 41.6 um
-(3,936 um2 by its bounding box). Its RBL carries at most 0.95 fF a cell (ff_hot, cells
-holding 1) and couples at most 4.3% of that to switching lines, from the extracted tile in
-`signoff run signoff/tile.toml`. doc/tile.rst gives the layout, the per-line wiring that
-the array's load devices now carry, and how each figure was measured.
+(3,936 um2 by its bounding box). Over the swing from its precharge to the corner's sense
+trip its RBL carries up to 1.017 fF a cell (ff_hot, cells holding 1), over the 1.0 fF of
+its row, and couples at most 4.3% of that to switching lines, from the extracted tile
+(`signoff sim signoff/tile.toml rbl --corner CORNER`, doc/failure-tile-rbl-trip-swing.rst).
+
+signoff extracts the drawn cells with Magic's default (nominal) style at every corner,
+whatever the corner's cap says. The project's own per-corner wiring stands in for the
+kit's high and low styles. `make wiring` extracts the tile at the nominal, hrhc and lrlc
+styles into spice/wiring.txt, where RBL has 0.468, 0.623 and 0.382 fF of wiring a cell,
+WBL 0.706, 0.860 and 0.596, WBLB 0.757, 0.951 and 0.710, WWL 2.622, 3.023 and 2.137 and RWL
+1.903, 2.056 and 1.549. Every typed-in wire load, and each line of the drawn cells, takes
+the hrhc ratio at ss_cold and fs_hot, the lrlc ratio at ff_hot and sf_hot and 1 at tt, as
+.param values of the corners in signoff/orolinestore.toml. doc/tile.rst gives the layout,
+the wiring table, which lines take which factor, and how each figure was measured.
 
 ## Results
 
