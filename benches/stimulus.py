@@ -898,7 +898,7 @@ AIM_CURRENT = "5u"  # A into each aimed latch while VDDP passes 0.5 to 1.2 V
 HIGH_MIN, LOW_MIN = 8.0, 6.0  # ns, shortest clock high and low times
 TACC = 7.0  # ns, the specification's read access time
 COLUMN_BUDGET = 5.4  # ns from RWL to DOUT: 7 ns of access less 1.6 ns of CLK to RWL
-SLEEP_LENGTH = 30.0  # ns of SLEEP high, about three times what VDDP takes to collapse at ss_cold
+SLEEP_LENGTH = 30.0  # ns of SLEEP high, over four times the 6.3 ns that VDDP takes to collapse at ss_cold
 WAKE_TIME = 15.0  # ns, tWK
 
 
