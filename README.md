@@ -55,6 +55,9 @@ net.
 | spice/orolinestore.spice | the macro's connections; typed out by spice/orolinestore.py |
 | layout/tile.tcl | the drawn bitcell and usual-port cell, the 16 x 16 tile and the usual-port column (Magic, from the kit's device generators) |
 | spice/tile.spice, spice/usual_column.spice | the tile's and the column's schematics for LVS; typed out by spice/tile.py |
+| layout/wiring.tcl, layout/wiring.py | the tile extracted at the kit's nominal, hrhc and lrlc styles (`make wiring`), and the table of its wiring a cell |
+| spice/wiring.txt | the tile's wiring a cell by line at the three styles and their ratios, from which every wire load takes its corner's factor; written by layout/wiring.py |
+| spice/wiring.spice | the wire-load factors of the typical corner, read by every deck before signoff's own |
 | rtl/orolinestore.sv | timed real-number model of the macro for a chip's simulations, with real VDD and VDDA and the X rules of the datasheet |
 | rtl/params/CORNER/orolinestore_params.svh | the model's figures at each corner, from block runs; written by `make model` (benches/model.py) |
 | rtl/mbist.sv | March C- self-test controller, synthesisable |
@@ -288,8 +291,8 @@ largest process held 4.2 GB.
 - doc/selftest.rst: the March C- controller, its bench and its flow.
 - doc/design_review.rst: the findings of the design review of the plan, their fixes and the
   runs that cover them.
-- doc/tile.rst: the drawn cell and tile, the tile's rows and the wiring that the array's
-  loads take from it.
+- doc/tile.rst: the drawn cell and tile, the tile's rows, and the wiring at each corner
+  that the array's loads and the drawn cells' lines take from it.
 - doc/read_ports.rst: the two read ports side by side at every corner.
 - doc/crossings.rst: the crossings of the ranges outside CI, each with its run.
 - doc/setup_hold.rst: setup and hold at the pins, each pin kind at every corner.
