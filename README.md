@@ -57,7 +57,7 @@ net.
 | spice/tile.spice, spice/usual_column.spice | the tile's and the column's schematics for LVS; typed out by spice/tile.py |
 | layout/wiring.tcl, layout/wiring.py | the tile extracted at the kit's nominal, hrhc and lrlc styles (`make wiring`), and the table of its wiring a cell |
 | spice/wiring.txt | the tile's wiring a cell by line at the three styles and their ratios, from which every wire load takes its corner's factor; written by layout/wiring.py |
-| spice/wiring.spice | the wire-load factors of the typical corner, read by every deck before signoff's own |
+| spice/wiring.spice | the wire-load factors of the typical corner, which the decks read before signoff's own for the corner |
 | rtl/orolinestore.sv | timed real-number model of the macro for a chip's simulations, with real VDD and VDDA and the X rules of the datasheet |
 | rtl/params/CORNER/orolinestore_params.svh | the model's figures at each corner, from block runs; written by `make model` (benches/model.py) |
 | rtl/mbist.sv | March C- self-test controller, synthesisable |
