@@ -119,8 +119,11 @@ ports never collide.
 Timing
 ------
 
-tACC is measured from CLK at 50% to DOUT at 50%, as the worse of a read of 1 against 127
-cells at 0 and at 1, after a read of 0 (access bench). tSU and tH are taken between the
+tACC is measured from CLK at 50% to DOUT at 50%, against 127 cells at 0 and at 1. The
+access bench reads a 1, a 0 and a 1 in turn, and tACC is the worse of DOUT rising in the
+second read of 1 and DOUT falling in the read of 0. DOUT falls as soon as the output latch
+opens, 0.69 ns after CLK at ss_cold (``signoff sim signoff/orolinestore.toml access
+--corner ss_cold``, extracted cells), so the rising edge sets tACC. tSU and tH are taken between the
 pins at 50% (setup_hold bench). The model's figures come from block runs at each corner
 (model bench).
 
