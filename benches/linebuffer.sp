@@ -1,6 +1,7 @@
 * orolinestore line-buffer power testbench
 * Written by benches/stimulus.py; edit that script, not this file.
 
+.include ../spice/wiring.spice
 .include ../spice/bitcell.spice
 .include ../spice/rowdec.spice
 .include ../spice/wdrv.spice

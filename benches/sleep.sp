@@ -2,6 +2,7 @@
 * Written by benches/stimulus.py; edit that script, not this file.
 * The array netlist holds 143 real cells: column 14 and row 127.
 
+.include ../spice/wiring.spice
 .include ../spice/bitcell.spice
 .include ../spice/rowdec.spice
 .include ../spice/wdrv.spice

@@ -1,6 +1,7 @@
 * orolinestore wake testbench
 * Written by benches/stimulus.py; edit that script, not this file.
 
+.include ../spice/wiring.spice
 .include ../spice/bitcell.spice
 .include ../spice/rowdec.spice
 .include ../spice/wdrv.spice

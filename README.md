@@ -55,6 +55,9 @@ net.
 | spice/orolinestore.spice | the macro's connections; typed out by spice/orolinestore.py |
 | layout/tile.tcl | the drawn bitcell and usual-port cell, the 16 x 16 tile and the usual-port column (Magic, from the kit's device generators) |
 | spice/tile.spice, spice/usual_column.spice | the tile's and the column's schematics for LVS; typed out by spice/tile.py |
+| layout/wiring.tcl, layout/wiring.py | the tile extracted at the kit's nominal, hrhc and lrlc styles (`make wiring`), and the table of its wiring a cell |
+| spice/wiring.txt | the tile's wiring a cell by line at the three styles and their ratios, from which every wire load takes its corner's factor; written by layout/wiring.py |
+| spice/wiring.spice | the wire-load factors of the typical corner, which the decks read before signoff's own for the corner |
 | rtl/orolinestore.sv | timed real-number model of the macro for a chip's simulations, with real VDD and VDDA and the X rules of the datasheet |
 | rtl/params/CORNER/orolinestore_params.svh | the model's figures at each corner, from block runs; written by `make model` (benches/model.py) |
 | rtl/mbist.sv | March C- self-test controller, synthesisable |
@@ -80,10 +83,20 @@ self-test, with its plots in doc/plots.
 The cell is 5.9 by 2.6 um (15.3 um2) under the ordinary logic rules, with no guard ring and
 at most one gate contact a device. Every read port faces the same way, and each RBL runs in
 m1 under a VSS strip in m2 with a VSS line beside it. The tile is 94.4 by 41.6 um
-(3,936 um2 by its bounding box). Its RBL carries at most 0.95 fF a cell (ff_hot, cells
-holding 1) and couples at most 4.3% of that to switching lines, from the extracted tile in
-`signoff run signoff/tile.toml`. doc/tile.rst gives the layout, the per-line wiring that
-the array's load devices now carry, and how each figure was measured.
+(3,936 um2 by its bounding box). Over the swing from its precharge to the corner's sense
+trip its RBL carries up to 1.017 fF a cell (ff_hot, cells holding 1), over the 1.0 fF of
+its row, and couples at most 4.3% of that to switching lines, from the extracted tile
+(`signoff sim signoff/tile.toml rbl --corner CORNER`, doc/failure-tile-rbl-trip-swing.rst).
+
+signoff extracts the drawn cells with Magic's default (nominal) style at every corner,
+whatever the corner's cap says. The project's own per-corner wiring stands in for the
+kit's high and low styles. `make wiring` extracts the tile at the nominal, hrhc and lrlc
+styles into spice/wiring.txt, where RBL has 0.468, 0.623 and 0.382 fF of wiring a cell,
+WBL 0.706, 0.860 and 0.596, WBLB 0.757, 0.951 and 0.710, WWL 2.622, 3.023 and 2.137 and RWL
+1.903, 2.056 and 1.549. Every typed-in wire load, and each line of the drawn cells, takes
+the hrhc ratio at ss_cold and fs_hot, the lrlc ratio at ff_hot and sf_hot and 1 at tt, as
+.param values of the corners in signoff/orolinestore.toml. doc/tile.rst gives the layout,
+the wiring table, which lines take which factor, and how each figure was measured.
 
 ## Results
 
@@ -278,8 +291,8 @@ largest process held 4.2 GB.
 - doc/selftest.rst: the March C- controller, its bench and its flow.
 - doc/design_review.rst: the findings of the design review of the plan, their fixes and the
   runs that cover them.
-- doc/tile.rst: the drawn cell and tile, the tile's rows and the wiring that the array's
-  loads take from it.
+- doc/tile.rst: the drawn cell and tile, the tile's rows, and the wiring at each corner
+  that the array's loads and the drawn cells' lines take from it.
 - doc/read_ports.rst: the two read ports side by side at every corner.
 - doc/crossings.rst: the crossings of the ranges outside CI, each with its run.
 - doc/setup_hold.rst: setup and hold at the pins, each pin kind at every corner.
