@@ -137,6 +137,7 @@ datasheet-figures: netlists tile
 MODEL_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
 MODEL_PARAMS := $(foreach corner,$(MODEL_CORNERS),rtl/params/$(corner)/orolinestore_params.svh)
 MODEL_INPUTS := benches/model.py benches/stimulus.py spice/array.py spice/rowdec.py layout/tile.tcl \
+	spice/wiring.txt spice/wiring.spice \
 	spice/bitcell.spice spice/rowdec.spice spice/wdrv.spice spice/rsense.spice spice/header.spice \
 	spice/ctrl.spice signoff/orolinestore.toml signoff/orolinestore.limits.toml
 

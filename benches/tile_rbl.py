@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Types out benches/tile_rbl.sp and benches/tile_usual.sp, the line capacitances of the drawn cells."""
 
+import importlib.util
 from pathlib import Path
 
 ROWS, COLUMNS = 16, 16
@@ -12,6 +13,12 @@ ZERO, ONE = 7, 8  # the measured bitline columns: cells holding 0 and cells hold
 SWING = 0.805  # V, at tt
 FREQUENCY = "1meg"
 RAMP = "pwl(0 {vdd} 1n {vdd} 11n {vdd-swing})"
+
+# spice/array.py shares its name with a standard module, so it is loaded by path
+_spec = importlib.util.spec_from_file_location("array_netlist", Path(__file__).resolve().parent.parent / "spice" / "array.py")
+array_netlist = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(array_netlist)
+RBL_WIRE, RBL_COUPLING = array_netlist.WIRE["RBL"], array_netlist.COUPLING
 
 
 def wrap(words, width=100):
@@ -47,6 +54,22 @@ def measure(sources):
     return out
 
 
+def wiring_delta(rbl, wblb):
+    """RBL's wiring at the corner's style less the nominal wiring that the extraction gives.
+
+    signoff extracts the tile at Magic's nominal style at every corner, so the corner's RBL
+    factor (wire_rbl, spice/wiring.txt) is applied here as in the array: the coupled shares
+    go to the lines that the extraction couples them to, the rest to ground.
+    """
+    coupled = RBL_COUPLING["RWL"] + RBL_COUPLING["WWL"] + RBL_COUPLING["WBLB"]
+    others = ROWS - 1
+    return [f"CD{rbl} {rbl} 0 {{(wire_rbl-1)*{(RBL_WIRE - coupled) * ROWS:.4f}f}}",
+            f"CD{rbl}r {rbl} RWL{ROW} {{(wire_rbl-1)*{RBL_COUPLING['RWL']:.4f}f}}",
+            f"CD{rbl}w {rbl} WWL{ROW} {{(wire_rbl-1)*{RBL_COUPLING['WWL']:.4f}f}}",
+            f"CD{rbl}o {rbl} LO {{(wire_rbl-1)*{(RBL_COUPLING['RWL'] + RBL_COUPLING['WWL']) * others:.4f}f}}",
+            f"CD{rbl}b {rbl} {wblb} {{(wire_rbl-1)*{RBL_COUPLING['WBLB'] * ROWS:.4f}f}}"]
+
+
 def tile_deck():
     own = {f"WWL{ROW}", f"RWL{ROW}", f"WBL{ZERO}", f"WBLB{ZERO}", f"RBL{ZERO}", f"RBL{ONE}"}
 
@@ -58,7 +81,7 @@ def tile_deck():
     out = header("read bitline capacitance per cell and its coupling to switching lines")
     out += [".include ../spice/tile.spice",
             "",
-            f".param vdd=1.8 vdda=1.8 swing={SWING}",
+            f".param vdd=1.8 vdda=1.8 swing={SWING} wire_rbl=1",
             "VVDDA VDDA 0 {vdda}",
             "",
             "* known answer: 10 fF to ground and 1 fF to a switching line",
@@ -78,6 +101,10 @@ def tile_deck():
             "VHI HI 0 dc {vdd} ac 0",
             "VLO LO 0 dc 0 ac 0",
             wrap(f"X1 {' '.join(ports)} VDDA 0 tile"),
+            "",
+            "* the measured RBLs' wiring at the corner's style",
+            *wiring_delta(f"RBL{ZERO}", f"WBLB{ZERO}"),
+            *wiring_delta(f"RBL{ONE}", "HI"),
             ""]
     for row in range(ROWS):
         for column in range(COLUMNS):
@@ -135,7 +162,7 @@ def usual_deck():
     out = header("read bitline capacitance per cell of the usual-port column")
     out += [".include ../spice/usual_column.spice",
             "",
-            f".param vdd=1.8 vdda=1.8 swing={SWING}",
+            f".param vdd=1.8 vdda=1.8 swing={SWING} wire_rbl=1",
             "VVDDA VDDA 0 {vdda}",
             "VLO LO 0 0",
             "VHI HI 0 {vdd}",
@@ -144,7 +171,9 @@ def usual_deck():
         q, qb = ("{vdda}", "0") if value else ("0", "{vdda}")
         out += [f"* column holding {value}",
                 f"VRBL{value} RBL{value} 0 dc {{vdd}} {RAMP}",
-                wrap(f"X{value} {' '.join(['LO'] * (2 * ROWS))} HI HI RBL{value} VDDA 0 usual_column")]
+                wrap(f"X{value} {' '.join(['LO'] * (2 * ROWS))} HI HI RBL{value} VDDA 0 usual_column"),
+                "* the same RBL wiring change as the tile's: one footprint and one RBL track for both cells",
+                f"CD{value} RBL{value} 0 {{(wire_rbl-1)*{RBL_WIRE * ROWS:.4f}f}}"]
         out += [f".nodeset v(x{value}.xr{row}c0.q)={q} v(x{value}.xr{row}c0.qb)={qb}" for row in range(ROWS)]
         out.append("")
     out += [".control",

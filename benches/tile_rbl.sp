@@ -3,7 +3,7 @@
 
 .include ../spice/tile.spice
 
-.param vdd=1.8 vdda=1.8 swing=0.805
+.param vdd=1.8 vdda=1.8 swing=0.805 wire_rbl=1
 VVDDA VDDA 0 {vdda}
 
 * known answer: 10 fF to ground and 1 fF to a switching line
@@ -25,6 +25,18 @@ VLO LO 0 dc 0 ac 0
 X1 LO LO LO LO LO LO LO WWL7 LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO RWL7 LO LO LO LO LO LO LO
 + LO HI HI HI HI HI HI HI WBL7 HI HI HI HI HI HI HI HI HI HI HI HI HI HI HI WBLB7 HI HI HI HI HI HI
 + HI HI HI HI HI HI HI HI HI RBL7 RBL8 HI HI HI HI HI HI HI VDDA 0 tile
+
+* the measured RBLs' wiring at the corner's style
+CDRBL7 RBL7 0 {(wire_rbl-1)*7.2016f}
+CDRBL7r RBL7 RWL7 {(wire_rbl-1)*0.0094f}
+CDRBL7w RBL7 WWL7 {(wire_rbl-1)*0.0063f}
+CDRBL7o RBL7 LO {(wire_rbl-1)*0.2355f}
+CDRBL7b RBL7 WBLB7 {(wire_rbl-1)*0.0352f}
+CDRBL8 RBL8 0 {(wire_rbl-1)*7.2016f}
+CDRBL8r RBL8 RWL7 {(wire_rbl-1)*0.0094f}
+CDRBL8w RBL8 WWL7 {(wire_rbl-1)*0.0063f}
+CDRBL8o RBL8 LO {(wire_rbl-1)*0.2355f}
+CDRBL8b RBL8 HI {(wire_rbl-1)*0.0352f}
 
 .nodeset v(x1.xr0c0.q)=0 v(x1.xr0c0.qb)={vdda}
 .nodeset v(x1.xr0c1.q)=0 v(x1.xr0c1.qb)={vdda}

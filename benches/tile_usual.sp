@@ -3,7 +3,7 @@
 
 .include ../spice/usual_column.spice
 
-.param vdd=1.8 vdda=1.8 swing=0.805
+.param vdd=1.8 vdda=1.8 swing=0.805 wire_rbl=1
 VVDDA VDDA 0 {vdda}
 VLO LO 0 0
 VHI HI 0 {vdd}
@@ -12,6 +12,8 @@ VHI HI 0 {vdd}
 VRBL0 RBL0 0 dc {vdd} pwl(0 {vdd} 1n {vdd} 11n {vdd-swing})
 X0 LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 + HI HI RBL0 VDDA 0 usual_column
+* the same RBL wiring change as the tile's: one footprint and one RBL track for both cells
+CD0 RBL0 0 {(wire_rbl-1)*7.4880f}
 .nodeset v(x0.xr0c0.q)=0 v(x0.xr0c0.qb)={vdda}
 .nodeset v(x0.xr1c0.q)=0 v(x0.xr1c0.qb)={vdda}
 .nodeset v(x0.xr2c0.q)=0 v(x0.xr2c0.qb)={vdda}
@@ -33,6 +35,8 @@ X0 LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 VRBL1 RBL1 0 dc {vdd} pwl(0 {vdd} 1n {vdd} 11n {vdd-swing})
 X1 LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 + HI HI RBL1 VDDA 0 usual_column
+* the same RBL wiring change as the tile's: one footprint and one RBL track for both cells
+CD1 RBL1 0 {(wire_rbl-1)*7.4880f}
 .nodeset v(x1.xr0c0.q)={vdda} v(x1.xr0c0.qb)=0
 .nodeset v(x1.xr1c0.q)={vdda} v(x1.xr1c0.qb)=0
 .nodeset v(x1.xr2c0.q)={vdda} v(x1.xr2c0.qb)=0
