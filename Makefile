@@ -18,7 +18,7 @@ GENERATED := spice/array.spice spice/orolinestore.spice spice/rowdec.spice \
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists check-generated function sim test tile tile-plot wiring crossings crossing-runs \
+.PHONY: all netlists check-generated function sim test model-built tile tile-plot wiring crossings crossing-runs \
 	plot-runs datasheet-plots datasheet-figures model model-runs clean
 
 all: netlists
@@ -63,7 +63,7 @@ sim: netlists tile
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the tile first: the macro's benches simulate its extracted cells
-test: check-generated tile
+test: check-generated tile model-built
 	status=0; for config in signoff/tile.toml $(CONFIG); do \
 		signoff run $$config -j $(JOBS) || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
@@ -133,9 +133,12 @@ datasheet-figures: netlists tile
 # The model's parameters at each corner in rtl/params, committed: the model bench's block
 # runs alone (MODEL_STEPS=blocks), one run folder and one core a corner. signoff sim exits
 # non-zero there because the model's rows get no figure, so the parameter file is the test.
-# The rebuilt check holds the committed files to those that CI's model bench writes.
+# make test rebuilds them into build/model before signoff run, whose rebuilt check holds the
+# committed files equal to them: signoff empties build/signoff and runs that check before
+# any bench, so it cannot read the files that the model bench writes in the same run.
 MODEL_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
 MODEL_PARAMS := $(foreach corner,$(MODEL_CORNERS),rtl/params/$(corner)/orolinestore_params.svh)
+MODEL_BUILT := $(foreach corner,$(MODEL_CORNERS),build/model/$(corner).svh)
 MODEL_INPUTS := benches/model.py benches/stimulus.py spice/array.py spice/rowdec.py layout/tile.tcl \
 	spice/wiring.txt spice/wiring.spice \
 	spice/bitcell.spice spice/rowdec.spice spice/wdrv.spice spice/rsense.spice spice/header.spice \
@@ -146,11 +149,17 @@ model: netlists tile
 
 model-runs: $(MODEL_PARAMS)
 
-rtl/params/%/orolinestore_params.svh: $(MODEL_INPUTS)
-	@mkdir -p build
-	-MODEL_STEPS=blocks signoff sim $(CONFIG) model --corner $* -j 1 --out build/model/$* > build/model.$*.log 2>&1
-	@test -s build/model/$*/spec/model/$*/orolinestore_params.svh || { tail -5 build/model.$*.log; exit 1; }
+model-built: netlists tile
+	$(MAKE) -j $(JOBS) $(MODEL_BUILT)
+
+rtl/params/%/orolinestore_params.svh: build/model/%.svh
 	@mkdir -p $(dir $@)
+	cp $< $@
+
+build/model/%.svh: $(MODEL_INPUTS)
+	@mkdir -p build/model
+	-MODEL_STEPS=blocks signoff sim $(CONFIG) model --corner $* -j 1 --out build/model/$* > build/model/$*.log 2>&1
+	@test -s build/model/$*/spec/model/$*/orolinestore_params.svh || { tail -5 build/model/$*.log; exit 1; }
 	cp build/model/$*/spec/model/$*/orolinestore_params.svh $@
 
 clean:

@@ -75,7 +75,13 @@ at ff_hot. Column 7 holds 0 and column 8 holds 1, and the row takes the worse. T
 coupling share comes from two AC runs at 1 MHz with RBL at its precharge: the current
 into RBL with every WBL, WBLB, WWL, RWL and other RBL driven, over the current with RBL
 driven alone. Both runs carry a known 10 fF plus 1 fF pair, which reads 11 fF and
-9.09 % at every corner.
+9.09 % at every corner. signoff extracts the tile at the nominal style at every corner,
+so each measured RBL also gets the change of its wiring at the corner's style, as the
+macro's lines do (section "Wiring at each corner" below): a capacitor of
+(wire_rbl - 1) times RBL's nominal wiring, its coupled shares on RWL, WWL and WBLB and
+the rest on ground. wire_rbl is 1 at tt, 1.331 at ss_cold and 0.816 at ff_hot in
+signoff/tile.toml. The usual-port column, on the same footprint and RBL track, gets the
+same change on its RBL.
 
 .. list-table::
    :header-rows: 1
@@ -104,8 +110,11 @@ driven alone. Both runs carry a known 10 fF plus 1 fF pair, which reads 11 fF an
 A cell holding 1 keeps RX only a threshold below Q, so once RBL has fallen far enough its
 storage device turns on and adds RX and its own channel to RBL. Over the 0.7 V swing that
 the row used before, this showed only at ff_hot (0.953 fF). Over the swing to the real
-trip it shows at tt too, and at ff_hot the row misses by 1.7 %. The failure note "RBL
-capacitance over the swing to the sense trip" has the cause and what would mend it.
+trip it shows at tt too. At ff_hot, with the nominal wiring that signoff's extraction
+gives, the row read 1.017 fF and missed; with the corner's own wiring it reads the figure
+above. At ss_cold the high style adds 0.155 fF a cell, so that corner now has the least
+margin. The failure note "RBL capacitance over the swing to the sense trip" has both
+figures and what a redrawn cell would change.
 
 Wiring at each corner
 ---------------------
