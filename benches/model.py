@@ -9,6 +9,7 @@ import importlib.util
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -719,8 +720,29 @@ def output_hold(figures):
     return min(figures[end]["t_oh_ns"] for end, _ in SUPPLY_ENDS)
 
 
+def read_parameters(path):
+    """A parameter file's values by name, as write_parameters returns them."""
+    if not path.exists():
+        raise Failed(f"model: {path} is missing; make model-built writes it")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"localparam real (\w+) = (\S+);", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    names = [f"VDD_{end.upper()}_V" for end, _ in SUPPLY_ENDS]
+    names += [figure_name(name, unit, end) for name, unit, _ in SUPPLY_PARAMETERS for end, _ in SUPPLY_ENDS]
+    names += [name for name, _ in SLEEP_PARAMETERS]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise Failed(f"model: {path} has no {', '.join(missing)}")
+    return values
+
+
 def main():
-    """MODEL_STEPS: all, blocks (the parameter file alone) or hold (the periphery run's output hold alone)."""
+    """MODEL_STEPS: all, blocks (the parameter file alone) or hold (the periphery run's output hold alone).
+
+    With --built, all takes the parameter file from build/model in place of the block runs.
+    """
     steps = os.environ.get("MODEL_STEPS", "all")
     cpu = {}
     try:
@@ -735,23 +757,34 @@ def main():
             return 0
         if steps not in ("all", "blocks"):
             raise Failed(f"MODEL_STEPS={steps} is none of all, blocks and hold")
-        figures = parameters(corner, cpu)
-        values = write_parameters(corner, figures, corner.folder / "orolinestore_params.svh")
-        for name, value in values.items():
-            print(f"{name.lower()} = {value:.6g}")
-        for end, _ in SUPPLY_ENDS:
-            for key in DIAGNOSTICS:
-                name, unit = key.rsplit("_", 1)
-                print(f"{name}_{end}_{unit} = {figures[end][key]:.6g}")
-        print(f"vddp_sleep_v = {figures['vddp_sleep_v']:.6g}")
-        print(f"t_oh_ns = {output_hold(figures):.6g}")
+        if steps == "all" and "--built" in sys.argv[1:]:
+            # the block runs of this corner that make model-built has just made, in CI
+            # before signoff run, for the rebuilt check; running them again costs 2 CPU minutes
+            built = ROOT / "build" / "model" / f"{corner.name}.svh"
+            values = read_parameters(built)
+            shutil.copyfile(built, corner.folder / "orolinestore_params.svh")
+            for name, value in values.items():
+                print(f"{name.lower()} = {value:.6g}")
+            print(f"t_oh_ns = {min(values[figure_name('T_OH', 'NS', end)] for end, _ in SUPPLY_ENDS):.6g}")
+        else:
+            figures = parameters(corner, cpu)
+            values = write_parameters(corner, figures, corner.folder / "orolinestore_params.svh")
+            for name, value in values.items():
+                print(f"{name.lower()} = {value:.6g}")
+            for end, _ in SUPPLY_ENDS:
+                for key in DIAGNOSTICS:
+                    name, unit = key.rsplit("_", 1)
+                    print(f"{name}_{end}_{unit} = {figures[end][key]:.6g}")
+            print(f"vddp_sleep_v = {figures['vddp_sleep_v']:.6g}")
+            print(f"t_oh_ns = {output_hold(figures):.6g}")
         for name, value in expectations(values).items():
             if name.startswith("tacc"):
                 print(f"formula_{name}_ns = {value:.6g}")
         print(f"formula_tacc_ns = {formula_tacc(values, corner.vdd, corner.vdda):.6g}")
         for name, seconds in cpu.items():
             print(f"{name}_cpu_s = {seconds:.1f}")
-        print(f"blocks_cpu_s = {sum(cpu.values()):.1f}")
+        if cpu:
+            print(f"blocks_cpu_s = {sum(cpu.values()):.1f}")
         if steps == "blocks":
             return 0
 

@@ -139,22 +139,36 @@ def cell_node(row, column, node):
     return f"v(xdut.xarray.xr{row}c{column}.{node})"
 
 
+def store(row, column, bit):
+    """Sets a simulated cell to bit (a number or a parameter expression) in the operating point.
+
+    Each storage node is pulled to its level through 1 kOhm, released over the first 100 ps.
+    An .ic would do the same, but ngspice clears the whole matrix row of every .ic node
+    against every node of the circuit at each load of the operating point, which cost the
+    full-macro decks about 110 s a run.
+    """
+    lines = []
+    for node, level in (("q", f"{bit}"), ("qb", f"(1-{bit})")):
+        name = cell_node(row, column, node)
+        lines.append(f"BSET{row}_{column}{node} 0 {name[2:-1]} I = ({{{level}*vdda}} - {name})*{HOLD_SIEMENS}*max(0, 1 - time/{HOLD_RELEASE})")
+    return lines
+
+
 def initial(memory, background):
-    """.ic for every simulated cell: memory holds words, background the column-14 bit of the rest."""
-    lines = ["* stored data, by initial condition"]
+    """The stored data of every simulated cell: memory holds words, background the column-14 bit of the rest."""
+    lines = ["* stored data, held in the operating point"]
     for row in range(ROWS):
         word = memory.get(row)
         columns = range(COLUMNS) if row == ROW else [COLUMN]
         for column in columns:
-            bit = (word >> column) & 1 if word is not None else background
-            lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}} {cell_node(row, column, 'qb')}={{{1 - bit}*vdda}}")
+            lines += store(row, column, (word >> column) & 1 if word is not None else background)
     return lines
 
 
 def held(cells, counter):
     """Adds to counter every cell that the operating point left without its stored bit.
 
-    cells is [(row, column, bit)]. With Q alone set by .ic, or at some cold corners, the
+    cells is [(row, column, bit)]. With Q alone set, or at some cold corners, the
     operating point can fail, and ngspice then starts the transient from whatever it had,
     with cells flipped; that must fail the bench and not pass as a slow or wrong read.
     """
@@ -531,8 +545,7 @@ def access():
     fixed = {ROW: "1", ONE_ROW: "1", ZERO_ROW: "0"}
     for row in range(ROWS):
         for column in (range(COLUMNS) if row == ROW else [COLUMN]):
-            bit = fixed.get(row, "background")
-            lines.append(f".ic {cell_node(row, column, 'q')}={{{bit}*vdda}} {cell_node(row, column, 'qb')}={{(1-{bit})*vdda}}")
+            lines += store(row, column, fixed.get(row, "background"))
     douts = " ".join(f"v(dout{bit})" for bit in range(COLUMNS))
     cells = stored_cells({ROW: 0xFFFF, ONE_ROW: 1 << COLUMN, ZERO_ROW: 0}, 0)
     # A 0.1 ns step cap moves tacc by 3 ps against 0.05 ns, at three quarters of the CPU time.
@@ -893,6 +906,7 @@ STEP_SETTLE = 0.5  # ns after the RWL edge at half the rail, where the step is t
 EDGE_LOW = 0.1  # of the rail: the RWL edge has not begun below this
 HELD_HIGH = 20.0  # ns of CLK high after SLEEP falls, past READY at every corner
 READY_AHEAD = 3.0  # ns of CLK high that must follow READY
+HOLD_SIEMENS, HOLD_RELEASE = "1m", "100p"  # the stored data's pull in the operating point, and its release
 AIM_CURRENT = "5u"  # A into each aimed latch while VDDP passes 0.5 to 1.2 V
 
 HIGH_MIN, LOW_MIN = 8.0, 6.0  # ns, shortest clock high and low times

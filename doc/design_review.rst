@@ -4,12 +4,15 @@ Design review
 The design review of the plan worked concrete cases through the plan before design, and
 kept each fault that a failing case could show (DR1 to DR18). A second reading of the plan
 and the specification added the cases R1 to R3, and a reading of the first whole circuit
-and its benches added the L cases. This table keeps the findings that bear on
+and its benches added the L cases, and a reading of the built specification added the T
+cases. This table keeps the findings that bear on
 what is built, each with its failing case, its severity, the fix that is in the design and
 the run that covers it. The DR and R rows name runs of the first whole circuit, on the
 schematic, and the model and self-test benches of the landing that built them
 (doc/model.rst, doc/selftest.rst). The L rows give figures from the whole ``signoff run`` of 2026-12-24, in
-which the bitcells are the drawn ones, extracted, and the periphery is schematic.
+which the bitcells are the drawn ones, extracted, and the periphery is schematic. The T rows
+give figures from the whole ``signoff run`` in the ``.ci/run`` of 2026-12-25 named in the
+README, on the same split of drawn and schematic blocks, with each corner's own wiring.
 
 Findings
 --------
@@ -174,7 +177,9 @@ Findings
      - minor
      - The datasheet says that the 30 ns wake needs a counted first edge between tWK and
        30 ns less tACC, and that READY is a status output.
-     - datasheet, section Wake. The wake bench uses a counted first edge at tWK.
+     - datasheet, section Wake. The wake bench uses a counted first edge at tWK. The
+       self-test bench's early_start case gives 99.5 ns from SLEEP falling to the
+       controller's first access, through its two-flop synchroniser (doc/selftest.rst).
    * - DR20
      - The power-good detector trips near 55% of VDD at ss_cold and the main stage then
        turns on at full current.
@@ -293,3 +298,140 @@ Findings
        read-port pair with m.
      - The README's run-time table: .ci/run on a clean clone took 93 CPU minutes and 26
        minutes of wall time at four jobs.
+   * - T1
+     - The model's access time fell as VDD fell, because only the swing C_RBL (VDD - V_M)
+       followed VDD and every other figure stayed at the corner's supply. With ff_hot's
+       figures at 1.62 V the model read 1.443 ns against 2.43 ns on the transistors at that
+       crossing (41% fast), and the agreement row ran only at each corner's own supply.
+     - serious
+     - The model bench runs its column, sense and periphery blocks at 1.62 V and 1.98 V with
+       VDDA equal, at the corner's process and temperature, and the model interpolates every
+       supply-dependent figure between the two ends (C_RBL and I_READ against VDDA, the rest
+       against VDD).
+     - model bench: model_tb checks tACC at 1.62, 1.8 and 1.98 V and tOH at both ends
+       against the block figures, and that tACC falls as VDD rises (model_rules, 0 at every
+       corner); model_access_agreement @@AGREE; model_access_mid_supply at ff_hot, 1.8 V,
+       @@MID. ff_hot's figures at 1.62 V now give 2.337 ns against the crossing's 2.43 ns
+       (doc/model.rst).
+   * - T2
+     - signoff extracts the drawn cells at Magic's nominal style at every corner, and the
+       typed-in wire loads were typical constants, so ss_cold and fs_hot ran with nominal
+       wiring where the kit's high style gives RBL 0.623 fF a cell against 0.468.
+     - serious
+     - ``make wiring`` extracts the tile at the kit's nominal, hrhc and lrlc styles into
+       spice/wiring.txt. Every typed-in wire load takes its line's ratio as a .param of the
+       corner (hrhc at ss_cold and fs_hot, lrlc at ff_hot and sf_hot, 1 at tt), each line of
+       the drawn cells gets (ratio - 1) times its nominal wiring, and the periphery's wires
+       take the widest ratio of the tile's unshielded lines. Q and QB, inner nodes of the
+       extracted cell, stay nominal. The tile's RBL rows take the same RBL ratio.
+     - access @@ACCESS (stretch of 5 ns met); wake_peak_current @@IPEAK at ff_hot, -20 C;
+       supply_power @@POWER at tt; rbl_cap_per_cell @@RBLCAP (doc/tile.rst).
+   * - T3
+     - The write port trailed the read port by one word, so a write to word a shared its
+       cycle with the read of its neighbour, and a coupling fault that flips the neighbour
+       after the sense was never seen (aggressor 40, victim 41, and the reverse).
+     - serious
+     - Each March element reads a word in one cycle and writes it in the next, so no cycle
+       carries both ports: 2,564 cycles from start to done, 51.3 us at 50 MHz.
+     - selftest bench (row logic_bench): the coupling cases 40 to 41, 41 to 40, 0 to 127 and
+       127 to 0, each with the victim's bit changed 5 ns into the aggressor's write cycle,
+       are flagged at the victim's address and bit. The overlapped controller missed both
+       40 and 41 cases on the same bench (doc/selftest.rst).
+   * - T4
+     - No check compared the committed model parameters with fresh block runs, and
+       ``make model`` did not follow the layout, so the planted keeper fault left the
+       committed files unchanged while CI passed.
+     - serious
+     - ``make test`` remakes the five parameter files from the block runs into build/model
+       before ``signoff run``, five [[rebuilt]] entries hold the committed files equal to
+       them, and ``make model`` follows the tile's script, the wiring table, the netlists
+       and the configuration. Icarus runs in the bench's run folder with its include list
+       checked.
+     - rebuilt, @@REBUILT; the fault fault_circuit_model_parameters, caught by the fs_hot
+       entry, as well as fault_circuit_model by keeper_share.
+   * - T5
+     - The flow's hold timing rests on a DOUT minimum delay of 0.25 ns, and no row held the
+       output hold time to it. The fast, cold crossing was never run.
+     - minor
+     - Rows output_hold_time (every corner, the shorter of the two supply ends) and
+       output_hold_time_cold (ff_hot at -20 C, a bench of the periphery run alone).
+     - model bench: @@TOH; model_hold at ff, 1.98 V, -20 C: @@TOHCOLD.
+   * - T6
+     - The reset test declared rst_n at 0 with no edge and counted unknown outputs at one
+       instant, so a controller with a synchronous reset passed it.
+     - minor
+     - rst_n goes from X to 0 at 0.05 ns and is held two cycles, and unknown bits are
+       counted at every change, on the controller from 0.1 ns and on the model once its
+       SLEEP and CLK are known.
+     - selftest bench (row logic_reset): 0. A copy with the reset made synchronous gave 46
+       unknown bits (run recorded in doc/selftest.rst); fault_logic is still caught by
+       logic_bench.
+   * - T7
+     - readmc read its 0 in the first cycle, on a column that the operating point had
+       settled, and the access bench timed only DOUT rising, so the read of 0 just after a
+       read of 1 met no mismatch run and no timing.
+     - minor
+     - readmc reads a 1 from row 0 and, in the next cycle, the 0 of row 127 against 126
+       ones. The access bench reads 1, 0 and 1 from rows 125, 126 and 127 against each
+       background, and tacc_ns is the worse of DOUT rising and falling.
+     - readmc (row read_zero_mismatch): @@READ0. access: DOUT falls @@FALL after CLK
+       against @@RISE for the rise at ss_cold.
+   * - T8
+     - WWL and RWL run side by side in m3, 0.674 fF a cell, so a read kicks the same row's
+       held-low WWL.
+     - minor
+     - Open. The m3 tracks go to the order RWL, supply, WWL, supply when the cell is
+       redrawn with the drawn column periphery, which moves every line's wiring at once.
+     - Not covered yet. Until then the coupling is in the extracted cells of row 127 and
+       column 14 and in the tile's wiring table.
+   * - T9
+     - The storage nodes are not balanced: Q carries 2.15 fF of wiring against 0.86 fF on
+       QB (spice/wiring.txt, nominal style).
+     - minor
+     - Open, with T8: AX1 mirrored or Q routed in li under the cell.
+     - Not covered yet. write_margin writes both polarities on the extracted cell
+       (@@WM at ss_cold).
+
+Lesser items of the same reading
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - The write margin took WWL and the write driver's rail from the ideal supply, without
+       the header drop that the plan budgets.
+     - WWL and the write drivers sit on VDDP behind the header, with the peak periphery
+       current of a write (5.1 mA, from the power bench) drawn from VDDP.
+     - write_margin, write_margin_fs_hot and write_margin_vdda_high: @@WMALL.
+   * - The tile's RBL capacitance was taken over 0.7 V, while the sense trips 0.84 V below
+       the rail at ss_cold.
+     - The tile bench ramps RBL to each corner's sense trip, the rail less the model's V_M.
+     - rbl_cap_per_cell: @@RBLALL (failure note "RBL capacitance over the swing to the
+       sense trip").
+   * - The RBL coupling that the array put on WBL belongs, by the extraction, to RWL and WWL.
+     - The load cells' coupling goes to their own RWL, WWL and WBLB, one capacitor a cell,
+       and the drawn cells carry their own.
+     - spice/array.py, from spice/wiring.txt.
+   * - fault_header tied off both header stages, two slips in one fault.
+     - It ties the first stage's gate to VDD alone. With the main stage's alone tied off,
+       the first stage still carries a read at ss_cold in 19.6 ns, so that slip would not
+       be caught by wake_time and is not the planted one.
+     - wake_time in the fault's copy, a wake of 997 ns at ss_cold (run on a patched copy).
+   * - The model kept its data when SLEEP rose 1 ns after a write, against the datasheet's
+       quiet cycle before sleep.
+     - SLEEP rising from awake without CLK low and WEN and REN low and unchanged for 14 ns
+       makes every word X.
+     - model bench, three sleep-entry cases of model_tb (model_rules).
+   * - Stale text: the self-test note's paragraph on missing parameter files, the
+       datasheet's wake through the synchroniser with no run, figures that two documents
+       gave differently.
+     - Removed, or replaced by the figure of a named run.
+     - doc/selftest.rst, doc/datasheet.rst, the README.
+   * - The tile's picture is too small to read a cell in.
+     - Open. A picture of one cell with its devices named comes with the redrawn cell of T8
+       and T9.
+     - Not covered yet.
