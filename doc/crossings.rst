@@ -8,7 +8,9 @@ leakage and write_margin benches (50 mismatch samples). Each run is `signoff sim
 signoff/orolinestore.toml BENCH` at the corner and temperature or supply given below, with
 VDDA moved with VDD, and each figure here comes from its log in build/crossings. The
 bitcells are the drawn ones, extracted, and the periphery is schematic. Every run is from
-2026-12-24.
+2026-12-24, when every wire load still had its nominal wiring at every corner. The runs
+were not repeated after the wire loads took each corner's own wiring (doc/tile.rst), except
+for the output hold at the end of this page.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +165,8 @@ The output hold
 tOH was left out of the crossing runs above. It was taken afterwards from the model
 bench's periphery run, which simulates the periphery blocks as schematic with the drawn
 cells of row 127, at 1.62 V and at 1.98 V for the corner's process and temperature. The
-runs of 2026-12-25:
+runs of 2026-12-25, the first before the wire loads followed the corner and the second
+after:
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +177,9 @@ runs of 2026-12-25:
    * - ff_cold: fast, 1.98 V, -20 C
      - ``MODEL_STEPS=blocks signoff sim signoff/orolinestore.toml model --corner ff_hot --at temp=-20 -j 1``
      - 0.253
+   * - ff_cold, with ff_hot's wiring
+     - ``signoff sim signoff/orolinestore.toml model_hold --corner ff_hot --at temp=-20 -j 1``
+     - 0.256
    * - sf_cold: fast NMOS, slow PMOS, 1.98 V, -20 C
      - ``signoff sim signoff/orolinestore.toml model_hold --corner sf_hot --at temp=-20 -j 1``
      - 0.296
@@ -184,7 +190,7 @@ runs of 2026-12-25:
      - the model bench at sf_hot, its run at 1.62 V
      - 0.438
 
-The shortest of the CI corners is 0.274 ns at ff_hot. ff_cold is shorter, 3 ps over the
+The shortest of the CI corners is 0.274 ns at ff_hot. ff_cold is shorter, 6 ps over the
 0.25 ns DOUT minimum delay that the controller's flow takes, so it has a row of its own,
 output_hold_time_cold, at ff_hot with the temperature at -20 C. Its bench, model_hold,
 runs the periphery deck alone (94 CPU seconds), because the whole model bench would also

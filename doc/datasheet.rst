@@ -11,8 +11,9 @@ Every figure below names the run that made it and what it was simulated on. "Ext
 cells" means the drawn bitcells extracted from the tile's layout, with the periphery and
 the bench devices as schematic. "Schematic" means a block bench on schematic devices.
 "Model" means rtl/orolinestore.sv with the parameter file of the corner. The CI run is the
-whole ``signoff run signoff/orolinestore.toml`` in ``.ci/run`` on a clean clone of
-2026-12-24, which runs the model and setup_hold benches at every corner as well.
+whole ``signoff run signoff/orolinestore.toml`` in ``.ci/run`` on a clean clone of commit
+58c4015 on 2026-12-25, with each corner's own wiring, which runs the model and setup_hold
+benches at every corner as well. Figures from other runs name their own date.
 
 Pins
 ----
@@ -122,9 +123,9 @@ Timing
 tACC is measured from CLK at 50% to DOUT at 50%, against 127 cells at 0 and at 1. The
 access bench reads a 1, a 0 and a 1 in turn, and tACC is the worse of DOUT rising in the
 second read of 1 and DOUT falling in the read of 0. DOUT falls as soon as the output latch
-opens, 0.69 ns after CLK at ss_cold (``signoff sim signoff/orolinestore.toml access
---corner ss_cold``, extracted cells), so the rising edge sets tACC. tSU and tH are taken between the
-pins at 50% (setup_hold bench). The model's figures come from block runs at each corner
+opens, 0.69 ns after CLK at ss_cold (access bench, CI run, extracted cells), so the rising
+edge sets tACC. tSU and tH are taken between the pins at 50% (setup_hold bench). The model's
+figures come from block runs at each corner
 (model bench).
 
 .. list-table:: Timing at the CI corners
@@ -138,66 +139,67 @@ pins at 50% (setup_hold bench). The model's figures come from block runs at each
      - sf_hot
      - Source
    * - tACC, ns
-     - 2.69
-     - 4.65
-     - 1.78
-     - 3.27
-     - 2.32
+     - 2.60
+     - 4.86
+     - 1.65
+     - 3.52
+     - 2.12
      - access bench, CI run, extracted cells (limit 7 ns)
    * - tACC of the model, ns
-     - 2.62
-     - 4.51
-     - 1.75
-     - 3.17
-     - 2.25
+     - 2.68
+     - 4.84
+     - 1.64
+     - 3.41
+     - 2.12
      - model bench, model, within 3.1% of the transistors
    * - CLK to RWL, ns
      - 0.83
-     - 1.21
-     - 0.65
-     - 1.02
-     - 0.75
-     - access bench, CI run, extracted cells
+     - 1.27
+     - 0.62
+     - 1.06
+     - 0.72
+     - access bench, CI run, extracted cells (row wordline_time)
    * - tOH, ns
-     - 0.37
-     - 0.58
-     - 0.27
-     - 0.48
-     - 0.31
-     - model bench, schematic sense and output block
+     - 0.311
+     - 0.363
+     - 0.274
+     - 0.337
+     - 0.304
+     - model bench, schematic sense and output block, the shorter of the two supply ends (row output_hold_time, at least 0.25)
    * - tSU, worst pin, ns
      - 0.112
      - 0.163
      - 0.078
-     - 0.090
+     - 0.100
      - 0.131
      - setup_hold bench, schematic (datasheet 0.25)
    * - tH, worst pin, ns
      - 0.087
-     - 0.094
-     - 0.077
-     - 0.120
-     - 0.069
+     - 0.107
+     - 0.068
+     - 0.131
+     - 0.068
      - setup_hold bench, schematic (datasheet 0.2)
    * - SLEEP falling to READY, ns
-     - 4.65
-     - 6.68
-     - 4.04
-     - 6.06
-     - 4.56
-     - model bench, schematic header with its load (tWK 15 ns)
+     - 4.88
+     - 6.73
+     - 4.05
+     - 6.09
+     - 4.51
+     - model parameters (rtl/params), schematic header with its load, at the corner's VDD (tWK 15 ns)
    * - SLEEP falling to the first DOUT, ns
-     - 17.6
-     - 19.5
-     - 16.7
-     - 18.2
-     - 17.3
+     - 17.7
+     - 19.8
+     - 16.6
+     - 18.4
+     - 17.1
      - model, tWK + tACC
 
 The crossings of the ranges that CI does not run were run once with the access and wake
-benches (doc/crossings.rst). None is slower than ss_cold. tSU and tH were not run at the
+benches on 2026-12-24, with the typical wiring, before the per-corner wiring, and were not
+run again since (doc/crossings.rst). None is slower than ss_cold. tSU and tH were not run at the
 crossings. tOH was run at the fast, cold crossing (ff, 1.98 V, -20 C), where it is shortest:
-0.253 ns from the model bench's periphery run (model_hold bench, row output_hold_time_cold),
+0.256 ns from the model bench's periphery run (model_hold bench, row output_hold_time_cold),
 against 0.274 ns at ff_hot.
 
 .. list-table:: Timing at the crossings (extracted cells)
@@ -242,7 +244,7 @@ Wake
 SLEEP falling starts the wake. A small header stage charges VDDP and the bitlines, a
 power-good detector turns on the main stage, and READY rises once the precharge is done.
 The first rising CLK edge may come tWK (15 ns) after SLEEP falls, with CLK low until then.
-A chip that counts that time reads within tWK + tACC, 19.1 ns at ss_cold on extracted cells
+A chip that counts that time reads within tWK + tACC, 19.5 ns at ss_cold on extracted cells
 (wake bench, CI run), under the specification's 30 ns. READY is a status output for a chip
 that cannot count. Through the self-test controller's two-flop synchroniser at 50 MHz the
 first access reaches the macro 99.5 ns after SLEEP falls (selftest bench, case
@@ -262,22 +264,22 @@ Power
      - Value
      - Run
    * - Energy per write cycle, row 127, tt
-     - 11.1 pJ
-     - power bench, ``signoff sim ... power --corner tt``, extracted cells
+     - 11.0 pJ
+     - power bench, CI run, extracted cells
    * - Energy per read cycle, row 127, tt
      - 6.6 pJ
      - the same run
    * - Power, a write and a read in turn at 50 MHz, tt
-     - 443 uW
+     - 441 uW
      - power bench, CI run, extracted cells (limit 500 uW)
    * - Power, a line buffer that writes and reads different words in every cycle at 50 MHz, tt
      - 871 uW
-     - linebuffer bench, ``signoff sim ... linebuffer --corner tt``, extracted cells
+     - linebuffer bench, ``signoff sim ... linebuffer --corner tt`` on 2026-12-24, extracted cells
    * - Sleep current, tt, 85 C
      - 1.44 uA
      - sleep bench, CI run, extracted cells (limit 5 uA)
    * - Peak VDD current in a wake, ff_hot at -20 C
-     - 18.3 mA
+     - 18.2 mA
      - wake bench, CI run, extracted cells (budget 20 mA)
 
 A cycle's energy runs from its rising edge to the next, so it includes the precharge after
@@ -291,9 +293,11 @@ Read ports
 The macro's cell has the reconfigured 8T read port (the storage device on RBL, the
 read-wordline device to VSS). doc/read_ports.rst sets it beside the usual port on the
 same 128-cell column of drawn cells at every corner. In short, the two ports read a 1 within
-12 ps of each other and leak alike in DC, but after a read of 1 the unaccessed cells of the
-reconfigured port draw 400 to 560 nA from the precharged RBL while their inner nodes
-recover, which sets the keeper's lower bound and the CLK low time.
+12 ps of each other (readport bench, 2026-12-24), and in DC they leak alike at ff_hot and
+sf_hot while the reconfigured port leaks 2.3 to 2.5 times as much at the other corners; after
+a read of 1 the unaccessed cells of the reconfigured port draw 401 to 554 nA from the
+precharged RBL while their inner nodes recover (droop bench, CI run), which sets the
+keeper's lower bound and the CLK low time.
 
 .. image:: plots/rbl.png
 
@@ -301,7 +305,7 @@ Area and the drawn tile
 -----------------------
 
 The bitcell is 5.9 by 2.6 um (15.3 um2) under the ordinary logic rules. The 16 x 16 tile
-is 94.4 by 41.6 um. Its RBL carries at most 0.95 fF a cell (ff_hot, cells holding 1) and
+is 94.4 by 41.6 um. Its RBL carries at most 0.994 fF a cell (ss_cold, over the swing to the sense trip, with ss_cold's wiring) and
 couples at most 4.3% of that to switching lines (``signoff run signoff/tile.toml``,
 extracted tile). doc/tile.rst describes the layout.
 

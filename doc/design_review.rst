@@ -282,7 +282,9 @@ Findings
        (wake_peak_current) holds it to 20 mA at ff_hot with the temperature at -20 C, which
        draws more than 85 C.
      - wake, ff_hot at -20 C (row wake_peak_current): 18.3 mA. On the schematic cell, run
-       once: 17.8 mA at ff_hot, 85 C, and 8.0 to 15.8 mA at the other corners.
+       once: 17.8 mA at ff_hot, 85 C, and 8.0 to 15.8 mA at the other corners. With each
+       corner's own wiring (``signoff sim signoff/orolinestore.toml wake --corner ff_hot``,
+       2026-12-25): 18.16 mA at -20 C and 17.45 mA at 85 C.
    * - L5
      - A whole sign-off run took 181 CPU minutes, about 90 of the 120 that CI may take on a
        2-core machine, before the tile and the other new benches. The job count followed
@@ -310,9 +312,11 @@ Findings
        against VDD).
      - model bench: model_tb checks tACC at 1.62, 1.8 and 1.98 V and tOH at both ends
        against the block figures, and that tACC falls as VDD rises (model_rules, 0 at every
-       corner); model_access_agreement @@AGREE; model_access_mid_supply at ff_hot, 1.8 V,
-       @@MID. ff_hot's figures at 1.62 V now give 2.337 ns against the crossing's 2.43 ns
-       (doc/model.rst).
+       corner); model_access_agreement 3.095% at tt, 0.311% ss_cold, 0.586% ff_hot,
+       2.971% fs_hot, 0.218% sf_hot (limit 10%); model_access_mid_supply at ff_hot,
+       1.8 V, 0.714% (model 1.909 ns against 1.895 ns on the transistors). Before the
+       per-corner wiring, ff_hot's figures at 1.62 V gave 2.337 ns against the crossing's
+       2.43 ns, 3.8% fast (doc/model.rst).
    * - T2
      - signoff extracts the drawn cells at Magic's nominal style at every corner, and the
        typed-in wire loads were typical constants, so ss_cold and fs_hot ran with nominal
@@ -324,8 +328,10 @@ Findings
        the drawn cells gets (ratio - 1) times its nominal wiring, and the periphery's wires
        take the widest ratio of the tile's unshielded lines. Q and QB, inner nodes of the
        extracted cell, stay nominal. The tile's RBL rows take the same RBL ratio.
-     - access @@ACCESS (stretch of 5 ns met); wake_peak_current @@IPEAK at ff_hot, -20 C;
-       supply_power @@POWER at tt; rbl_cap_per_cell @@RBLCAP (doc/tile.rst).
+     - access 4.857 ns at ss_cold and 3.518 ns at fs_hot (stretch of 5 ns met);
+       wake_peak_current 18.16 mA at ff_hot, -20 C; supply_power 440.7 uW at tt;
+       rbl_cap_per_cell 0.994 fF at ss_cold, 0.974 at tt, 0.931 at ff_hot
+       (doc/tile.rst).
    * - T3
      - The write port trailed the read port by one word, so a write to word a shared its
        cycle with the read of its neighbour, and a coupling fault that flips the neighbour
@@ -347,7 +353,8 @@ Findings
        them, and ``make model`` follows the tile's script, the wiring table, the netlists
        and the configuration. Icarus runs in the bench's run folder with its include list
        checked.
-     - rebuilt, @@REBUILT; the fault fault_circuit_model_parameters, caught by the fs_hot
+     - rebuilt, 5 of 5 parameter files equal to their rebuilds; the fault
+       fault_circuit_model_parameters, caught by the fs_hot
        entry, as well as fault_circuit_model by keeper_share.
    * - T5
      - The flow's hold timing rests on a DOUT minimum delay of 0.25 ns, and no row held the
@@ -355,7 +362,8 @@ Findings
      - minor
      - Rows output_hold_time (every corner, the shorter of the two supply ends) and
        output_hold_time_cold (ff_hot at -20 C, a bench of the periphery run alone).
-     - model bench: @@TOH; model_hold at ff, 1.98 V, -20 C: @@TOHCOLD.
+     - model bench: output_hold_time 0.274 ns at ff_hot, the shortest, up to 0.363 ns at
+       ss_cold; model_hold at ff, 1.98 V, -20 C: 0.256 ns (at least 0.25).
    * - T6
      - The reset test declared rst_n at 0 with no edge and counted unknown outputs at one
        instant, so a controller with a synchronous reset passed it.
@@ -374,8 +382,9 @@ Findings
      - readmc reads a 1 from row 0 and, in the next cycle, the 0 of row 127 against 126
        ones. The access bench reads 1, 0 and 1 from rows 125, 126 and 127 against each
        background, and tacc_ns is the worse of DOUT rising and falling.
-     - readmc (row read_zero_mismatch): @@READ0. access: DOUT falls @@FALL after CLK
-       against @@RISE for the rise at ss_cold.
+     - readmc (row read_zero_mismatch): 0 failing samples of 60 at ss_cold and fs_hot.
+       access: DOUT falls 0.689 ns after CLK
+       against 4.857 ns for the rise at ss_cold.
    * - T8
      - WWL and RWL run side by side in m3, 0.674 fF a cell, so a read kicks the same row's
        held-low WWL.
@@ -390,7 +399,7 @@ Findings
      - minor
      - Open, with T8: AX1 mirrored or Q routed in li under the cell.
      - Not covered yet. write_margin writes both polarities on the extracted cell
-       (@@WM at ss_cold).
+       (440.2 and 630.8 mV, 3 sigma of 50 samples, at ss_cold).
 
 Lesser items of the same reading
 --------------------------------
@@ -406,11 +415,13 @@ Lesser items of the same reading
        the header drop that the plan budgets.
      - WWL and the write drivers sit on VDDP behind the header, with the peak periphery
        current of a write (5.1 mA, from the power bench) drawn from VDDP.
-     - write_margin, write_margin_fs_hot and write_margin_vdda_high: @@WMALL.
+     - write_margin, write_margin_fs_hot and write_margin_vdda_high: 440.2 mV at ss_cold,
+       302.9 mV at fs_hot, 205.8 mV at fs_hot with VDDA 1.82 V (limit 150 mV).
    * - The tile's RBL capacitance was taken over 0.7 V, while the sense trips 0.84 V below
        the rail at ss_cold.
      - The tile bench ramps RBL to each corner's sense trip, the rail less the model's V_M.
-     - rbl_cap_per_cell: @@RBLALL (failure note "RBL capacitance over the swing to the
+     - rbl_cap_per_cell: 0.994 fF at ss_cold against 1 fF, 0.974 at tt, 0.931 at ff_hot
+       (failure note "RBL capacitance over the swing to the
        sense trip").
    * - The RBL coupling that the array put on WBL belongs, by the extraction, to RWL and WWL.
      - The load cells' coupling goes to their own RWL, WWL and WBLB, one capacitor a cell,

@@ -13,7 +13,10 @@ Every figure comes from the drawn cells, extracted (signoff/orolinestore.toml gi
 cells their layout), with the periphery and the bench devices as schematic. The droop
 figures are from the droop bench in the whole ``signoff run signoff/orolinestore.toml`` of
 2026-12-24, and the read times from ``signoff sim signoff/orolinestore.toml readport
---corner CORNER`` on the same day.
+--corner CORNER`` on the same day. Both ran with the typical wiring at every corner, before each
+corner took its own wiring (design review T2), and were not run again since; the droop
+figures of the 2026-12-25 run with each corner's wiring are in the README's section on the
+two read ports (17.9 to 30.4 mV after a read of 1 against 21.3 to 29.3 mV here).
 
 How the ports were run
 ----------------------

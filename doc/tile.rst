@@ -94,18 +94,18 @@ same change on its RBL.
    * - rbl_cap_per_cell, fF (cells at 0 / at 1)
      - <= 1.0
      - 0.759 / 0.974
-     - 0.791 / 0.839
-     - 0.726 / 1.017 (missed)
+     - 0.945 / 0.994
+     - 0.640 / 0.931
    * - rbl_coupling_pct, % (cells at 0 / at 1)
      - <= 5
      - 3.18 / 3.33
-     - 3.02 / 3.12
-     - 3.40 / 4.30
+     - 3.16 / 3.24
+     - 3.34 / 4.37
    * - usual_rbl_cap_per_cell, fF, usual-port column (measured)
      - none
      - 0.761
-     - 0.792
-     - 0.728
+     - 0.947
+     - 0.642
 
 A cell holding 1 keeps RX only a threshold below Q, so once RBL has fallen far enough its
 storage device turns on and adds RX and its own channel to RBL. Over the 0.7 V swing that

@@ -84,9 +84,11 @@ The cell is 5.9 by 2.6 um (15.3 um2) under the ordinary logic rules, with no gua
 at most one gate contact a device. Every read port faces the same way, and each RBL runs in
 m1 under a VSS strip in m2 with a VSS line beside it. The tile is 94.4 by 41.6 um
 (3,936 um2 by its bounding box). Over the swing from its precharge to the corner's sense
-trip its RBL carries up to 1.017 fF a cell (ff_hot, cells holding 1), over the 1.0 fF of
-its row, and couples at most 4.3% of that to switching lines, from the extracted tile
-(`signoff sim signoff/tile.toml rbl --corner CORNER`, doc/failure-tile-rbl-trip-swing.rst).
+trip, and with the corner's own RBL wiring, its RBL carries up to 0.994 fF a cell (ss_cold,
+cells holding 1) against the 1.0 fF of its row, and couples at most 4.4% of that to
+switching lines, from the extracted tile in `signoff run signoff/tile.toml`. With the
+nominal wiring of signoff's extraction at every corner it read 1.017 fF at ff_hot
+(doc/failure-tile-rbl-trip-swing.rst).
 
 signoff extracts the drawn cells with Magic's default (nominal) style at every corner,
 whatever the corner's cap says. The project's own per-corner wiring stands in for the
@@ -95,96 +97,109 @@ styles into spice/wiring.txt, where RBL has 0.468, 0.623 and 0.382 fF of wiring 
 WBL 0.706, 0.860 and 0.596, WBLB 0.757, 0.951 and 0.710, WWL 2.622, 3.023 and 2.137 and RWL
 1.903, 2.056 and 1.549. Every typed-in wire load, and each line of the drawn cells, takes
 the hrhc ratio at ss_cold and fs_hot, the lrlc ratio at ff_hot and sf_hot and 1 at tt, as
-.param values of the corners in signoff/orolinestore.toml. doc/tile.rst gives the layout,
+.param values of the corners in signoff/orolinestore.toml and signoff/tile.toml. Q and
+QB are inner nodes of the extracted cell, out of reach of a capacitor outside it, so they
+keep their nominal wiring at every corner. No item fails or goes unjudged because of the
+nominal extraction, so no pending row names it. doc/tile.rst gives the layout,
 the wiring table, which lines take which factor, and how each figure was measured.
 
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/orolinestore.toml` in
-`.ci/run` on a clean clone of the commit that landed the model, the self-test and the
-datasheet (2026-12-24), or from `signoff run signoff/tile.toml` in the same run. The
-transistor figures were simulated with the drawn bitcells extracted and the periphery and
-bench devices as schematic ("extracted cells"), or on the extracted tile ("extracted
-tile"). signoff's own table words every transistor row of the macro "met on the
-schematic", because the macro's other blocks have no layout; the run's cells.spice holds
-the extracted bitcells. Mismatch rows give mean less (or plus) 3 sigma over fixed-seed
-samples.
+`.ci/run` on a clean clone of commit 58c4015, which repaired the findings T1 to T7 of the
+design review (2026-12-25, doc/design_review.rst), or from `signoff run signoff/tile.toml` in the
+same run. The transistor figures were simulated with the drawn bitcells extracted and the
+periphery and bench devices as schematic ("extracted cells"), or on the extracted tile
+("extracted tile"), with each corner's own wiring. signoff's own table words every
+transistor row of the macro "met on the schematic", because the macro's other blocks have
+no layout; the run's cells.spice holds the extracted bitcells. Mismatch rows give mean less
+(or plus) 3 sigma over fixed-seed samples.
 
 | Row (specification or the project's own) | Limit | Figure | Where |
 |---|---|---|---|
-| function_typical and function_corners: wrong bits in checkerboard, inverse, simultaneous read/write, sleep/wake retention | 0 | 0 at every corner; every WWL at most 15 mV through sleep and wake | extracted cells |
-| read_access_time, CLK to DOUT, worse of both backgrounds | <= 7 ns | 4.65 ns ss_cold, 3.27 fs_hot, 2.69 tt, 2.32 sf_hot, 1.78 ff_hot | extracted cells |
-| read_access_time_stretch | <= 5 ns | 4.65 ns ss_cold, met | extracted cells |
-| wordline_time, CLK to RWL of row 127 | <= 1.6 ns | 1.21 ns ss_cold | extracted cells |
-| read_access_vdda_high, VDDA 0.2 V over VDD | <= 7 ns | 4.55 ns ss_cold | extracted cells |
-| read_access_vdda_low, VDDA 0.2 V under VDD | <= 7 ns | 2.22 ns sf_hot | extracted cells |
-| wake_time, SLEEP falling to valid DOUT | <= 30 ns | 19.1 ns ss_cold | extracted cells |
+| function_typical and function_corners: wrong bits in checkerboard, inverse, simultaneous read/write, sleep/wake retention | 0 | 0 at every corner | extracted cells |
+| read_access_time, CLK to DOUT, worse of both backgrounds and of DOUT rising and falling | <= 7 ns | 4.86 ns ss_cold, 3.52 fs_hot, 2.60 tt, 2.12 sf_hot, 1.65 ff_hot; DOUT falling at most 0.69 ns | extracted cells |
+| read_access_time_stretch | <= 5 ns | 4.86 ns ss_cold, met | extracted cells |
+| wordline_time, CLK to RWL of row 127 | <= 1.6 ns | 1.27 ns ss_cold | extracted cells |
+| read_access_vdda_high, VDDA 0.2 V over VDD | <= 7 ns | 4.72 ns ss_cold | extracted cells |
+| read_access_vdda_low, VDDA 0.2 V under VDD | <= 7 ns | 2.05 ns sf_hot | extracted cells |
+| wake_time, SLEEP falling to valid DOUT | <= 30 ns | 19.5 ns ss_cold | extracted cells |
 | wake_clock_high, WWLs risen and bits lost in a wake with CLK high and the write latches aimed at row 127 | 0 | 0 ss_cold (WEN latch at most 11 mV) | extracted cells |
-| wake_peak_current, VDD current while VDDP charges | <= 20 mA | 18.3 mA ff_hot at -20 C; 8.0 ss_cold | extracted cells |
+| wake_peak_current, VDD current while VDDP charges | <= 20 mA | 18.2 mA ff_hot at -20 C | extracted cells |
 | sleep_current, 16 columns and periphery, 85 C | <= 5 uA | 1.44 uA tt | extracted cells |
-| supply_power, 50 MHz, writes and reads of row 127 in turn | <= 500 uW | 443 uW tt | extracted cells |
-| read_current_ratio, read current over the 127 cells, worse of DC and after a read of 1 | >= 100 | 298 ff_hot | extracted cells |
+| supply_power, 50 MHz, writes and reads of row 127 in turn | <= 500 uW | 441 uW tt | extracted cells |
+| read_current_ratio, read current over the 127 cells, worse of DC and after a read of 1 | >= 100 | 306 ff_hot | extracted cells |
 | keeper_share, keeper over read current | <= 0.1 | 0.093 fs_hot | extracted cells |
-| keeper_hold, keeper over the 127 cells, worse of DC and after a read of 1 | >= 10 | 12.9 sf_hot, 16.1 fs_hot, 19.3 ss_cold | extracted cells |
-| keeper_window, read current over the 127 cells | >= 230 | 272 sf_hot | extracted cells |
-| keeper_hold_low_supply, as keeper_hold at ff, 1.62 V, 85 C (a crossing) | >= 10 | 11.3 | extracted cells |
-| read_current_ratio_slow_hot, as read_current_ratio at ss, 1.62 V, 85 C (a crossing) | >= 100 | 179 | extracted cells |
-| write_margin, 50 samples | >= 150 mV | 456 mV ss_cold | extracted cells |
-| write_margin_fs_hot | >= 150 mV | 326 mV fs_hot | extracted cells |
-| write_margin_vdda_high, VDDA 0.2 V over VDD | >= 150 mV | 226 mV fs_hot (worse of ss_cold and fs_hot) | extracted cells |
-| read_column_mismatch, RWL to DOUT, 30 samples | <= 5.4 ns | 4.09 ns ss_cold | extracted cells |
-| read_zero_mismatch, failed reads of 0 against 127 ones | 0 | 0 of 30 at ss_cold and fs_hot | extracted cells |
-| rbl_droop_reconfigured / rbl_droop_usual, worse of a settled column and one that has just read a 1 | measured | 21.3 to 29.3 mV / 0.38 to 0.87 mV | extracted cells |
-| rbl_cap_per_cell | <= 1.0 fF | 0.95 fF ff_hot, 0.79 ss_cold, 0.78 tt | extracted tile |
-| rbl_coupling_pct | <= 5% | 4.3% ff_hot | extracted tile |
-| setup_time, any input pin to the CLK edge at the pins, the datasheet's tSU | <= 0.25 ns | 0.163 ns ss_cold (address), 0.131 sf_hot, 0.112 tt, 0.090 fs_hot, 0.078 ff_hot | schematic |
-| hold_time, any input pin after the CLK edge at the pins, the datasheet's tH | <= 0.2 ns | 0.120 ns fs_hot (enable), 0.094 ss_cold, 0.087 tt, 0.077 ff_hot, 0.069 sf_hot | schematic |
-| model_access_agreement, model against transistor access time | <= 10% | 3.1% fs_hot, 3.1% ss_cold, 2.7% tt, 2.7% sf_hot, 1.9% ff_hot (model 2.62 ns tt, 4.51 ss_cold) | model |
-| model_rules, failed cases of the model's testbench (X rules, tOH window, retention) | 0 | 0 at every corner | model |
+| keeper_hold, keeper over the 127 cells, worse of DC and after a read of 1 | >= 10 | 13.1 sf_hot, 15.8 fs_hot, 18.9 ss_cold | extracted cells |
+| keeper_window, read current over the 127 cells | >= 230 | 277 sf_hot | extracted cells |
+| keeper_hold_low_supply, as keeper_hold at ff, 1.62 V, 85 C (a crossing) | >= 10 | 11.6 | extracted cells |
+| read_current_ratio_slow_hot, as read_current_ratio at ss, 1.62 V, 85 C (a crossing) | >= 100 | 177 | extracted cells |
+| write_margin, 50 samples, WWL and write drivers behind the header | >= 150 mV | 440 mV ss_cold | extracted cells |
+| write_margin_fs_hot | >= 150 mV | 303 mV fs_hot | extracted cells |
+| write_margin_vdda_high, VDDA 0.2 V over VDD | >= 150 mV | 206 mV fs_hot (worse of ss_cold and fs_hot) | extracted cells |
+| read_column_mismatch, RWL to DOUT, 30 samples | <= 5.4 ns | 4.74 ns ss_cold, 3.16 fs_hot | extracted cells |
+| read_zero_mismatch, failed reads of 0 against 126 ones, right after a read of 1 | 0 | 0 of 30 at ss_cold and fs_hot | extracted cells |
+| rbl_droop_reconfigured / rbl_droop_usual, worse of a settled column and one that has just read a 1 | measured | 17.9 to 30.4 mV / 0.38 to 1.0 mV | extracted cells |
+| rbl_cap_per_cell, over the swing to the corner's sense trip | <= 1.0 fF | 0.994 fF ss_cold, 0.974 tt, 0.931 ff_hot | extracted tile |
+| rbl_coupling_pct | <= 5% | 4.37% ff_hot | extracted tile |
+| setup_time, any input pin to the CLK edge at the pins, the datasheet's tSU | <= 0.25 ns | 0.163 ns ss_cold (address), 0.131 sf_hot, 0.112 tt, 0.100 fs_hot, 0.078 ff_hot | schematic |
+| hold_time, any input pin after the CLK edge at the pins, the datasheet's tH | <= 0.2 ns | 0.131 ns fs_hot (enable), 0.107 ss_cold, 0.087 tt, 0.068 ff_hot, 0.068 sf_hot | schematic |
+| model_access_agreement, model against transistor access time | <= 10% | 3.1% tt, 3.0% fs_hot, 0.6% ff_hot, 0.3% ss_cold, 0.2% sf_hot (model 2.68 ns tt, 4.84 ss_cold) | model |
+| model_access_mid_supply, the same at ff_hot with VDD and VDDA at 1.8 V | <= 10% | 0.71% (model 1.91 ns, transistors 1.90) | model |
+| output_hold_time, CLK to DOUT leaving its old value, the shorter of 1.62 and 1.98 V | >= 0.25 ns | 0.274 ns ff_hot, 0.304 sf_hot, 0.311 tt, 0.337 fs_hot, 0.363 ss_cold | block runs, extracted cells |
+| output_hold_time_cold, the same at ff, 1.98 V, -20 C (a crossing) | >= 0.25 ns | 0.256 ns | block runs, extracted cells |
+| model_rules, failed cases of the model's testbench (X rules, both supply ends and the middle, tOH window, retention, sleep entry) | 0 | 0 at every corner | model |
+| rebuilt, committed parameter files against those just remade | equal | 5 of 5 | model |
 | logic_bench, self-test bench cases with the wrong verdict | 0 | 0 | model, Icarus |
-| logic_reset, unknown outputs after reset | 0 | 0 | model, Icarus |
-| logic_setup_slack, slow Liberty, 5% derate | >= 0 ns | 9.495 ns | routed controller |
-| logic_hold_slack, fast Liberty, 5% derate | >= 0 ns | 0.105 ns | routed controller |
+| logic_reset, unknown bits on the outputs through reset and the clean run | 0 | 0 | model, Icarus |
+| logic_setup_slack, slow Liberty, 5% derate | >= 0 ns | 9.789 ns | routed controller |
+| logic_hold_slack, fast Liberty, 5% derate | >= 0 ns | 0.108 ns | routed controller |
 | logic_route_violations | 0 | 0 | routed controller |
 
 setup_time and hold_time come from the setup_hold bench, a block run of ctrl with its
 loads. The model's figures come from block runs of the schematic periphery with the
-extracted cells at each corner, and model_access_agreement sets its access time against
-the access deck's on the whole macro at the same corner (doc/model.rst). The self-test
-rows run the controller around the model with the typical parameters, and the flow rows
-come from the controller routed by the stock OpenROAD flow (doc/selftest.rst). The run
-ended with SIGNOFF PASS for both configurations, and the pending list holds no row.
+extracted cells at each corner's process and temperature, at 1.62 V and at 1.98 V, and
+model_access_agreement sets its access time against the access deck's on the whole macro
+at the same corner (doc/model.rst). The self-test rows run the controller around the model
+with the typical parameters, and the flow rows come from the controller routed by the
+stock OpenROAD flow (doc/selftest.rst). The run ended with SIGNOFF PASS for both
+configurations, with the five planted faults of the macro and the tile's one caught, and the
+pending list holds no row.
 
 ## The two read ports
 
 The droop bench holds both ports on 128-cell columns of drawn cells, with a 0 in the
 accessed row and 1 in the other 127, releases the precharge and prints the step of RBL at
-the accessed RWL edge and its droop over the 10 ns after it, with no keeper. On a settled
-column the reconfigured port barely moves (no step, 0.05 to 0.31 mV of droop), while the
-usual port steps 1.3 to 2.2 mV at the edge, because its accessed cell's inner node takes
-charge from RBL as the RWL device turns on. After a read of 1 and the shortest precharge the
-picture turns round: the inner nodes of the 127 unaccessed ones have fallen with RBL through
-their storage devices, and while they recharge they draw 400 to 560 nA from RBL, a droop of
-21 to 29 mV in 10 ns against the usual port's 0.4 to 0.9 mV. That current sets the keeper's
-lower bound and the shortest CLK low time.
+the accessed RWL edge and its droop over the 10 ns after it, with no keeper. The figures
+here are from the droop runs of the `.ci/run` of 2026-12-25 (drawn cells extracted, each
+corner's own wiring). On a settled column the reconfigured port barely moves (no step,
+0.04 to 0.36 mV of droop), while the usual port steps 1.1 to 2.5 mV at the edge, because
+its accessed cell's inner node takes charge from RBL as the RWL device turns on. After a
+read of 1 and the shortest precharge the picture turns round: the inner nodes of the 127
+unaccessed ones have fallen with RBL through their storage devices, and while they
+recharge they draw 401 to 554 nA from RBL, a droop of 17.9 to 30.4 mV in 10 ns against the
+usual port's 0.38 to 1.0 mV. That current sets the keeper's lower bound and the shortest
+CLK low time.
 
 Robust SRAM Designs and Analysis (section 4.4) gives the reconfigured port 54% less RBL
 subthreshold leakage and a read 368 ps slower. Our runs show neither. In DC the two ports
-leak within 5% of each other at sf_hot and ff_hot, and the reconfigured port leaks 2.3 to
-2.5 times as much at the other corners. A read of 1 against 127 zeros is 3 to 12 ps slower
-on the reconfigured port (readport bench, `signoff sim ... readport`, every corner). The
+leak within 4% of each other at sf_hot and ff_hot, and the reconfigured port leaks 2.3 to
+2.5 times as much at the other corners (the same droop runs). A read of 1 against 127 zeros
+is 3 to 12 ps slower on the reconfigured port (readport bench, `signoff sim ... readport`,
+every corner, run on 2026-12-24 before the per-corner wiring and not rerun since). The
 figures, corner by corner, are in doc/read_ports.rst.
 
 ## Datasheet figures and plots
 
-Three figures of the datasheet were measured once at tt, outside CI, each with
-`signoff sim signoff/orolinestore.toml BENCH --corner tt -j 1` on the drawn cells
-extracted and the periphery as schematic (`make datasheet-figures`): 11.1 pJ a write cycle
-and 6.6 pJ a read cycle (power bench), and 871 uW for a line buffer that writes and reads
-different words in every cycle at 50 MHz (linebuffer bench). The write is over the plan's
-budget of 9 pJ. doc/datasheet.rst explains the figures and shows the plots, which the
-scripts in doc/plots draw from runs (`make plot-runs`, then `make datasheet-plots`, which
-needs matplotlib).
+The power bench, which CI runs at tt, prints the energy of a write cycle and of a read
+cycle beside the row's power: 10.98 pJ and 6.62 pJ in the `.ci/run` of 2026-12-25, on the
+drawn cells extracted and the periphery as schematic. The write is over the plan's budget of
+9 pJ. One figure was measured once at tt outside CI, with `signoff sim
+signoff/orolinestore.toml linebuffer --corner tt -j 1` on 2026-12-24 (`make
+datasheet-figures`, which runs the power bench too): 871 uW for a line buffer that writes
+and reads different words in every cycle at 50 MHz. doc/datasheet.rst explains the figures
+and shows the plots, which the scripts in doc/plots draw from runs (`make plot-runs`, then
+`make datasheet-plots`, which needs matplotlib).
 
 ![Read access time by corner](doc/plots/access.png)
 
@@ -212,10 +227,11 @@ Two commands do the whole set-up and run:
     make function     # draws the tile, then the function bench at the typical corner
     .ci/run           # installs what it needs, then runs the tests: make test
 
-`make test` draws the tile (`make tile`, into build/layout), runs `signoff run` whole on
-signoff/tile.toml and on signoff/orolinestore.toml, and prints signoff/pending. The job
-count is the number of cores, no more than the free memory holds at 4.5 GB a job, and at
-most four.
+`make test` draws the tile (`make tile`, into build/layout), remakes the model's parameter
+files from the model bench's block runs (`make model-built`, into build/model), runs
+`signoff run` whole on signoff/tile.toml and on signoff/orolinestore.toml, and prints
+signoff/pending. The job count is the number of cores, no more than the free memory holds
+at 4.5 GB a job, and at most four.
 
 The project needs `signoff`, the machine's tested sign-off command: it runs every bench at
 the corners and mismatch samples that the rows of signoff/orolinestore.toml name and holds
@@ -228,8 +244,10 @@ OpenROAD and Yosys (the controller's flow), are the other tools; the process kit
 under PDK_ROOT.
 
 `make model` runs the model bench's block runs alone at the five corners and writes
-rtl/params/CORNER/orolinestore_params.svh, which are committed for the chip's users. A
-chip's simulation picks a corner by the include path, for example
+rtl/params/CORNER/orolinestore_params.svh, which are committed for the chip's users. The
+sign-off's rebuilt check holds each of them equal to the file that `make model-built` has
+just made, and the model bench in the sign-off takes that file in place of running the
+blocks a second time. A chip's simulation picks a corner by the include path, for example
 `iverilog -g2012 -I rtl/params/ss_cold rtl/orolinestore.sv chip_tb.sv`.
 
 Outside CI, `make crossings` runs the function, access, wake, leakage and write_margin
@@ -249,39 +267,45 @@ While working, one bench at one corner:
 ## Run time
 
 The runs of each bench in one whole `make test`, and the time of its slowest run, measured
-in the `.ci/run` of 2026-12-24 on a clean clone (8 cores, four jobs) from each run's deck
-and log timestamps. Each run is one single-threaded process on a core of its own (the flow
-uses two), so its wall time is its CPU time to within the load of the other jobs. The
-full-macro decks use the KLU solver and go straight to gmin stepping
-(doc/failure-function-cpu-time.rst and design review L5).
+in the `.ci/run` of 2026-12-25 on a clean clone of commit 58c4015 (8 cores, four jobs) from
+each run's deck and log timestamps. Each run is one single-threaded process on a core of its
+own (the flow uses two), so its wall time is its CPU time to within the load of the other
+jobs. The full-macro decks use the KLU solver, go straight to gmin stepping and hold the
+stored data in the operating point by released pulls rather than `.ic`
+(doc/failure-function-cpu-time.rst, doc/failure-operating-point-ic-cost.rst and design
+review L5).
 
 | Bench | Runs in a whole run | Slowest run | All runs |
 |---|---|---|---|
-| function | 5 (every corner) | 7.1 min, tt | 34.2 min |
-| access | 9 (every corner, four with VDDA 0.2 V off VDD), two backgrounds each | 3.5 min, ff_hot with VDDA at 1.78 V | 26.8 min |
-| model | 5 (every corner): the block runs (1.4 to 1.6 CPU min), Icarus and the access deck | 5.0 min, tt | 22.9 min |
-| wake | 2 (ss_cold; ff_hot at -20 C), and 1 more in the copy of fault_header | 2.9 min | 6.6 min |
-| wake_high | 1 (ss_cold), and 1 more in the copy of fault_circuit | 1.9 min | 3.8 min |
-| sleep | 1 (tt, 85 C) | 1.5 min | 1.5 min |
-| power | 1 (tt) | 3.2 min | 3.2 min |
-| leakage | 6, and 1 more in the copy of fault_circuit_model | 1.2 min | 6.8 min |
-| droop | 5 | 1.1 min | 5.2 min |
-| setup_hold | 5 | 0.9 min | 4.0 min |
-| write_margin | 200 (4 x 50 samples) | under 0.01 min | 1.4 min |
-| readmc | 60 (2 x 30 samples) | 0.05 min | 1.7 min |
-| flow | 1, on two cores | 2.0 min (140 CPU s when run alone) | 2.0 min |
-| selftest | 1, and 1 more in the copy of fault_logic | 3 s | 7 s |
-| tile (rbl, usual) | 6 | 1.9 min | 4.2 min |
+| function | 5 (every corner) | 6.5 min, ff_hot | 31.8 min |
+| access | 9 (every corner, four with VDDA 0.2 V off VDD), three reads against each of two backgrounds | 2.75 min, ff_hot with VDDA at 1.78 V | 23.1 min |
+| make model-built (before `signoff run`) | 5 (every corner): the block runs at 1.62 V and 1.98 V | 2.4 min, ss_cold | 11 min |
+| model | 5 (every corner): Icarus on the built figures and the access deck | 2.8 min, ff_hot | 12.8 min |
+| model_mid_supply | 1 (ff_hot at 1.8 V) | 2.4 min | 2.4 min |
+| model_hold | 1 (ff_hot at -20 C, 1.98 V) | 1.75 min | 1.75 min |
+| wake | 2 (ss_cold; ff_hot at -20 C), and 1 more in the copy of fault_header (1.35 min) | 1.67 min | 3.2 min |
+| wake_high | 1 (ss_cold), and 1 more in the copy of fault_circuit (1.6 min) | 1.3 min | 1.3 min |
+| sleep | 1 (tt, 85 C) | 0.65 min | 0.65 min |
+| power | 1 (tt) | 2.5 min | 2.5 min |
+| leakage | 6, and 1 more in the copy of fault_circuit_model (1.2 min) | 0.9 min | 4.9 min |
+| droop | 5 | 1.08 min | 4.6 min |
+| setup_hold | 5 | 0.82 min | 4.0 min |
+| write_margin | 200 (4 x 50 samples) | under 0.01 min | 1.3 min |
+| readmc | 60 (2 x 30 samples) | 0.05 min | 1.0 min |
+| flow | 1, on two cores | 1.26 min (104.6 CPU s) | 1.26 min |
+| selftest | 1, and 1 more in the copy of fault_logic | 5 s | 5 s |
+| tile (rbl, usual) | 6 | 2.2 min, rbl at ss_cold | 4.7 min |
 
-`/usr/bin/time .ci/run` on that clean clone, with an empty HOME, took 33 minutes of wall
-time and 126 CPU minutes (7,369 s user, 221 s system), so two jobs on a 2-core machine
-need about 65 minutes. It ended with SIGNOFF PASS for the tile and SIGNOFF PASS for the
-macro: 31 of 31 row items passed, and the four planted faults of the macro (fault_circuit,
-fault_header, fault_circuit_model, fault_logic) and the tile's fault_layout were caught.
-A second `/usr/bin/time .ci/run` of the same commit on 2026-12-25, on a clean clone on
-another machine of the same kind (8 cores, empty HOME), took 35 minutes of wall time and
-131 CPU minutes (7,633 s user, 253 s system), with the same two SIGNOFF PASS verdicts; its
-largest process held 4.2 GB.
+`/usr/bin/time -v .ci/run` on that clean clone, with an empty HOME, took 36 minutes 56 s of
+wall time and 123 CPU minutes (7,053 s user, 327 s system), so two jobs on a 2-core machine
+need about 62 minutes plus the set-up. Its largest process held 4.2 GB. It ended with SIGNOFF
+PASS for the tile and SIGNOFF PASS for the macro: 34 of 34 row items, 5 of 5 rebuilt
+parameter files, and the five planted faults of the macro (fault_circuit, fault_header,
+fault_circuit_model, fault_circuit_model_parameters, fault_logic) and the tile's
+fault_layout caught. The aim of 100 CPU minutes of design review L5 is not reached: the
+runs this issue added (model-built, model_mid_supply, model_hold, the third read of the
+access deck) took back most of what the released pulls saved. The `.ci/run` of 2026-12-24,
+before those runs, took 126 CPU minutes.
 
 ## Documents
 
