@@ -156,6 +156,9 @@ rtl/params/%/orolinestore_params.svh: build/model/%.svh
 	@mkdir -p $(dir $@)
 	cp $< $@
 
+# MODEL_STEPS=blocks runs only the block decks, so signoff sim ends non-zero on the bench's
+# rows that need the model and the access deck (model_access_agreement, model_rules); its
+# exit is ignored, and the parameter file that the block runs write is what is tested.
 build/model/%.svh: $(MODEL_INPUTS)
 	@mkdir -p build/model
 	-MODEL_STEPS=blocks signoff sim $(CONFIG) model --corner $* -j 1 --out build/model/$* > build/model/$*.log 2>&1

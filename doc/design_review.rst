@@ -284,7 +284,11 @@ Findings
      - wake, ff_hot at -20 C (row wake_peak_current): 18.3 mA. On the schematic cell, run
        once: 17.8 mA at ff_hot, 85 C, and 8.0 to 15.8 mA at the other corners. With each
        corner's own wiring (``signoff sim signoff/orolinestore.toml wake --corner ff_hot``,
-       2026-12-25): 18.16 mA at -20 C and 17.45 mA at 85 C.
+       2026-12-25): 18.16 mA at -20 C and 17.45 mA at 85 C. The waveform of the -20 C deck
+       of the ``.ci/run`` of 2026-12-25, run again by hand with its vectors written out,
+       shows two peaks: 7.0 mA at 3.6 ns while the first stage charges VDDP, and 18.2 mA at
+       5.03 ns, 1.8 ns after SLEEP falls, when the bitlines' precharge opens and VDDP dips
+       from 1.90 to 1.79 V. The precharge, not the header's ramp, sets the peak.
    * - L5
      - A whole sign-off run took 181 CPU minutes, about 90 of the 120 that CI may take on a
        2-core machine, before the tile and the other new benches. The job count followed

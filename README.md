@@ -305,7 +305,13 @@ fault_circuit_model, fault_circuit_model_parameters, fault_logic) and the tile's
 fault_layout caught. The aim of 100 CPU minutes of design review L5 is not reached: the
 runs this issue added (model-built, model_mid_supply, model_hold, the third read of the
 access deck) took back most of what the released pulls saved. The `.ci/run` of 2026-12-24,
-before those runs, took 126 CPU minutes.
+before those runs, took 126 CPU minutes. A second `/usr/bin/time -v .ci/run` on a clean
+clone of commit 8ec2cfc, which changed only documents after 58c4015, took 34 minutes 43 s
+of wall time and 117 CPU minutes (6,767 s user, 243 s system), with every figure equal to
+the first run's and the same two SIGNOFF PASS verdicts. The make log of both runs shows
+make's "Error 1 (ignored)" for each build/model file: the block runs end signoff sim with a
+non-zero exit on the two rows they leave unmeasured, and the Makefile tests the parameter
+file instead.
 
 ## Documents
 
