@@ -86,8 +86,9 @@ m1 under a VSS strip in m2 with a VSS line beside it. The tile is 94.4 by 41.6 u
 (3,936 um2 by its bounding box). Over the swing from its precharge to the corner's sense
 trip, and with the corner's own RBL wiring, its RBL carries up to 0.994 fF a cell (ss_cold,
 cells holding 1) against the 1.0 fF of its row, and couples at most 4.4% of that to
-switching lines, from the extracted tile in `signoff run signoff/tile.toml`. With the
-nominal wiring of signoff's extraction at every corner it read 1.017 fF at ff_hot
+switching lines, from the extracted tile in `signoff run signoff/tile.toml` of the
+`.ci/run` of 2026-12-25 (commit 58c4015). With the nominal wiring of signoff's extraction at
+every corner, in the run of 2026-12-24, it read 1.017 fF at ff_hot
 (doc/failure-tile-rbl-trip-swing.rst).
 
 signoff extracts the drawn cells with Magic's default (nominal) style at every corner,
