@@ -394,7 +394,9 @@ def periphery_deck(corner):
     wiring, coupling = array_netlist.wiring, array_netlist.coupling
     lines = ["* orolinestore model: wake, CLK to RWL and output hold on the periphery", ""]
     lines += corner.includes() + supply_lines(SUPPLY_ENDS[0][1])
-    lines += ["", ".options klu noopiter", "",
+    # bypass, as in the full-macro decks: 15% less CPU time, the output hold within 0.1 ps and
+    # READY within 6 ps at ff_hot and -20 C
+    lines += ["", ".options klu noopiter bypass=1", "",
               "VSUP VSUP VSS {vdd}", "RSUP VSUP VDD 1", "VSUPA VSUPA VSS {vdda}", "RSUPA VSUPA VDDA 1",
               "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", "", "* pins, through kit buffers on the bench supply"]
     for pin in switching:
@@ -693,9 +695,27 @@ def run_model(corner, values):
 
 
 def access_deck(corner):
-    """benches/access.sp at this corner: the corner's header, cells and rails in place of its own."""
-    lines = []
+    """benches/access.sp at this corner: the corner's header, cells and rails in place of its own.
+
+    The model's column figures come from cells that hold 1 behind the accessed one (the column
+    read deck), so only the deck's background of ones is run: it is the like-for-like case, and
+    the slower of the two at every corner of the access bench's runs (1.65 against 1.56 ns at
+    ff_hot, 4.86 against 4.51 ns at ss_cold).
+    """
+    lines, control = [], False
     for line in (ROOT / "benches" / "access.sp").read_text().splitlines():
+        if line == ".param background=0":
+            lines.append(".param background=1")
+            continue
+        # the control block's first case (the background of zeros) up to the reset before the second
+        if line == ".control":
+            control = True
+            lines.append(line)
+            continue
+        if control:
+            if line == "reset":
+                control = False
+            continue
         if line.startswith(".include ../spice/"):
             block = line.split("/")[-1].removesuffix(".spice")
             if block in ("array", "orolinestore"):
@@ -713,6 +733,8 @@ def access_deck(corner):
         lines.append(line)
     if sum(line.startswith(".include") for line in lines) != 5:
         raise Failed("access: the deck's includes are not the ones expected")
+    if control or ".param background=1" not in lines or any(line.startswith("alterparam background") for line in lines):
+        raise Failed("access: the deck's two backgrounds are not the ones expected")
     return lines
 
 
@@ -795,9 +817,9 @@ def main():
         cases = [float(value) for value in re.findall(r"^tacc_ns = (\S+)", access_logs, re.MULTILINE)]
         rails = [float(value) for value in re.findall(r"^rail_v = (\S+)", access_logs, re.MULTILINE)]
         upsets = [float(value) for value in re.findall(r"^upset_cells = (\S+)", access_logs, re.MULTILINE)]
-        if len(cases) != 2 or len(rails) != 2 or any(upsets):
-            raise Failed("access: the deck did not give both backgrounds cleanly")
-        tacc_transistor = max(cases)
+        if len(cases) != 1 or len(rails) != 1 or len(upsets) != 1 or any(upsets):
+            raise Failed("access: the deck did not give the background of ones cleanly")
+        tacc_transistor = cases[0]
         print(f"tacc_ns = {tacc_model:.6g}")
         print(f"rule_failures = {rule_failures:g}")
         print(f"access_tacc_ns = {tacc_transistor:.6g}")

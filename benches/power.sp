@@ -17,7 +17,9 @@
 * KLU: on the macro's matrix it takes a time step several times faster than SPARSE.
 * noopiter: the plain Newton start never converges against the stored data, so go
 * straight to gmin stepping (the same operating point in half the iterations).
-.options klu noopiter
+* bypass: a device whose terminal voltages have not moved keeps its last evaluation, as
+* most of the idle array's do: a fifth less CPU time, access time within 2 ps.
+.options klu noopiter bypass=1
 
 * supplies: the macro's through 1 ohm, the bench buffers' on their own
 VSUP VSUP VSS {vdd}

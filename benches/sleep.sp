@@ -18,6 +18,7 @@
 * KLU: on the macro's matrix it takes a time step several times faster than SPARSE.
 * noopiter: the plain Newton start never converges against the stored data, so go
 * straight to gmin stepping (the same operating point in half the iterations).
+* No bypass: it would keep the leakage of a device from a voltage a few uV away.
 .options klu noopiter
 
 * supplies: the macro's through 1 ohm, the bench buffers' on their own

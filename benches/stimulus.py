@@ -114,15 +114,25 @@ class Pattern:
         return lines
 
 
-def harness(title, notes=()):
-    """Title, includes, supplies, the macro and its output loads."""
+def harness(title, notes=(), bypass=True):
+    """Title, includes, supplies, the macro and its output loads.
+
+    bypass is off in a deck that measures leakage: on a column it moved the read-current
+    ratio from 175.7 to 127.1 (doc/failure-bypass-leakage.rst).
+    """
     lines = [f"* {title}", *notes, ""]
     lines += [f".include ../spice/{block}.spice" for block in ["wiring", *BLOCKS]]
     lines += [f".include {KIT_CELLS}", "", ".param vdd=1.8 vdda=1.8", ""]
     lines += ["* KLU: on the macro's matrix it takes a time step several times faster than SPARSE.",
               "* noopiter: the plain Newton start never converges against the stored data, so go",
-              "* straight to gmin stepping (the same operating point in half the iterations).",
-              ".options klu noopiter", ""]
+              "* straight to gmin stepping (the same operating point in half the iterations)."]
+    if bypass:
+        lines += ["* bypass: a device whose terminal voltages have not moved keeps its last evaluation, as",
+                  "* most of the idle array's do: a fifth less CPU time, access time within 2 ps.",
+                  ".options klu noopiter bypass=1", ""]
+    else:
+        lines += ["* No bypass: it would keep the leakage of a device from a voltage a few uV away.",
+                  ".options klu noopiter", ""]
     lines += ["* supplies: the macro's through 1 ohm, the bench buffers' on their own",
               "VSUP VSUP VSS {vdd}", "RSUP VSUP VDD 1", "VSUPA VSUPA VSS {vdda}", "RSUPA VSUPA VDDA 1",
               "VBUF VBUF VSS {vdd}", "VGND VSS 0 0", ""]
@@ -712,7 +722,7 @@ def sleep():
     memory = {row: CHECKERBOARD if row % 2 else CHECKERBOARD ^ 0xFFFF for row in range(ROWS)}
     lines = harness("orolinestore sleep-current testbench",
                     ["* Written by benches/stimulus.py; edit that script, not this file.",
-                     f"* The array netlist holds {CELLS} real cells: column {COLUMN} and row {ROW}."])
+                     f"* The array netlist holds {CELLS} real cells: column {COLUMN} and row {ROW}."], bypass=False)
     lines += [""] + pattern.sources() + [""] + initial(memory, 0)
     window = f"from={SLEEP_STOP - SLEEP_WINDOW:.3f}n to={SLEEP_STOP:.3f}n"
     # the power-good detector's pull-down stack, through its SLEEP-gated device
