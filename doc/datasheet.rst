@@ -13,7 +13,11 @@ the bench devices as schematic. "Schematic" means a block bench on schematic dev
 "Model" means rtl/orolinestore.sv with the parameter file of the corner. The CI run is the
 whole ``signoff run signoff/orolinestore.toml`` in ``.ci/run`` on a clean clone of commit
 58c4015 on 2026-12-25, with each corner's own wiring, which runs the model and setup_hold
-benches at every corner as well. Figures from other runs name their own date.
+benches at every corner as well. Figures from other runs name their own date. The
+``.ci/run`` of commit afc0cd8 later that day, which turned on ngspice's device bypass in the
+full-macro timing decks, moved the access times by at most 7 ps (4.850 ns at ss_cold, 2.591
+ns at tt) and the read energy from 6.62 to 6.66 pJ, and left the other figures here as they
+are at the precision given; the README's results table gives that run's figures.
 
 Pins
 ----

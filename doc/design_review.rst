@@ -11,8 +11,10 @@ the run that covers it. The DR and R rows name runs of the first whole circuit, 
 schematic, and the model and self-test benches of the landing that built them
 (doc/model.rst, doc/selftest.rst). The L rows give figures from the whole ``signoff run`` of 2026-12-24, in
 which the bitcells are the drawn ones, extracted, and the periphery is schematic. The T rows
-give figures from the whole ``signoff run`` in the ``.ci/run`` of 2026-12-25 named in the
-README, on the same split of drawn and schematic blocks, with each corner's own wiring.
+give figures from the whole ``signoff run`` in the ``.ci/run`` of 2026-12-25 on a clean clone
+of commit 58c4015, on the same split of drawn and schematic blocks, with each corner's own
+wiring. The README's results table gives the later run of commit afc0cd8, whose device
+bypass moved the access times by at most 7 ps and the model's agreement with them (L5).
 
 Findings
 --------
@@ -301,9 +303,18 @@ Findings
        0.1 ns step cap. The function pattern writes one word and reads
        another in each cycle, reads three rows after the wake, and checks every WWL through
        the sleep instead. readmc keeps the accessed cells and lumps the other 127 as one
-       read-port pair with m.
+       read-port pair with m. The runs that the model and the review's repairs
+       added brought the whole run back to 117 to 123 CPU minutes; since commit afc0cd8 the
+       full-macro timing decks and the model's periphery deck take ngspice's device bypass
+       (a fifth less CPU time, access times within 7 ps), which the sleep deck and the column
+       decks leave off because it moved the leakage figures (failure note "Device bypass
+       moves a column's leakage figures"), and the model bench runs the access deck's
+       background of ones alone, its like-for-like case.
      - The README's run-time table: .ci/run on a clean clone took 93 CPU minutes and 26
-       minutes of wall time at four jobs.
+       minutes of wall time at four jobs before the model and the repairs, 117 and 123 CPU
+       minutes after them (commits 8ec2cfc and 58c4015), and 97.3 CPU minutes (5,536 s user,
+       303 s system) and 29 minutes 19 s of wall time on a clean clone of commit afc0cd8,
+       within the 100 of this finding.
    * - T1
      - The model's access time fell as VDD fell, because only the swing C_RBL (VDD - V_M)
        followed VDD and every other figure stayed at the corner's supply. With ff_hot's

@@ -107,9 +107,12 @@ the wiring table, which lines take which factor, and how each figure was measure
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/orolinestore.toml` in
-`.ci/run` on a clean clone of commit 58c4015, which repaired the findings T1 to T7 of the
-design review (2026-12-25, doc/design_review.rst), or from `signoff run signoff/tile.toml` in the
-same run. The transistor figures were simulated with the drawn bitcells extracted and the
+`.ci/run` on a clean clone of commit afc0cd8 (2026-12-25), or from `signoff run
+signoff/tile.toml` in the same run. That commit turned on ngspice's device bypass in the
+full-macro timing decks and the model's periphery deck (design review L5, failure note
+"Device bypass moves a column's leakage figures"); against the run before it (commit
+58c4015, which repaired the findings T1 to T7 of the design review) the access times moved
+by 7 ps at most and the read energy by 0.6%, as said below the table. The transistor figures were simulated with the drawn bitcells extracted and the
 periphery and bench devices as schematic ("extracted cells"), or on the extracted tile
 ("extracted tile"), with each corner's own wiring. signoff's own table words every
 transistor row of the macro "met on the schematic", because the macro's other blocks have
@@ -119,10 +122,10 @@ no layout; the run's cells.spice holds the extracted bitcells. Mismatch rows giv
 | Row (specification or the project's own) | Limit | Figure | Where |
 |---|---|---|---|
 | function_typical and function_corners: wrong bits in checkerboard, inverse, simultaneous read/write, sleep/wake retention | 0 | 0 at every corner | extracted cells |
-| read_access_time, CLK to DOUT, worse of both backgrounds and of DOUT rising and falling | <= 7 ns | 4.86 ns ss_cold, 3.52 fs_hot, 2.60 tt, 2.12 sf_hot, 1.65 ff_hot; DOUT falling at most 0.69 ns | extracted cells |
-| read_access_time_stretch | <= 5 ns | 4.86 ns ss_cold, met | extracted cells |
+| read_access_time, CLK to DOUT, worse of both backgrounds and of DOUT rising and falling | <= 7 ns | 4.85 ns ss_cold, 3.52 fs_hot, 2.59 tt, 2.12 sf_hot, 1.65 ff_hot; DOUT falling at most 0.69 ns | extracted cells |
+| read_access_time_stretch | <= 5 ns | 4.85 ns ss_cold, met | extracted cells |
 | wordline_time, CLK to RWL of row 127 | <= 1.6 ns | 1.27 ns ss_cold | extracted cells |
-| read_access_vdda_high, VDDA 0.2 V over VDD | <= 7 ns | 4.72 ns ss_cold | extracted cells |
+| read_access_vdda_high, VDDA 0.2 V over VDD | <= 7 ns | 4.71 ns ss_cold | extracted cells |
 | read_access_vdda_low, VDDA 0.2 V under VDD | <= 7 ns | 2.05 ns sf_hot | extracted cells |
 | wake_time, SLEEP falling to valid DOUT | <= 30 ns | 19.5 ns ss_cold | extracted cells |
 | wake_clock_high, WWLs risen and bits lost in a wake with CLK high and the write latches aimed at row 127 | 0 | 0 ss_cold (WEN latch at most 11 mV) | extracted cells |
@@ -145,8 +148,8 @@ no layout; the run's cells.spice holds the extracted bitcells. Mismatch rows giv
 | rbl_coupling_pct | <= 5% | 4.37% ff_hot | extracted tile |
 | setup_time, any input pin to the CLK edge at the pins, the datasheet's tSU | <= 0.25 ns | 0.163 ns ss_cold (address), 0.131 sf_hot, 0.112 tt, 0.100 fs_hot, 0.078 ff_hot | schematic |
 | hold_time, any input pin after the CLK edge at the pins, the datasheet's tH | <= 0.2 ns | 0.131 ns fs_hot (enable), 0.107 ss_cold, 0.087 tt, 0.068 ff_hot, 0.068 sf_hot | schematic |
-| model_access_agreement, model against transistor access time | <= 10% | 3.1% tt, 3.0% fs_hot, 0.6% ff_hot, 0.3% ss_cold, 0.2% sf_hot (model 2.68 ns tt, 4.84 ss_cold) | model |
-| model_access_mid_supply, the same at ff_hot with VDD and VDDA at 1.8 V | <= 10% | 0.71% (model 1.91 ns, transistors 1.90) | model |
+| model_access_agreement, model against transistor access time | <= 10% | 3.4% tt, 2.9% fs_hot, 0.5% ff_hot, 0.2% ss_cold, 0.1% sf_hot (model 2.68 ns tt, 4.84 ss_cold) | model |
+| model_access_mid_supply, the same at ff_hot with VDD and VDDA at 1.8 V | <= 10% | 0.77% (model 1.909 ns, transistors 1.894) | model |
 | output_hold_time, CLK to DOUT leaving its old value, the shorter of 1.62 and 1.98 V | >= 0.25 ns | 0.274 ns ff_hot, 0.304 sf_hot, 0.311 tt, 0.337 fs_hot, 0.363 ss_cold | block runs, extracted cells |
 | output_hold_time_cold, the same at ff, 1.98 V, -20 C (a crossing) | >= 0.25 ns | 0.256 ns | block runs, extracted cells |
 | model_rules, failed cases of the model's testbench (X rules, both supply ends and the middle, tOH window, retention, sleep entry) | 0 | 0 at every corner | model |
@@ -167,12 +170,21 @@ stock OpenROAD flow (doc/selftest.rst). The run ended with SIGNOFF PASS for both
 configurations, with the five planted faults of the macro and the tile's one caught, and the
 pending list holds no row.
 
+Against the run of commit 58c4015 the bypass moved the access times by 0 to 7 ps (4.857 to
+4.850 ns at ss_cold, 2.598 to 2.591 ns at tt, 2.125 to 2.118 ns at sf_hot, 3.518 to 3.516 ns
+at fs_hot, 1.654 to 1.652 ns at ff_hot), the read energy of the power bench from 6.62 to
+6.66 pJ and its write energy from 10.98 to 10.97 pJ. The model's agreement moved with the
+transistors' figure, and the parameter files that `make model` remade with the periphery
+deck's bypass moved by at most 7 ps (T_CK_WL at fs_hot and 1.98 V, 0.745 to 0.752 ns). The
+sleep, leakage, droop, mismatch and tile figures come from decks without bypass and did not
+move.
+
 ## The two read ports
 
 The droop bench holds both ports on 128-cell columns of drawn cells, with a 0 in the
 accessed row and 1 in the other 127, releases the precharge and prints the step of RBL at
 the accessed RWL edge and its droop over the 10 ns after it, with no keeper. The figures
-here are from the droop runs of the `.ci/run` of 2026-12-25 (drawn cells extracted, each
+here are from the droop runs of the `.ci/run` of commit afc0cd8 (drawn cells extracted, each
 corner's own wiring). On a settled column the reconfigured port barely moves (no step,
 0.04 to 0.36 mV of droop), while the usual port steps 1.1 to 2.5 mV at the edge, because
 its accessed cell's inner node takes charge from RBL as the RWL device turns on. After a
@@ -193,8 +205,8 @@ figures, corner by corner, are in doc/read_ports.rst.
 ## Datasheet figures and plots
 
 The power bench, which CI runs at tt, prints the energy of a write cycle and of a read
-cycle beside the row's power: 10.98 pJ and 6.62 pJ in the `.ci/run` of 2026-12-25, on the
-drawn cells extracted and the periphery as schematic. The write is over the plan's budget of
+cycle beside the row's power: 10.97 pJ and 6.66 pJ in the `.ci/run` of commit afc0cd8
+(2026-12-25), on the drawn cells extracted and the periphery as schematic. The write is over the plan's budget of
 9 pJ. One figure was measured once at tt outside CI, with `signoff sim
 signoff/orolinestore.toml linebuffer --corner tt -j 1` on 2026-12-24 (`make
 datasheet-figures`, which runs the power bench too): 871 uW for a line buffer that writes
@@ -268,51 +280,50 @@ While working, one bench at one corner:
 ## Run time
 
 The runs of each bench in one whole `make test`, and the time of its slowest run, measured
-in the `.ci/run` of 2026-12-25 on a clean clone of commit 58c4015 (8 cores, four jobs) from
-each run's deck and log timestamps. Each run is one single-threaded process on a core of its
-own (the flow uses two), so its wall time is its CPU time to within the load of the other
-jobs. The full-macro decks use the KLU solver, go straight to gmin stepping and hold the
-stored data in the operating point by released pulls rather than `.ic`
-(doc/failure-function-cpu-time.rst, doc/failure-operating-point-ic-cost.rst and design
-review L5).
+in the `.ci/run` of 2026-12-25 on a clean clone of commit afc0cd8 (8 cores, four jobs) from
+each run's deck and log timestamps; the model's block runs give their own CPU seconds. Each
+run is one single-threaded process on a core of its own (the flow uses two), so its wall
+time is its CPU time to within the load of the other jobs. The full-macro decks use the KLU
+solver, go straight to gmin stepping, hold the stored data in the operating point by
+released pulls rather than `.ic`, and, where they measure times and dynamic currents, take
+ngspice's device bypass (doc/failure-function-cpu-time.rst,
+doc/failure-operating-point-ic-cost.rst, doc/failure-bypass-leakage.rst and design review
+L5). About 17 s of each full-macro run is ngspice reading and expanding the netlist.
 
 | Bench | Runs in a whole run | Slowest run | All runs |
 |---|---|---|---|
-| function | 5 (every corner) | 6.5 min, ff_hot | 31.8 min |
-| access | 9 (every corner, four with VDDA 0.2 V off VDD), three reads against each of two backgrounds | 2.75 min, ff_hot with VDDA at 1.78 V | 23.1 min |
-| make model-built (before `signoff run`) | 5 (every corner): the block runs at 1.62 V and 1.98 V | 2.4 min, ss_cold | 11 min |
-| model | 5 (every corner): Icarus on the built figures and the access deck | 2.8 min, ff_hot | 12.8 min |
-| model_mid_supply | 1 (ff_hot at 1.8 V) | 2.4 min | 2.4 min |
-| model_hold | 1 (ff_hot at -20 C, 1.98 V) | 1.75 min | 1.75 min |
-| wake | 2 (ss_cold; ff_hot at -20 C), and 1 more in the copy of fault_header (1.35 min) | 1.67 min | 3.2 min |
-| wake_high | 1 (ss_cold), and 1 more in the copy of fault_circuit (1.6 min) | 1.3 min | 1.3 min |
-| sleep | 1 (tt, 85 C) | 0.65 min | 0.65 min |
-| power | 1 (tt) | 2.5 min | 2.5 min |
-| leakage | 6, and 1 more in the copy of fault_circuit_model (1.2 min) | 0.9 min | 4.9 min |
-| droop | 5 | 1.08 min | 4.6 min |
-| setup_hold | 5 | 0.82 min | 4.0 min |
-| write_margin | 200 (4 x 50 samples) | under 0.01 min | 1.3 min |
-| readmc | 60 (2 x 30 samples) | 0.05 min | 1.0 min |
-| flow | 1, on two cores | 1.26 min (104.6 CPU s) | 1.26 min |
-| selftest | 1, and 1 more in the copy of fault_logic | 5 s | 5 s |
-| tile (rbl, usual) | 6 | 2.2 min, rbl at ss_cold | 4.7 min |
+| function | 5 (every corner) | 5.2 min, tt | 25.1 min |
+| access | 9 (every corner, four with VDDA 0.2 V off VDD), three reads against each of two backgrounds | 2.2 min, ff_hot | 18.1 min |
+| make model-built (before `signoff run`) | 5 (every corner): the block runs at 1.62 V and 1.98 V | 2.3 min (140 CPU s), tt | 11.2 min (671 CPU s) |
+| model | 5 (every corner): Icarus on the built figures and the access deck's background of ones | 1.3 min, tt | 6.0 min |
+| model_mid_supply | 1 (ff_hot at 1.8 V) | 1.0 min | 1.0 min |
+| model_hold | 1 (ff_hot at -20 C, 1.98 V) | 1.27 min | 1.27 min |
+| wake | 2 (ss_cold; ff_hot at -20 C), and 1 more in the copy of fault_header (0.92 min) | 1.32 min | 2.5 min |
+| wake_high | 1 (ss_cold), and 1 more in the copy of fault_circuit (1.07 min) | 1.03 min | 1.03 min |
+| sleep | 1 (tt, 85 C) | 0.72 min | 0.72 min |
+| power | 1 (tt) | 2.1 min | 2.1 min |
+| leakage | 6, and 1 more in the copy of fault_circuit_model (0.63 min) | 0.77 min | 4.15 min |
+| droop | 5 | 1.08 min | 5.0 min |
+| setup_hold | 5 | 0.7 min | 3.2 min |
+| write_margin | 200 (4 x 50 samples) | under 0.01 min | 1.25 min |
+| readmc | 60 (2 x 30 samples) | 0.02 min | 0.87 min |
+| flow | 1, on two cores | 1.35 min (85.8 CPU s) | 1.35 min |
+| selftest | 1, and 1 more in the copy of fault_logic | 6 s | 6 s |
+| tile (rbl, usual) | 6 | 1.7 min, rbl at ss_cold | 3.8 min |
 
-`/usr/bin/time -v .ci/run` on that clean clone, with an empty HOME, took 36 minutes 56 s of
-wall time and 123 CPU minutes (7,053 s user, 327 s system), so two jobs on a 2-core machine
-need about 62 minutes plus the set-up. Its largest process held 4.2 GB. It ended with SIGNOFF
+The build of fault_circuit_model_parameters reruns the block runs at fs_hot (1.75 min).
+`/usr/bin/time -v .ci/run` on that clean clone, with an empty HOME, took 29 minutes 19 s of
+wall time and 97.3 CPU minutes (5,536 s user, 303 s system), so two jobs on a 2-core machine
+need about 49 minutes plus the set-up. Its largest process held 4.2 GB. It ended with SIGNOFF
 PASS for the tile and SIGNOFF PASS for the macro: 34 of 34 row items, 5 of 5 rebuilt
 parameter files, and the five planted faults of the macro (fault_circuit, fault_header,
 fault_circuit_model, fault_circuit_model_parameters, fault_logic) and the tile's
-fault_layout caught. The aim of 100 CPU minutes of design review L5 is not reached: the
-runs this issue added (model-built, model_mid_supply, model_hold, the third read of the
-access deck) took back most of what the released pulls saved. The `.ci/run` of 2026-12-24,
-before those runs, took 126 CPU minutes. A second `/usr/bin/time -v .ci/run` on a clean
-clone of commit 8ec2cfc, which changed only documents after 58c4015, took 34 minutes 43 s
-of wall time and 117 CPU minutes (6,767 s user, 243 s system), with every figure equal to
-the first run's and the same two SIGNOFF PASS verdicts. The make log of both runs shows
-make's "Error 1 (ignored)" for each build/model file: the block runs end signoff sim with a
-non-zero exit on the two rows they leave unmeasured, and the Makefile tests the parameter
-file instead.
+fault_layout caught. That is within the 100 CPU minutes of design review L5, by 2.7
+minutes. The same runs' CPU time moves with the load: two clean-clone runs of the same
+sources before the bypass (commits 58c4015 and 8ec2cfc, the second with only documents
+changed) took 123 and 117 CPU minutes, so a run on a busier machine can pass 100. The make log shows make's "Error 1
+(ignored)" for each build/model file: the block runs end signoff sim with a non-zero exit on
+the two rows they leave unmeasured, and the Makefile tests the parameter file instead.
 
 ## Documents
 
