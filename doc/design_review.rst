@@ -314,7 +314,9 @@ Findings
        minutes of wall time at four jobs before the model and the repairs, 117 and 123 CPU
        minutes after them (commits 8ec2cfc and 58c4015), and 97.3 CPU minutes (5,536 s user,
        303 s system) and 29 minutes 19 s of wall time on a clean clone of commit afc0cd8,
-       within the 100 of this finding.
+       within the 100 of this finding, but 110.2 CPU minutes and 32 minutes 45 s in a second
+       run of the same sources (commit d57e09e, documents only), in which every bench ran
+       slower with the load of the machine. Open: the 100 is not held in every run.
    * - T1
      - The model's access time fell as VDD fell, because only the swing C_RBL (VDD - V_M)
        followed VDD and every other figure stayed at the corner's supply. With ff_hot's

@@ -313,15 +313,22 @@ L5). About 17 s of each full-macro run is ngspice reading and expanding the netl
 
 The build of fault_circuit_model_parameters reruns the block runs at fs_hot (1.75 min).
 `/usr/bin/time -v .ci/run` on that clean clone, with an empty HOME, took 29 minutes 19 s of
-wall time and 97.3 CPU minutes (5,536 s user, 303 s system), so two jobs on a 2-core machine
-need about 49 minutes plus the set-up. Its largest process held 4.2 GB. It ended with SIGNOFF
+wall time and 97.3 CPU minutes (5,536 s user, 303 s system). Its largest process held 4.2 GB. It ended with SIGNOFF
 PASS for the tile and SIGNOFF PASS for the macro: 34 of 34 row items, 5 of 5 rebuilt
 parameter files, and the five planted faults of the macro (fault_circuit, fault_header,
 fault_circuit_model, fault_circuit_model_parameters, fault_logic) and the tile's
 fault_layout caught. That is within the 100 CPU minutes of design review L5, by 2.7
-minutes. The same runs' CPU time moves with the load: two clean-clone runs of the same
-sources before the bypass (commits 58c4015 and 8ec2cfc, the second with only documents
-changed) took 123 and 117 CPU minutes, so a run on a busier machine can pass 100. The make log shows make's "Error 1
+minutes, but a second `/usr/bin/time -v .ci/run` on a clean clone of commit d57e09e, which
+changed only documents after afc0cd8, took 110.2 CPU minutes (6,290 s user, 319 s system)
+and 32 minutes 45 s of wall time, with every figure equal and the same two SIGNOFF PASS
+verdicts. In that run every simulated bench took 9 to 62% longer (leakage 403 s against 249 s,
+function 1,640 s against 1,505 s) and only the model's block runs, which run before
+everything else, were quicker (98 to 126 CPU s a corner against 123 to 140), so the
+difference is the load on the machine and on the other jobs' memory, not the work. Two
+runs of the same sources before the bypass (commits 58c4015 and 8ec2cfc) differed in the
+same way, 123 and 117 CPU minutes. The whole run therefore costs 97 to 110 CPU minutes, and
+the 100 of L5 is not held in every run; two jobs on a 2-core machine need about 49 to 55
+minutes plus the set-up. The make log shows make's "Error 1
 (ignored)" for each build/model file: the block runs end signoff sim with a non-zero exit on
 the two rows they leave unmeasured, and the Makefile tests the parameter file instead.
 
