@@ -309,7 +309,15 @@ Findings
        (a fifth less CPU time, access times within 7 ps), which the sleep deck and the column
        decks leave off because it moved the leakage figures (failure note "Device bypass
        moves a column's leakage figures"), and the model bench runs the access deck's
-       background of ones alone, its like-for-like case.
+       background of ones alone, its like-for-like case. Tried by hand on copies of the CI
+       decks on 2026-12-25 and dropped: a 0.2 ns step cap on the access deck (12% less CPU,
+       but the background of zeros' access time moved 53 ps), a 1 ns cap on the function deck
+       (5% less), ngspice's itl4 at 20 on the function deck (no change: its rejected steps are
+       truncation error), 0.1 ns caps on the leakage and droop decks (one 6% slower, one 20%
+       quicker, with figures to be checked), and ``alter`` of a background source in place of
+       ``alterparam`` and ``reset`` between the access deck's two runs (7 CPU s slower, though
+       it skips one reading of the netlist). About 12 of each full-macro run's 17 s of reading
+       is the expansion of the kit's device subcircuits, which the project cannot change.
      - The README's run-time table: .ci/run on a clean clone took 93 CPU minutes and 26
        minutes of wall time at four jobs before the model and the repairs, 117 and 123 CPU
        minutes after them (commits 8ec2cfc and 58c4015), and 97.3 CPU minutes (5,536 s user,
