@@ -316,8 +316,9 @@ Findings
        truncation error), 0.1 ns caps on the leakage and droop decks (one 6% slower, one 20%
        quicker, with figures to be checked), and ``alter`` of a background source in place of
        ``alterparam`` and ``reset`` between the access deck's two runs (7 CPU s slower, though
-       it skips one reading of the netlist). About 12 of each full-macro run's 17 s of reading
-       is the expansion of the kit's device subcircuits, which the project cannot change.
+       it skips one reading of the netlist). About 11 to 13 of each full-macro run's 17 s of
+       reading is ngspice's subcircuit and parameter expansion, which did not shrink when the
+       array's wire-load expressions were made constants in a copy.
      - The README's run-time table: .ci/run on a clean clone took 93 CPU minutes and 26
        minutes of wall time at four jobs before the model and the repairs, 117 and 123 CPU
        minutes after them (commits 8ec2cfc and 58c4015), and 97.3 CPU minutes (5,536 s user,
