@@ -110,7 +110,8 @@ Operating conditions
    * - DOUT load
      -
      - 20 fF
-     - and one flip-flop D pin, as in every bench.
+     - and one flip-flop D pin, as in every bench. A lighter load shortens tOH: with a D
+       pin alone and no wire it is under 0.25 ns at ff_hot and at ff, 1.98 V, -20 C.
 
 The plan gave a CLK low time of 5 ns. The drawn cell needs 6 ns, because after a read of 1
 the inner nodes of the 127 unaccessed cells draw current from the precharged RBL while they
@@ -163,7 +164,7 @@ figures come from block runs at each corner
      - 1.06
      - 0.72
      - access bench, CI run, extracted cells (row wordline_time)
-   * - tOH, ns
+   * - tOH, DOUT with 20 fF and a D pin, ns
      - 0.311
      - 0.363
      - 0.274
@@ -273,7 +274,8 @@ Power
    * - Energy per read cycle, row 127, tt
      - 6.6 pJ
      - the same run
-   * - Power, a write and a read in turn at 50 MHz, tt
+   * - Power, a write and a read of row 127 in turn at 50 MHz, checkerboard data (half the
+       bits read are 1), tt
      - 441 uW
      - power bench, CI run, extracted cells (limit 500 uW)
    * - Power, a line buffer that writes and reads different words in every cycle at 50 MHz, tt
@@ -285,6 +287,9 @@ Power
    * - Peak VDD current in a wake, ff_hot at -20 C
      - 18.2 mA
      - wake bench, CI run, extracted cells (budget 20 mA)
+
+Every read of a 1 discharges its RBL from the rail, so the power rises with the ones read,
+and when every word written and read is 0xFFFF it is over the specification's 500 uW.
 
 A cycle's energy runs from its rising edge to the next, so it includes the precharge after
 it. The write is over the plan's budget of 9 pJ, and the read is within its 7 pJ. The line

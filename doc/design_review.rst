@@ -472,3 +472,7 @@ Lesser items of the same reading
      - Open. A picture of one cell with its devices named comes with the redrawn cell of T8
        and T9.
      - Not covered yet.
+   * - Supply power and tOH did not name the data or the DOUT load: all ones exceed 500 uW;
+       a lone D pin gives tOH under 0.25 ns.
+     - Named: checkerboard data; 20 fF and a D pin.
+     - Documents; no bench.

@@ -24,7 +24,8 @@ set_output_delay -max 0.25 -clock clk $macro_inputs
 set_output_delay -min -0.2 -clock clk $macro_inputs
 
 # DOUT is valid tACC (at most 7 ns) after the edge and holds the old read until tOH,
-# 0.27 ns at ff_hot, the shortest of the model's corners.
+# 0.27 ns at ff_hot, the shortest of the model's corners. The 0.25 ns minimum holds with
+# DOUT loaded by 20 fF and a D pin; a D pin alone gives a shorter tOH.
 set_input_delay -max 7.0 -clock clk [get_ports DOUT[*]]
 set_input_delay -min 0.25 -clock clk [get_ports DOUT[*]]
 

@@ -131,7 +131,7 @@ no layout; the run's cells.spice holds the extracted bitcells. Mismatch rows giv
 | wake_clock_high, WWLs risen and bits lost in a wake with CLK high and the write latches aimed at row 127 | 0 | 0 ss_cold (WEN latch at most 11 mV) | extracted cells |
 | wake_peak_current, VDD current while VDDP charges | <= 20 mA | 18.2 mA ff_hot at -20 C | extracted cells |
 | sleep_current, 16 columns and periphery, 85 C | <= 5 uA | 1.44 uA tt | extracted cells |
-| supply_power, 50 MHz, writes and reads of row 127 in turn | <= 500 uW | 441 uW tt | extracted cells |
+| supply_power, 50 MHz, writes and reads of row 127 in turn, checkerboard data (half the bits read are 1) | <= 500 uW | 441 uW tt | extracted cells |
 | read_current_ratio, read current over the 127 cells, worse of DC and after a read of 1 | >= 100 | 306 ff_hot | extracted cells |
 | keeper_share, keeper over read current | <= 0.1 | 0.093 fs_hot | extracted cells |
 | keeper_hold, keeper over the 127 cells, worse of DC and after a read of 1 | >= 10 | 13.1 sf_hot, 15.8 fs_hot, 18.9 ss_cold | extracted cells |
@@ -150,8 +150,8 @@ no layout; the run's cells.spice holds the extracted bitcells. Mismatch rows giv
 | hold_time, any input pin after the CLK edge at the pins, the datasheet's tH | <= 0.2 ns | 0.131 ns fs_hot (enable), 0.107 ss_cold, 0.087 tt, 0.068 ff_hot, 0.068 sf_hot | schematic |
 | model_access_agreement, model against transistor access time | <= 10% | 3.4% tt, 2.9% fs_hot, 0.5% ff_hot, 0.2% ss_cold, 0.1% sf_hot (model 2.68 ns tt, 4.84 ss_cold) | model |
 | model_access_mid_supply, the same at ff_hot with VDD and VDDA at 1.8 V | <= 10% | 0.77% (model 1.909 ns, transistors 1.894) | model |
-| output_hold_time, CLK to DOUT leaving its old value, the shorter of 1.62 and 1.98 V | >= 0.25 ns | 0.274 ns ff_hot, 0.304 sf_hot, 0.311 tt, 0.337 fs_hot, 0.363 ss_cold | block runs, extracted cells |
-| output_hold_time_cold, the same at ff, 1.98 V, -20 C (a crossing) | >= 0.25 ns | 0.256 ns | block runs, extracted cells |
+| output_hold_time, CLK to DOUT leaving its old value, the shorter of 1.62 and 1.98 V, DOUT with 20 fF and a D pin | >= 0.25 ns | 0.274 ns ff_hot, 0.304 sf_hot, 0.311 tt, 0.337 fs_hot, 0.363 ss_cold | block runs, extracted cells |
+| output_hold_time_cold, the same at ff, 1.98 V, -20 C (a crossing), DOUT with 20 fF and a D pin | >= 0.25 ns | 0.256 ns | block runs, extracted cells |
 | model_rules, failed cases of the model's testbench (X rules, both supply ends and the middle, tOH window, retention, sleep entry) | 0 | 0 at every corner | model |
 | rebuilt, committed parameter files against those just remade | equal | 5 of 5 | model |
 | logic_bench, self-test bench cases with the wrong verdict | 0 | 0 | model, Icarus |
