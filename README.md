@@ -326,9 +326,16 @@ function 1,640 s against 1,505 s) and only the model's block runs, which run bef
 everything else, were quicker (98 to 126 CPU s a corner against 123 to 140), so the
 difference is the load on the machine and on the other jobs' memory, not the work. Two
 runs of the same sources before the bypass (commits 58c4015 and 8ec2cfc) differed in the
-same way, 123 and 117 CPU minutes. The whole run therefore costs 97 to 110 CPU minutes, and
-the 100 of L5 is not held in every run; two jobs on a 2-core machine need about 49 to 55
-minutes plus the set-up. The make log shows make's "Error 1
+same way, 123 and 117 CPU minutes. On that machine the whole run costs 97 to 110 CPU
+minutes, and the 100 of L5 is not held in every run. A third `/usr/bin/time -v .ci/run`, on
+a clean clone of commit 65c5470 (documents and comments only after afc0cd8) on 2026-12-26,
+on a machine of 2.0 GHz cores, took 176.2 CPU minutes (10,244 s user, 329 s system) and 54
+minutes 5 s of wall time, with every figure of the results table equal at its precision
+and both SIGNOFF PASS verdicts: the
+model's block runs took 171 to 200 CPU s a corner and every bench 1.5 to 2.6 times its time
+in the table (function 2,826 s, access 1,988 s, leakage 646 s). Two jobs on a 2-core machine
+therefore need about 49 to 55 minutes plus the set-up on cores like the table's, and about
+88 on cores like the third run's. The make log shows make's "Error 1
 (ignored)" for each build/model file: the block runs end signoff sim with a non-zero exit on
 the two rows they leave unmeasured, and the Makefile tests the parameter file instead.
 
