@@ -111,7 +111,8 @@ Operating conditions
      -
      - 20 fF
      - and one flip-flop D pin, as in every bench. A lighter load shortens tOH: with a D
-       pin alone and no wire it is under 0.25 ns at ff_hot and at ff, 1.98 V, -20 C.
+       pin alone and no wire it is under 0.25 ns at ff_hot and at ff, 1.98 V, -20 C (a
+       whole-macro run outside CI, extracted cells, not repeated in CI).
 
 The plan gave a CLK low time of 5 ns. The drawn cell needs 6 ns, because after a read of 1
 the inner nodes of the 127 unaccessed cells draw current from the precharged RBL while they
@@ -289,7 +290,8 @@ Power
      - wake bench, CI run, extracted cells (budget 20 mA)
 
 Every read of a 1 discharges its RBL from the rail, so the power rises with the ones read,
-and when every word written and read is 0xFFFF it is over the specification's 500 uW.
+and when every word written and read is 0xFFFF it is over the specification's 500 uW (a
+whole-macro run outside CI, extracted cells, not repeated in CI).
 
 A cycle's energy runs from its rising edge to the next, so it includes the precharge after
 it. The write is over the plan's budget of 9 pJ, and the read is within its 7 pJ. The line
